@@ -1,0 +1,28 @@
+* zanchop bias
+.subckt bias iref vcm itail pcas ifold vdd vss
+
+* reference diode, 100 nA from the bench
+xnref iref iref vss vss sg13_lv_nmos w=1u l=4u
+* long L: matching and output resistance of every mirror below
+
+* pmos gate line
+xnmir itail iref vss vss sg13_lv_nmos w=1u l=4u
+xpdio itail itail vdd vdd sg13_lv_pmos w=1u l=4u
+* the pmos unit: 1u/4u at 100 nA, copied by the tail, loads, trim and cmfb
+
+* nmos sink line
+xpsnk ifold itail vdd vdd sg13_lv_pmos w=1u l=4u
+xnsnk ifold ifold vss vss sg13_lv_nmos w=2u l=8u
+
+* pmos cascode gate
+xnpc pcas iref vss vss sg13_lv_nmos w=1u l=4u
+xppc pcas pcas vdd vdd sg13_lv_pmos w=0.5u l=8u
+* narrow long diode: its VSG exceeds the cascode's by the load's saturation margin
+
+* mid-rail reference: five equal diodes, each in its own well, so vcm = 0.4 vdd
+xpv1 t1 t1 vdd vdd sg13_lv_pmos w=1u l=2u
+xpv2 t2 t2 t1 t1 sg13_lv_pmos w=1u l=2u
+xpv3 vcm vcm t2 t2 sg13_lv_pmos w=1u l=2u
+xpv4 t4 t4 vcm vcm sg13_lv_pmos w=1u l=2u
+xpv5 vss vss t4 t4 sg13_lv_pmos w=1u l=2u
+.ends bias

@@ -1,0 +1,60 @@
+* zanchop channel
+.subckt zanchop inp inn outp outn vcm iref clkch cal orst chop_en strobe t4 t3 t2 t1 t0 cmp vdd vss
+
+* bias and vcm
+xbias iref vcm itail pcas ifold vdd vss bias
+xcvcm vcm vss cap_cmim w=40u l=40u
+* 2.4 pF on vcm: holds it against the charge the chopped inputs return through the body electrode
+
+* amplifier core with CHin and CHout
+xcore inp inn cip cin vgp vgn outp outn fp fn ci1 ci1b ci2 ci2b co1 co1b co2 co2b orst
++ itail pcas ifold vcm vdd vss core
+
+* trim dac at the fold nodes
+xtrim fp fn t4 t3 t2 t1 t0 itail vdd vss trimdac
+
+* chopper clocks
+xclk clkch chop_en cal ci1 ci1b ci2 ci2b co1 co1b co2 co2b cf1 cf1b cf2 cf2b vdd vss clkgen
+
+* input capacitors, 10.0 pF, bottom plate on the driven side
+* 105 units' worth of the 95.2 fF feedback unit: the nominal ratio of 105 puts the gain at 40.1 dB,
+* 0.42 dB above 40 to cover the loop-gain, bandwidth and chopper losses measured at typ
+* (39.68 dB with a ratio of 100, gain bench at typ); one square device of the same value in the schematic
+xcinp vgp cip cap_cmim w=81.58u l=81.58u
+xcinn vgn cin cap_cmim w=81.58u l=81.58u
+
+* feedback: CHfb straight in phase 1, Cfb one 95.2 fF unit (7.913 um square, its perimeter term included), Rfb across it
+xchfb outp outn fbp fbn cf1 cf1b cf2 cf2b vdd vss chopper
+xcfbp vgp fbp cap_cmim w=7.913u l=7.913u
+xcfbn vgn fbn cap_cmim w=7.913u l=7.913u
+xrfbp fbp vgp vdd vss pseudores
+xrfbn fbn vgn vdd vss pseudores
+
+* boost: CHpf crossed in phase 1, so each Cin side is driven by the output that moves with its input
+xchpf outp outn pfp pfn cf2 cf2b cf1 cf1b vdd vss chopper
+* Cpf = Cfb, the same unit: k0 = Cpf G / Cin_eff near 0.95 and always below 1
+xcpfp cip pfp cap_cmim w=7.913u l=7.913u
+xcpfn cin pfn cap_cmim w=7.913u l=7.913u
+
+* load, 43 pF as two antiparallel halves: each output sees one bottom plate
+xclp outp outn cap_cmim w=119.67u l=119.67u
+xcln outn outp cap_cmim w=119.67u l=119.67u
+
+* calibration switches
+xcal cal orst cip cin vgp vgn outp outn vcm vdd vss calsw
+
+* comparator on the outputs
+xcmp outp outn strobe cmp vdd vss comparator
+
+* estimated plate and wire loads
+xwcip cip vss cparasitic c=60f
+xwcin cin vss cparasitic c=60f
+xwvgp vgp vss cparasitic c=20f
+xwvgn vgn vss cparasitic c=20f
+xwfbp fbp vss cparasitic c=5f
+xwfbn fbn vss cparasitic c=5f
+xwpfp pfp vss cparasitic c=5f
+xwpfn pfn vss cparasitic c=5f
+xwoutp outp vss cparasitic c=150f
+xwoutn outn vss cparasitic c=150f
+.ends zanchop

@@ -1,0 +1,1 @@
+"""zanchop measurement code"""
