@@ -43,7 +43,61 @@ def zin(folder, frequency=50.0, electrode=10e3):
     return {"zin_mohm": math.copysign(magnitude, real) / 1e6, "zin_real_mohm": real / 1e6}
 
 
-BENCHES = {"gain": gain, "zin": zin}
+def rising_edge(time, signal, level):
+    """Time of the first upward crossing of level, or None."""
+    above = signal > level
+    hits = np.nonzero(~above[:-1] & above[1:])[0]
+    if len(hits) == 0:
+        return None
+    i = hits[0]
+    return float(time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i]))
+
+
+def code_at_end(plot, level):
+    """The trim code t4..t0 read at the end of the record."""
+    bits = [plot[f"v(t{k})"][-1] > level for k in (4, 3, 2, 1, 0)]
+    return sum(int(bit) << (4 - i) for i, bit in enumerate(bits))
+
+
+def channel(folder, frequency=40.0):
+    """Calibration time, code and range flag from the FSM, then the 40 Hz gain in run mode."""
+    plot = raw.read_plot(folder / "channel.raw")
+    time = plot.scale
+    level = 0.5 * float(np.max(plot["v(rst_n)"]))
+    released = rising_edge(time, plot["v(rst_n)"], level)
+    done = rising_edge(time, plot["v(done)"], level)
+    if released is None:
+        raise ValueError("rst_n never rises in channel.raw")
+    if done is None:
+        raise ValueError("the FSM never reached run: done never rises in channel.raw")
+    if done > time[-1] - 1.0 / frequency:
+        raise ValueError(f"run starts at {done * 1e3:.3g} ms, less than one tone period before the record ends")
+    figures = {"cal_time_ms": 1e3 * (done - released), "code": code_at_end(plot, level),
+               "range_flag": int(plot["v(range)"][-1] > level)}
+    t, (inp, inn, outp, outn) = last_period(plot, frequency, ["v(inp)", "v(inn)", "v(outp)", "v(outn)"])
+    figures["gain_db"] = sine.gain_db(t, inp - inn, outn - outp, frequency)
+    return figures
+
+
+def startup(folder, band=2e-3):
+    """Time from the start of the supply ramp until every watched node stays within band of its final value."""
+    plot = raw.read_plot(folder / "startup.raw")
+    time = plot.scale
+    names = ["v(vcm)", "v(outp)", "v(outn)", "v(xdut.vgp)", "v(xdut.vgn)", "v(xdut.cip)", "v(xdut.cin)", "v(xdut.itail)"]
+    tail = time >= time[-1] - 0.1 * (time[-1] - time[0])
+    settle = 0.0
+    for name in names:
+        signal = plot[name]
+        final = float(np.mean(signal[tail]))
+        if float(np.max(np.abs(signal[tail] - final))) > band:
+            raise ValueError(f"{name} is still moving in the last tenth of the record")
+        outside = np.nonzero(np.abs(signal - final) > band)[0]
+        if len(outside):
+            settle = max(settle, float(time[min(outside[-1] + 1, len(time) - 1)]))
+    return {"settle_us": 1e6 * settle}
+
+
+BENCHES = {"gain": gain, "zin": zin, "channel": channel, "startup": startup}
 
 
 def main(argv=None):

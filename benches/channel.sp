@@ -1,0 +1,41 @@
+* zanchop channel: from reset with the calibration FSM in d_cosim, then a 40 Hz tone
+* The tone runs from the start, through calibration (it is there in use, too).
+.include cells/zanchop.sp
+.include cells/calfsm.sp
+
+.model calfsm_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_fsm.vvp"]
+
+* supply, ramped from zero in 10 us: every transient here starts from rest
+vsup vdd 0 pwl(0 0 10u {vdd})
+iref vdd iref 100n
+
+* chopper clock 2.048 kHz and FSM clock 32.768 kHz, 10 ns edges through 1 kOhm
+vclk clksrc 0 pulse(0 {vdd} 100u 10n 10n 244.13u 488.28u)
+rclk clksrc clkch 1k
+v32k c32src 0 pulse(0 {vdd} 5u 10n 10n 15.25u 30.52u)
+r32k c32src clk32k 1k
+
+* reset released at 40 us
+vrst rstsrc 0 pwl(0 0 40u 0 40.01u {vdd})
+rrst rstsrc rst_n 1k
+
+* electrodes: 1 mVpp differential at 40 Hz, 10 kOhm each, body to vcm
+rbody vcm body 10k
+vsigp sigp body sin(0 0.25m 40 0)
+vsign sign body sin(0 -0.25m 40 0)
+relp sigp inp 10k
+reln sign inn 10k
+
+xdut inp inn outp outn vcm iref clkch cal orst chop_en strobe t4 t3 t2 t1 t0 cmp vdd 0 zanchop
+xfsm rst_n clk32k cmp cal orst chop_en strobe t4 t3 t2 t1 t0 done range vdd 0 calfsm
+
+* loads on the flags
+xdoneload doneb done vdd 0 sg13g2_buf_1
+xrangeload rangeb range vdd 0 sg13g2_buf_1
+
+.control
+save v(inp) v(inn) v(outp) v(outn) v(done) v(range) v(t4) v(t3) v(t2) v(t1) v(t0) v(cal) v(strobe) v(cmp) v(rst_n)
+tran 2u 29m 0 5u uic
+write channel.raw v(inp) v(inn) v(outp) v(outn) v(done) v(range) v(t4) v(t3) v(t2) v(t1) v(t0) v(cal) v(strobe) v(cmp) v(rst_n)
+.endc
+.end

@@ -1,0 +1,44 @@
+* zanchop supply power in run mode: choppers running, comparator idle, FSM clock gated (the FSM is not in this deck)
+.include cells/zanchop.sp
+
+* supply, ramped from zero in 10 us: every transient here starts from rest
+vsup vdd 0 pwl(0 0 10u {vdd})
+* the bench's reference current is drawn from the same rail and counted
+iref vdd iref 100n
+
+* chopper clock, 2.048 kHz, 10 ns edges through 1 kOhm
+vclk clksrc 0 pulse(0 {vdd} 100u 10n 10n 244.13u 488.28u)
+rclk clksrc clkch 1k
+
+* mode lines: a short reset, then run with the choppers on; code at mid scale
+vcal calsrc 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)
+rcal calsrc cal 1k
+vorst orstsrc 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)
+rorst orstsrc orst 1k
+ven ensrc 0 pwl(0 0 80u 0 80.01u {vdd})
+ren ensrc chop_en 1k
+rstrobe strobe 0 1k
+rt4 t4 vdd 1k
+rt3 t3 0 1k
+rt2 t2 0 1k
+rt1 t1 0 1k
+rt0 t0 0 1k
+
+* electrodes at rest, 10 kOhm each, body to vcm
+rbody vcm body 10k
+relp body inp 10k
+reln body inn 10k
+
+xdut inp inn outp outn vcm iref clkch cal orst chop_en strobe t4 t3 t2 t1 t0 cmp vdd 0 zanchop
+xcmpload cmpbuf cmp vdd 0 sg13g2_buf_1
+
+.control
+save v(vdd) vsup#branch
+tran 1u 3.05m 0 5u uic
+let psup = -v(vdd) * vsup#branch
+* four whole chopper periods after two of settling, each edge of every period inside
+meas tran pavg avg psup from=1.07656m to=3.02969m
+let p_uw = pavg * 1e6
+print p_uw
+.endc
+.end
