@@ -17,7 +17,7 @@ xcipn2 inn ci2b cip vdd sg13_lv_pmos w=1u l=0.13u
 xptail tail itail vdd vdd sg13_lv_pmos w=1u l=4u m=14
 
 * input pair in its own well tied to the source
-* 8u/1u in weak inversion: gm 21 uS at 0.7 uA; 8 um2 keeps the gate current near 1.5 pA
+* 8u/1u in weak inversion: gm about 18 uS at 0.9 uA (typ); 8 um2 keeps the gate current near 1.5 pA
 xpin1 fp vgp tail tail sg13_lv_pmos w=4u l=1u ng=2
 xpin2 fn vgn tail tail sg13_lv_pmos w=4u l=1u ng=2
 

@@ -1,8 +1,8 @@
 * zanchop trim dac
 .subckt trimdac fp fn t4 t3 t2 t1 t0 idac vdd vss
 
-* binary-weighted sources on the pmos unit line, unit 6 nA
-* 0.3u/20u is 1/16.7 of the 1u/4u unit; long L for matching at 6 nA
+* binary-weighted sources on the pmos unit line, unit about 9 nA at typ
+* 0.3u/20u on the 1u/4u unit line; long L for matching at a few nA
 * m shares one mismatch draw a bit, so the larger bits' errors read pessimistic
 xpu4 s4 idac vdd vdd sg13_lv_pmos w=0.3u l=20u m=16
 xpu3 s3 idac vdd vdd sg13_lv_pmos w=0.3u l=20u m=8

@@ -79,25 +79,73 @@ def channel(folder, frequency=40.0):
     return figures
 
 
-def startup(folder, band=2e-3):
-    """Time from the start of the supply ramp until every watched node stays within band of its final value."""
-    plot = raw.read_plot(folder / "startup.raw")
-    time = plot.scale
-    names = ["v(vcm)", "v(outp)", "v(outn)", "v(xdut.vgp)", "v(xdut.vgn)", "v(xdut.cip)", "v(xdut.cin)", "v(xdut.itail)"]
+def settle_time(time, signals, band):
+    """Last time any signal is outside band of its final value (the mean of the record's last tenth)."""
     tail = time >= time[-1] - 0.1 * (time[-1] - time[0])
     settle = 0.0
-    for name in names:
-        signal = plot[name]
+    for name, signal in signals.items():
         final = float(np.mean(signal[tail]))
         if float(np.max(np.abs(signal[tail] - final))) > band:
-            raise ValueError(f"{name} is still moving in the last tenth of the record")
+            raise ValueError(f"{name} is still moving by more than {band * 1e3:.3g} mV in the last tenth of the record")
         outside = np.nonzero(np.abs(signal - final) > band)[0]
         if len(outside):
             settle = max(settle, float(time[min(outside[-1] + 1, len(time) - 1)]))
-    return {"settle_us": 1e6 * settle}
+    return settle
 
 
-BENCHES = {"gain": gain, "zin": zin, "channel": channel, "startup": startup}
+def startup(folder):
+    """Start-up as the specification defines it: from the supply ramp, reset held, until the output
+    common mode and the OTA inputs (vgp, vgn) sit within 20 mV of their settled values.
+    Also the stricter time for every bias and signal node within 2 mV, as a design figure."""
+    plot = raw.read_plot(folder / "startup.raw")
+    time = plot.scale
+    defined = {"output common mode": 0.5 * (plot["v(outp)"] + plot["v(outn)"]),
+               "v(xdut.vgp)": plot["v(xdut.vgp)"], "v(xdut.vgn)": plot["v(xdut.vgn)"]}
+    every = {name: plot[name] for name in ["v(vcm)", "v(outp)", "v(outn)", "v(xdut.vgp)", "v(xdut.vgn)",
+                                           "v(xdut.cip)", "v(xdut.cin)", "v(xdut.itail)"]}
+    return {"settle_us": 1e6 * settle_time(time, defined, 20e-3),
+            "settle_all_2mv_us": 1e6 * settle_time(time, every, 2e-3)}
+
+
+def calreset(folder):
+    """Worst time, over the cal pulses during run, from cal rising until every chopper line has
+    reached its cal state for the rest of the pulse (CHin open; CHout, CHfb and CHpf in phase 1).
+    A line that leaves that state mid-pulse moves the time to its return; one never reached counts
+    as the whole pulse."""
+    plot = raw.read_plot(folder / "calreset.raw")
+    time = plot.scale
+    supply = float(np.max(plot["v(clkch)"]))
+    held = np.ones(len(time), dtype=bool)
+    for name in ["v(ci1b)", "v(ci2b)", "v(co1)", "v(co2b)", "v(cf1)", "v(cf2b)"]:
+        held &= plot[name] > 0.9 * supply
+    for name in ["v(ci1)", "v(ci2)", "v(co1b)", "v(co2)", "v(cf1b)", "v(cf2)"]:
+        held &= plot[name] < 0.1 * supply
+
+    cal = plot["v(cal)"] > 0.5 * supply
+    rises = np.nonzero(~cal[:-1] & cal[1:])[0] + 1
+    falls = np.nonzero(cal[:-1] & ~cal[1:])[0] + 1
+    if len(rises) == 0 or len(rises) != len(falls) or np.any(falls <= rises):
+        raise ValueError(f"calreset.raw holds {len(rises)} cal rises and {len(falls)} falls, expected whole pulses")
+    delays = []
+    for rise, fall in zip(rises, falls):
+        lost = np.nonzero(~held[rise:fall])[0]
+        settled = rise + lost[-1] + 1 if len(lost) else rise
+        delays.append(time[min(settled, fall)] - time[rise])
+    return {"pulses": len(rises), "phase1_delay_ns": 1e9 * max(delays)}
+
+
+def eoffset(folder, frequency=200.0):
+    """Channel with a DC electrode offset: differential output DC, the outputs' extremes, and the
+    gain of a small tone riding on the offset, over the last period of the tone."""
+    plot = raw.read_plot(folder / "eoffset.raw")
+    time, (inp, inn, outp, outn) = last_period(plot, frequency, ["v(inp)", "v(inn)", "v(outp)", "v(outn)"])
+    return {"dc_out_mv": 1e3 * float(np.mean(outn - outp)),
+            "out_min_v": float(min(np.min(outp), np.min(outn))),
+            "out_max_v": float(max(np.max(outp), np.max(outn))),
+            "gain_db": sine.gain_db(time, inp - inn, outn - outp, frequency)}
+
+
+BENCHES = {"gain": gain, "zin": zin, "channel": channel, "startup": startup, "calreset": calreset, "eoffset": eoffset}
 
 
 def main(argv=None):

@@ -1,0 +1,32 @@
+# zanchop build and test
+
+PYTHON ?= python3
+CONFIG = signoff/zanchop.toml
+FSM = build/rtl/cal_fsm.vvp
+
+.PHONY: all setup fsm channel test clean
+
+all: channel
+
+# install the Python packages the measurements and tests import
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+# compile the calibration FSM for d_cosim
+fsm: $(FSM)
+
+$(FSM): rtl/cal_fsm.sv rtl/clock_gate.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s cal_fsm -o $@ $^
+
+# run the whole channel at typ and print its figures
+channel: setup fsm
+	signoff sim $(CONFIG) channel --corner typ
+
+# unit tests, then the whole sign-off run
+test: setup fsm
+	$(PYTHON) -m pytest -q
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+* zanchop with a DC electrode offset: output swing and small-signal gain at 200 Hz
+* The offset passes the running choppers at full gain; eoff is the DC between the electrodes.
+.param eoff=2m
+.include cells/zanchop.sp
+
+* supply, ramped from zero in 10 us: every transient here starts from rest, not from an operating point
+vsup vdd 0 pwl(0 0 10u {vdd})
+iref vdd iref 100n
+
+* chopper clock, 2.048 kHz, 10 ns edges through 1 kOhm
+vclk clksrc 0 pulse(0 {vdd} 100u 10n 10n 244.13u 488.28u)
+rclk clksrc clkch 1k
+
+* mode lines: a short reset, then run with the choppers on; code at mid scale
+vcal calsrc 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)
+rcal calsrc cal 1k
+vorst orstsrc 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)
+rorst orstsrc orst 1k
+ven ensrc 0 pwl(0 0 80u 0 80.01u {vdd})
+ren ensrc chop_en 1k
+rstrobe strobe 0 1k
+rt4 t4 vdd 1k
+rt3 t3 0 1k
+rt2 t2 0 1k
+rt1 t1 0 1k
+rt0 t0 0 1k
+
+* electrodes: eoff DC plus 1 mVpp differential at 200 Hz from 3 ms, 10 kOhm each, body to vcm
+rbody vcm body 10k
+vsigp sigp body sin({eoff/2} 0.25m 200 3m)
+vsign sign body sin({-eoff/2} -0.25m 200 3m)
+relp sigp inp 10k
+reln sign inn 10k
+
+xdut inp inn outp outn vcm iref clkch cal orst chop_en strobe t4 t3 t2 t1 t0 cmp vdd 0 zanchop
+
+* comparator's next stage
+xcmpload cmpbuf cmp vdd 0 sg13g2_buf_1
+
+.control
+save v(inp) v(inn) v(outp) v(outn) v(vcm)
+tran 2u 8m 0 5u uic
+write eoffset.raw v(inp) v(inn) v(outp) v(outn) v(vcm)
+.endc
+.end
