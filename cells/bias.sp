@@ -24,9 +24,11 @@ xppc pcas pcas vdd vdd sg13_lv_pmos w=0.5u l=8u
 * narrow long diode: its VSG exceeds the cascode's by the load's saturation margin
 
 * mid-rail reference: five equal diodes, each in its own well, so vcm = 0.4 vdd
-xpv1 t1 t1 vdd vdd sg13_lv_pmos w=1u l=2u
-xpv2 t2 t2 t1 t1 sg13_lv_pmos w=1u l=2u
-xpv3 vcm vcm t2 t2 sg13_lv_pmos w=1u l=2u
-xpv4 t4 t4 vcm vcm sg13_lv_pmos w=1u l=2u
-xpv5 vss vss t4 t4 sg13_lv_pmos w=1u l=2u
+* 8u/0.5u: at slow_cold each diode sees only 0.22 V, deep in weak inversion, and a 1u/2u stack took
+* over 400 us to charge vcm; this one settles in about 100 us there, at about 40 nA more at typ
+xpv1 t1 t1 vdd vdd sg13_lv_pmos w=8u l=0.5u
+xpv2 t2 t2 t1 t1 sg13_lv_pmos w=8u l=0.5u
+xpv3 vcm vcm t2 t2 sg13_lv_pmos w=8u l=0.5u
+xpv4 t4 t4 vcm vcm sg13_lv_pmos w=8u l=0.5u
+xpv5 vss vss t4 t4 sg13_lv_pmos w=8u l=0.5u
 .ends bias

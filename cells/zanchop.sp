@@ -3,8 +3,9 @@
 
 * bias and vcm
 xbias iref vcm itail pcas ifold vdd vss bias
-xcvcm vcm vss cap_cmim w=40u l=40u
-* 2.4 pF on vcm: holds it against the charge the chopped inputs return through the body electrode
+xcvcm vcm vss cap_cmim w=28.2u l=28.2u
+* 1.2 pF on vcm: holds it against the charge the chopped inputs return through the body electrode,
+* small enough that the diode stack charges it within the start-up time at slow_cold
 
 * amplifier core with CHin and CHout
 xcore inp inn cip cin vgp vgn outp outn fp fn ci1 ci1b ci2 ci2b co1 co1b co2 co2b orst

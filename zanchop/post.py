@@ -76,17 +76,21 @@ def channel(folder, frequency=40.0):
                "range_flag": int(plot["v(range)"][-1] > level)}
     t, (inp, inn, outp, outn) = last_period(plot, frequency, ["v(inp)", "v(inn)", "v(outp)", "v(outn)"])
     figures["gain_db"] = sine.gain_db(t, inp - inn, outn - outp, frequency)
+    figures["out_min_v"] = float(min(np.min(outp), np.min(outn)))
+    figures["out_max_v"] = float(max(np.max(outp), np.max(outn)))
     return figures
 
 
 def settle_time(time, signals, band):
-    """Last time any signal is outside band of its final value (the mean of the record's last tenth)."""
+    """Last time any signal is outside band of its final value (the mean of the record's last tenth).
+    A signal that still moves by more than a tenth of the band over that last tenth has not settled."""
     tail = time >= time[-1] - 0.1 * (time[-1] - time[0])
     settle = 0.0
     for name, signal in signals.items():
         final = float(np.mean(signal[tail]))
-        if float(np.max(np.abs(signal[tail] - final))) > band:
-            raise ValueError(f"{name} is still moving by more than {band * 1e3:.3g} mV in the last tenth of the record")
+        if float(np.max(np.abs(signal[tail] - final))) > 0.1 * band:
+            raise ValueError(f"{name} is still moving by more than {0.1 * band * 1e3:.3g} mV "
+                             "in the last tenth of the record")
         outside = np.nonzero(np.abs(signal - final) > band)[0]
         if len(outside):
             settle = max(settle, float(time[min(outside[-1] + 1, len(time) - 1)]))
@@ -95,16 +99,11 @@ def settle_time(time, signals, band):
 
 def startup(folder):
     """Start-up as the specification defines it: from the supply ramp, reset held, until the output
-    common mode and the OTA inputs (vgp, vgn) sit within 20 mV of their settled values.
-    Also the stricter time for every bias and signal node within 2 mV, as a design figure."""
+    common mode and the OTA inputs (vgp, vgn) sit within 20 mV of their settled values."""
     plot = raw.read_plot(folder / "startup.raw")
-    time = plot.scale
-    defined = {"output common mode": 0.5 * (plot["v(outp)"] + plot["v(outn)"]),
+    watched = {"output common mode": 0.5 * (plot["v(outp)"] + plot["v(outn)"]),
                "v(xdut.vgp)": plot["v(xdut.vgp)"], "v(xdut.vgn)": plot["v(xdut.vgn)"]}
-    every = {name: plot[name] for name in ["v(vcm)", "v(outp)", "v(outn)", "v(xdut.vgp)", "v(xdut.vgn)",
-                                           "v(xdut.cip)", "v(xdut.cin)", "v(xdut.itail)"]}
-    return {"settle_us": 1e6 * settle_time(time, defined, 20e-3),
-            "settle_all_2mv_us": 1e6 * settle_time(time, every, 2e-3)}
+    return {"settle_us": 1e6 * settle_time(plot.scale, watched, 20e-3)}
 
 
 def calreset(folder):

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan for zanchop was reviewed before any circuit was drawn, by working concrete failing cases
+through it. The table keeps each finding, the fix taken into the design, and the bench or test
+that shows it handled now. A second review of the plan and the specification added the cases
+S1 to S3. Figures are from the schematic. A figure names the bench and corner that made it, and
+the sign-off run named in the README's results where it comes from CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure, status
+   * - R1
+     - A boost capacitor on the unchopped pins returns alternating charge and boosts nothing; on
+       cip/cin with CHpf straight it lowers Zin to about 13 MOhm.
+     - serious
+     - Cpf on cip/cin, driven through CHpf crossed in phase 1 by the output that moves with that
+       input.
+     - zin bench at every corner: 1454 to 1623 MOhm at typ, 1437 MOhm at slow_cold, 570 MOhm at
+       fast_hot; 28 MOhm at typ with Cpf removed (a run outside CI). Met. The planted fault
+       (CHpf straight) is not built yet and is listed.
+   * - R2
+     - The Zin budget ignored the closed loop's phase at 50 Hz.
+     - serious
+     - Cpf = Cfb from the same unit; fc of at least 300 Hz at every corner.
+     - zin bench at every corner (above); fc printed by the stability bench: FC_FIGURES.
+   * - R3
+     - A passive servo could not set a high-pass with the choppers running.
+     - serious
+     - Servo removed; Rfb sets the corner with the choppers held; an electrode's DC offset passes
+       at full gain and is stated in the datasheet.
+     - eoffset bench at typ with +2 mV: 208 mV of differential DC output, outputs 0.338 to
+       0.609 V, 200 Hz gain 37.73 dB against 37.71 dB with no offset. Met at typ; -2 mV and the
+       other corners not run. See S1 for larger offsets.
+   * - R4
+     - Calibration trapped the electrode voltage and the un-reset output at vg.
+     - serious
+     - CHin open and cip, cin, vgp, vgn at vcm during calibration; one orst cycle at the end;
+       chop_en taken on a clkch edge.
+     - channel bench, tone running through calibration: done at 1.67 ms, 40.14 dB over the last
+       40 Hz period at typ. Met at typ.
+   * - R5
+     - A trim bench closed through Rfb reads leakage, not offset.
+     - serious
+     - Open loop, inputs driven about vcm, sign of vod at zero input, offset from a .dc crossing.
+     - trim bench: code 15 at typ with no mismatch; the FSM in the channel bench picks code 15 at
+       typ. Offset row: 1.10 mV worst of 40 samples at slow_cold and 70 C. Met.
+   * - R6
+     - Pseudo-resistors were budgeted at typ only.
+     - serious
+     - Rfb of at least 1 TOhm at fast_hot for abs(V) below 50 mV.
+     - pseudores bench: 3.4 TOhm at typ, 68 TOhm at slow_cold, 38 GOhm at fast_hot (10 mV).
+       Missed at fast_hot, listed; the gain at fast_hot is still 40.41 dB.
+   * - R7
+     - The CMFB sense node was never reset, so start-up took milliseconds.
+     - serious
+     - Sense resistors shorted while orst is high.
+     - startup bench: 118.7 us at typ, 112.6 us at slow_cold, 16.8 us at fast_hot. Met.
+   * - R8
+     - The OTA input common mode had no defined source.
+     - serious
+     - vcm exported for the body electrode; pair in its own well; a common-mode-only path from vg
+       to vcm.
+     - vg - vcm and the gate current printed by the stability bench: VG_FIGURES.
+   * - R9
+     - CI time was not budgeted.
+     - serious
+     - 3 ms then one tone period, sine fits, at most 2 minutes a long run at typ.
+     - Run times at typ: gain 113 s, zin 45 s, power 9 s, startup 17 s, channel 219 s. The
+       channel bench misses the 2 minute budget and is listed.
+   * - R10
+     - The stability row would have failed on a moving high-pass corner, not on peaking.
+     - serious
+     - The figure is the peak at or above 100 Hz less the 100 Hz gain.
+     - stability bench: STAB_FIGURES.
+   * - R11
+     - A non-overlap gap in CHout left the fold nodes without a path.
+     - serious
+     - CHout make-before-break; the other choppers break-before-make with a 10 to 20 ns gap.
+     - gain bench prints the output common-mode glitch: 1.3 mV at typ, 12.6 mV at slow_cold,
+       1.2 mV at fast_hot. Met.
+   * - S1
+     - The running channel has no high-pass for an electrode's DC offset. 10 mV between the
+       electrodes saturates the output and the tone is lost.
+     - serious
+     - None yet. A DC servo (a pseudo-resistor integrator on the outputs, fed back through a
+       chopper and capacitors to vg) is the candidate; it is outside the specification's block
+       list and is not built.
+     - eoffset bench at typ with 10 mV: 693 mV of differential DC output, outputs 0.12 to 0.86 V,
+       200 Hz gain 28.8 dB against 37.7 dB. Open, listed.
+   * - S2
+     - A short reset during run could start calibration while CHout still chops, so the first
+       decision is taken in the wrong phase.
+     - serious
+     - Already in the design: cal clears clkgen's chop_en synchroniser asynchronously, which forces
+       CHout, CHfb and CHpf into phase 1 and opens CHin at once.
+     - calreset bench, row cal_forces_phase1: cal pulses at six phases of clkch, the worst time to
+       phase 1 is 30 ns at typ. Met.
+   * - S3
+     - Every binding row passes when the transistor calibration picks a wrong code, because no
+       bench compares the FSM's code with the right one on a part with real offset.
+     - serious
+     - The channel bench prints the code and the range flag; the FSM's code is compared with the
+       trim bench's at typ with no mismatch (R5). The check on a mismatch sample with at least
+       3 mV of offset is not built.
+     - Open, listed.

@@ -1,0 +1,75 @@
+# zanchop
+
+zanchop is one ECG channel for IHP SG13G2: a capacitively coupled chopper amplifier with 40 dB of
+midband gain over 0.5 to 300 Hz, whose input impedance is raised by a positive-feedback loop, and
+whose amplifier offset is trimmed once after reset by a 5-bit current DAC that a
+successive-approximation FSM sets. It runs from one 1.08 to 1.32 V rail with sg13_lv MOS over 0 to
+70 C, from a 100 nA bias current, a 32.768 kHz clock and a 2.048 kHz chopper clock.
+
+```
+              all choppers at 2.048 kHz, phase 1 shown
+ inp ─ CHin ─ cip ─┬─ Cin 10p ─ vgp ─┐   folded-cascode OTA,     ┌─ outp ─┬─ CHfb straight ─ Cfb ─┬─ vgp
+ inn ─ CHin ─ cin ─┤             vgn ─┤   PMOS pair, CHout and    ├─ outn ─┤     Rfb across Cfb ─┘
+                   │                  │   trim DAC at the fold    │        └─ CHpf crossed ─ Cpf ─ cip, cin
+                   └──── Cpf ◄────────┘   nodes, CMFB             └─ CL 43p across the outputs
+  calsw: cip, cin, vgp, vgn to vcm and outp to outn during calibration
+  comparator on outp, outn → cal_fsm (SystemVerilog) → trim code t4..t0, cal, orst, strobe, chop_en
+  clkgen: chopper phases from clkch, forced to phase 1 while cal is high
+```
+
+The gain is Cin/Cfb. The boost capacitor Cpf, equal to Cfb, returns through its own chopper the
+charge that the chopped Cin draws from the electrodes at every edge, which raises the input
+impedance from about 28 MOhm to over 1 GOhm at 50 Hz.
+
+## Results
+
+RESULTS_TABLE
+
+Every figure above is from the schematic (transistors, the kit's MIM capacitors, estimated wire and
+plate loads); no block is drawn yet. Figures not met, and parts not built yet, are listed in
+`signoff/pending`, which CI prints.
+
+## Using it
+
+You need the `signoff` command, which judges the design (`signoff help`). Only its last line
+SIGNOFF PASS signs the design off; SIGNOFF OPEN means that everything that failed is on the
+pending list. You also need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, the IHP SG13G2
+PDK under `PDK_ROOT`, GNU make and Python 3.11. The Makefile installs the Python packages in
+`requirements.txt`.
+
+| command | what it does |
+|---|---|
+| `make` | compiles the FSM and runs the whole channel at typ: calibration from reset, then the 40 Hz gain |
+| `make test` | runs the unit tests, then `signoff run signoff/zanchop.toml` over every corner |
+| `.ci/run` | installs what the build uses and runs `make test` |
+
+A single bench at one corner runs as `signoff sim signoff/zanchop.toml BENCH --corner typ`.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| inp, inn | input | electrodes |
+| outp, outn | output | differential output, outn - outp = 100 (inp - inn) |
+| vcm | output | mid-rail reference for the body electrode |
+| iref | input | 100 nA bias current into the chip |
+| clkch | input | 2.048 kHz chopper clock |
+| cal, orst, chop_en, strobe, t4..t0 | input | from the calibration FSM |
+| cmp | output | comparator decision to the FSM |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+The FSM (`rtl/cal_fsm.sv`) takes rst_n, clk32k and cmp and drives the mode lines and the code. It
+flags a code that ends at 0 or 31 on `range` and raises `done` when the channel runs.
+
+## Files
+
+| path | contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block; `zanchop.sp` is the top, `calfsm.sp` wraps the FSM for d_cosim |
+| `rtl/` | the calibration FSM and its clock gate |
+| `benches/` | ngspice decks, one a bench |
+| `zanchop/` | measurements: raw-file reader, sine fit, successive approximation, worst picker, trim bench |
+| `tests/` | unit tests of the measurements |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/design_review.rst` | the design review table |
+| `docs/notes/` | design failures met, with cause and fix |
