@@ -1,6 +1,8 @@
 * zanchop bias: vcm and the supply current at the operating point, and how fast vcm comes up
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-iref vdd iref 100n
+* the reference current comes up with the supply: an ideal 100 nA into an unpowered chip
+* would lift iref above vdd
+iref vdd iref dc 100n pwl(0 0 10u 100n)
 xdut iref vcm itail pcas ifold vdd 0 bias
 
 * the loads vcm sees in reset: its 2.4 pF capacitor and the body electrode

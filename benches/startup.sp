@@ -5,7 +5,9 @@
 .model calfsm_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_fsm.vvp"]
 
 vsup vdd 0 pwl(0 0 10u {vdd})
-iref vdd iref 100n
+* the reference current comes up with the supply: an ideal 100 nA into an unpowered chip
+* would lift iref above vdd
+iref vdd iref pwl(0 0 10u 100n)
 
 * chopper clock and FSM clock running from the start
 vclk clksrc 0 pulse(0 {vdd} 0 10n 10n 244.13u 488.28u)

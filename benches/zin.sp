@@ -3,7 +3,9 @@
 
 * supply, ramped from zero in 10 us: every transient here starts from rest
 vsup vdd 0 pwl(0 0 10u {vdd})
-iref vdd iref 100n
+* the reference current comes up with the supply: an ideal 100 nA into an unpowered chip
+* would lift iref above vdd
+iref vdd iref pwl(0 0 10u 100n)
 
 * chopper clock, 2.048 kHz, 10 ns edges through 1 kOhm
 vclk clksrc 0 pulse(0 {vdd} 100u 10n 10n 244.13u 488.28u)
