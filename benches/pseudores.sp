@@ -15,8 +15,9 @@ meas dc i_p10 find i at=10m
 meas dc i_m10 find i at=-10m
 meas dc i_p50 find i at=50m
 meas dc i_m50 find i at=-50m
-let r10_tohm = 0.01 / (0.5 * (i_p10 - i_m10)) / 1e12
-let r50_tohm = 0.05 / (0.5 * (i_p50 - i_m50)) / 1e12
-print r10_tohm r50_tohm
+let r10_gohm = 0.01 / (0.5 * (i_p10 - i_m10)) / 1e9
+let r50_gohm = 0.05 / (0.5 * (i_p50 - i_m50)) / 1e9
+let rmin_gohm = min(r10_gohm, r50_gohm)
+print r10_gohm r50_gohm rmin_gohm
 .endc
 .end

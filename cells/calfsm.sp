@@ -36,7 +36,9 @@ abridge_t0 [t0_digital] [%vd(t0_bridged vss)] output_bridge
 abridge_done [done_digital] [%vd(done_bridged vss)] output_bridge
 abridge_range [range_digital] [%vd(range_bridged vss)] output_bridge
 * high level follows the deck's supply parameter
-.model output_bridge dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
+* 20 ns edges: with 1 ns bridge edges the transient stalled at an FSM output event on one mismatch
+* sample; the buffers below give the lines their real edges
+.model output_bridge dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20n t_fall=20n)
 
 * output buffers
 * buf_2 on the three lines that fan out to many switch gates, buf_1 elsewhere

@@ -13,11 +13,11 @@ xcipp2 inp ci2b cin vdd sg13_lv_pmos w=1u l=0.13u
 xcinn2 inn ci2 cip vss sg13_lv_nmos w=1u l=0.13u
 xcipn2 inn ci2b cip vdd sg13_lv_pmos w=1u l=0.13u
 
-* tail, 1.4 uA: 14 pmos units
+* tail, 14 pmos units: 1.4 uA planned, about 1.8 uA at typ because it sits at a lower VSD than the unit diode
 xptail tail itail vdd vdd sg13_lv_pmos w=1u l=4u m=14
 
 * input pair in its own well tied to the source
-* 8u/1u in weak inversion: gm about 18 uS at 0.9 uA (typ); 8 um2 keeps the gate current near 1.5 pA
+* 4u/1u in two fingers, weak inversion: gm about 18 uS at 0.9 uA (typ); the small gate keeps the gate current near 1.3 pA
 xpin1 fp vgp tail tail sg13_lv_pmos w=4u l=1u ng=2
 xpin2 fn vgn tail tail sg13_lv_pmos w=4u l=1u ng=2
 
@@ -34,8 +34,9 @@ xnsp fp ifold vss vss sg13_lv_nmos w=2u l=8u m=9
 xnsn fn ifold vss vss sg13_lv_nmos w=2u l=8u m=9
 
 * cmfb share of the sinks, 0.2 uA each at balance
-xncp fp cmc vss vss sg13_lv_nmos w=2u l=8u m=4
-xncn fn cmc vss vss sg13_lv_nmos w=2u l=8u m=4
+* 1u/4u: a quarter of the 2u/8u gate area, so the mirror pole sits well above the cmfb loop's crossover
+xncp fp cmc vss vss sg13_lv_nmos w=1u l=4u m=4
+xncn fn cmc vss vss sg13_lv_nmos w=1u l=4u m=4
 
 * output chopper at the fold nodes: phase 1 fp to the outp branch
 * 1u/0.13u: low on resistance at 0.15 V; overlapping clocks keep a path at every edge
@@ -89,7 +90,7 @@ xpcmt cmtail itail vdd vdd sg13_lv_pmos w=1u l=4u
 * 1u/1u: small gate, small gate current into cms
 xpcm1 vss cms cmtail cmtail sg13_lv_pmos w=1u l=1u
 xpcm2 cmc vcm cmtail cmtail sg13_lv_pmos w=1u l=1u
-xncmd cmc cmc vss vss sg13_lv_nmos w=2u l=8u
+xncmd cmc cmc vss vss sg13_lv_nmos w=1u l=4u
 
 * common-mode compensation
 xccp outp vss cap_cmim w=8u l=8u

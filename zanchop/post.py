@@ -144,7 +144,44 @@ def eoffset(folder, frequency=200.0):
             "gain_db": sine.gain_db(time, inp - inn, outn - outp, frequency)}
 
 
-BENCHES = {"gain": gain, "zin": zin, "channel": channel, "startup": startup, "calreset": calreset, "eoffset": eoffset}
+def comparator(folder):
+    """Comparator decisions on a slow differential ramp: the input where they turn from 0 to 1 (the
+    offset), decisions out of order with the ramp, and outputs that change while strobe is low."""
+    plot = raw.read_plot(folder / "comparator.raw")
+    time = plot.scale
+    supply = float(np.max(plot["v(strobe)"]))
+    strobe = plot["v(strobe)"] > 0.5 * supply
+    rises = np.nonzero(~strobe[:-1] & strobe[1:])[0] + 1
+    falls = np.nonzero(strobe[:-1] & ~strobe[1:])[0] + 1
+    falls = falls[falls > rises[0]] if len(rises) else falls
+    if len(rises) < 10 or len(falls) < len(rises) - 1:
+        raise ValueError(f"comparator.raw holds {len(rises)} strobes, expected a ramp of tens")
+    vid = plot["v(inp)"] - plot["v(inn)"]
+    q = plot["v(q)"]
+
+    inputs, decisions, hold_errors = [], [], 0
+    for k, rise in enumerate(rises[:len(falls)]):
+        fall = falls[k]
+        inputs.append(float(vid[rise]))
+        decision = bool(q[fall - 1] > 0.5 * supply)
+        decisions.append(decision)
+        # q must keep the decision until the next strobe
+        end = rises[k + 1] if k + 1 < len(rises) else len(time) - 1
+        if np.any((q[fall:end] > 0.5 * supply) != decision):
+            hold_errors += 1
+    inputs = np.array(inputs)
+    decisions = np.array(decisions)
+    if decisions.all() or not decisions.any():
+        raise ValueError(f"the comparator gave {int(decisions[0])} on every strobe from "
+                         f"{inputs[0] * 1e3:.1f} to {inputs[-1] * 1e3:.1f} mV")
+    first_one = int(np.argmax(decisions))
+    offset = 0.5 * (inputs[first_one - 1] + inputs[first_one]) if first_one else inputs[0]
+    # decisions that disagree with the step at the offset
+    out_of_order = int(np.sum(decisions != (inputs > offset)))
+    return {"offset_mv": 1e3 * offset, "out_of_order": out_of_order, "hold_errors": hold_errors}
+
+
+BENCHES = {"gain": gain, "zin": zin, "channel": channel, "startup": startup, "calreset": calreset, "eoffset": eoffset, "comparator": comparator}
 
 
 def main(argv=None):

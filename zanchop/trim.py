@@ -44,6 +44,16 @@ FAILURE = re.compile(r"error|abort|no convergence|not converge|singular|too smal
                      r"|fatal|no such|unknown|cannot|can't|not found", re.IGNORECASE)
 MARK = "@@trim step done@@"
 
+WIRING = """\
+* the top cell's wiring of bias, core and trim dac (idac = itail); the capacitors, the other
+* choppers and the calibration switches carry no DC current, and the comparator's input gates
+* moved the crossing by under 0.1 uV at typ, so they are left out
+xbias iref vcm itail pcas ifold vdd 0 bias
+xcore inp inn cip cin vgp vgn outp outn fp fn ci1 ci1b ci2 ci2b co1 co1b co2 co2b orst
++ itail pcas ifold vcm vdd 0 core
+xtrim fp fn t4 t3 t2 t1 t0 itail vdd 0 trimdac
+"""
+
 DECK = """\
 * zanchop trim: core, trim dac and bias, open loop, choppers held in phase 1
 .include {header}
@@ -53,14 +63,7 @@ DECK = """\
 vsup vdd 0 {{vdd}}
 iref vdd iref 100n
 
-* the top cell's wiring of bias, core and trim dac (idac = itail); the capacitors, the other
-* choppers and the calibration switches carry no DC current, and the comparator's input gates
-* moved the crossing by under 0.1 uV at typ, so they are left out
-xbias iref vcm itail pcas ifold vdd 0 bias
-xcore inp inn cip cin vgp vgn outp outn fp fn ci1 ci1b ci2 ci2b co1 co1b co2 co2b orst
-+ itail pcas ifold vcm vdd 0 core
-xtrim fp fn t4 t3 t2 t1 t0 itail vdd 0 trimdac
-
+{wiring}
 * phase 1 as the clock generator holds it with chop_en and cal low: CHin and CHout straight
 vci1 ci1 0 {{vdd}}
 vci1b ci1b 0 0
@@ -263,6 +266,21 @@ class Trim:
         return offset
 
 
+def deck_text(header, netlist, wiring=WIRING):
+    """The bench's deck, with the blocks wired as in wiring."""
+    return DECK.format(header=header, netlist=netlist, wiring=wiring)
+
+
+def search(session, vdd, report):
+    """The calibration search on a loaded session, then the offset at the chosen code and at mid code.
+    Returns the code and the two offsets in volts, signed."""
+    trim = Trim(session, vdd, report)
+    code, trials = successive_approximation(trim.decide, bits=BITS)
+    trimmed = trim.offset(code)
+    untrimmed = trimmed if code == MID_CODE else trim.offset(MID_CODE)
+    return code, trimmed, untrimmed
+
+
 def environment(name):
     value = os.environ.get(name, "")
     if not value:
@@ -284,13 +302,10 @@ def main():
             if not path.is_file():
                 raise SimulationError(f"{path}: no such file")
         deck = folder / "trim.sp"
-        deck.write_text(DECK.format(header=header, netlist=netlist))
+        deck.write_text(deck_text(header, netlist))
         with open(folder / "trim.log", "w") as log:
             session = Session(deck, folder, log)
-            trim = Trim(session, vdd, report)
-            code, trials = successive_approximation(trim.decide, bits=BITS)
-            trimmed = trim.offset(code)
-            untrimmed = trimmed if code == MID_CODE else trim.offset(MID_CODE)
+            code, trimmed, untrimmed = search(session, vdd, report)
             session.close()
     except (SimulationError, OSError, ValueError) as error:
         if session is not None:

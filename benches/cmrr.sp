@@ -1,0 +1,55 @@
+* zanchop CMRR at 50 Hz: from reset with the calibration FSM in d_cosim, electrodes 10 and 12 kOhm
+.include cells/zanchop.sp
+.include cells/calfsm.sp
+
+.model calfsm_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_fsm.vvp"]
+
+* supply, ramped from zero in 10 us: every transient here starts from rest
+vsup vdd 0 pwl(0 0 10u {vdd})
+* the reference current comes up with the supply: an ideal 100 nA into an unpowered chip
+* would lift iref above vdd
+iref vdd iref pwl(0 0 10u 100n)
+
+* chopper clock 2.048 kHz and FSM clock 32.768 kHz, 10 ns edges through 1 kOhm
+vclk clksrc 0 pulse(0 {vdd} 100u 10n 10n 244.13u 488.28u)
+rclk clksrc clkch 1k
+v32k c32src 0 pulse(0 {vdd} 5u 10n 10n 15.25u 30.52u)
+r32k c32src clk32k 1k
+
+* reset released at 40 us
+vrst rstsrc 0 pwl(0 0 40u 0 40.01u {vdd})
+rrst rstsrc rst_n 1k
+
+* body to vcm through its own 10 kOhm electrode
+rbody vcm body 10k
+
+* mains common mode between the body and both electrodes, 100 mVpp at 50 Hz
+* The OTA's gates follow the pins' common mode almost fully, so the amplitude is one that a battery
+* patch meets and that keeps the input pair well inside its common-mode range.
+* The tones start at 2 ms, after calibration has connected the inputs (cal falls at about 1.76 ms),
+* so the input capacitors are not charged to a tone's instantaneous value when CHin closes.
+vmains mains body sin(0 50m 50 2m)
+
+* differential tone, 1 mVpp at 100 Hz: the same sample's gain, over the same 20 ms period
+vsigp sigp mains sin(0 0.25m 100 2m)
+vsign sign mains sin(0 -0.25m 100 2m)
+
+* electrodes mismatched by 20%
+relp sigp inp 10k
+reln sign inn 12k
+
+xdut inp inn outp outn vcm iref clkch cal orst chop_en strobe t4 t3 t2 t1 t0 cmp vdd 0 zanchop
+xfsm rst_n clk32k cmp cal orst chop_en strobe t4 t3 t2 t1 t0 done range vdd 0 calfsm
+
+* loads on the flags
+xdoneload doneb done vdd 0 sg13g2_buf_1
+xrangeload rangeb range vdd 0 sg13g2_buf_1
+
+* The output's differential offset builds up from the start of chopping (2.05 ms) with the closed loop's
+* 0.5 ms time constant and leaks into the 50 Hz fit: the fitted period starts 4 ms after it.
+.control
+save v(clkch) v(mains) v(body) v(sigp) v(sign) v(inp) v(inn) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn) v(done) v(range) v(t4) v(t3) v(t2) v(t1) v(t0) v(rst_n)
+tran 2u 26m 0 5u uic
+write cmrr.raw v(clkch) v(mains) v(body) v(sigp) v(sign) v(inp) v(inn) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn) v(done) v(range) v(t4) v(t3) v(t2) v(t1) v(t0) v(rst_n)
+.endc
+.end

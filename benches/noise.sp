@@ -1,0 +1,70 @@
+* zanchop input noise with the choppers held
+.include cells/zanchop.sp
+
+* supply and reference
+vsup vdd 0 {vdd}
+iref vdd iref 100n
+
+* mode lines held still: clkch, chop_en and cal low keep every chopper in phase 1; code at mid scale
+rclk clkch 0 1k
+rcal cal 0 1k
+rorst orst 0 1k
+ren chop_en 0 1k
+rstrobe strobe 0 1k
+rt4 t4 vdd 1k
+rt3 t3 0 1k
+rt2 t2 0 1k
+rt1 t1 0 1k
+rt0 t0 0 1k
+
+* electrodes, 10 kOhm each, body to vcm; differential source as the noise input
+* Noiseless for the amplifier's own figure; the second run turns them on.
+rbody vcm body 10k noisy=0
+vsign sign body 0
+vsig sigp sign dc 0 ac 1
+relp sigp inp 10k noisy=0
+reln sign inn 10k noisy=0
+
+xdut inp inn outp outn vcm iref clkch cal orst chop_en strobe t4 t3 t2 t1 t0 cmp vdd 0 zanchop
+xcmpload cmpbuf cmp vdd 0 sg13g2_buf_1
+
+* operating point: latches and the phase generator's loops set to their held state
+.nodeset v(xdut.xclk.xensync.net5)=0 v(xdut.xclk.xensync.net2)={vdd}
+.nodeset v(xdut.xclk.gap1)={vdd} v(xdut.xclk.gap2)=0 v(xdut.xclk.gapslow1)=0 v(xdut.xclk.gapslow2)={vdd}
+.nodeset v(xdut.xclk.lap1)={vdd} v(xdut.xclk.lap2)=0 v(xdut.xclk.lapslow1)=0 v(xdut.xclk.lapslow2)={vdd}
+.nodeset v(cmp)=0 v(xdut.xcmp.qb)={vdd}
+.nodeset v(vcm)={0.4*vdd} v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xdut.vgp)={0.4*vdd} v(xdut.vgn)={0.4*vdd}
+.nodeset v(xdut.cip)={0.4*vdd} v(xdut.cin)={0.4*vdd}
+* Newton crawls here for several hundred iterations: the held amplifier's DC loop runs through
+* TOhm pseudo-resistors, so the outputs are nearly undetermined at DC
+.options itl1=5000
+
+.control
+* stop on a failed operating point rather than fall back to a transient one
+optran 1 1 1 0 0 0
+save v(vdd) v(vcm) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn)
++ v(xdut.ci1) v(xdut.ci2) v(xdut.co1) v(xdut.co2) v(xdut.cf1) v(xdut.cf2) v(cmp)
+
+* operating point and the input pair's gate current
+* The kit's PMOS reports ige with the NMOS sign: positive leaves the gate into vg.
+* v(vdd), saved first, is the plot's scale, and write puts it first on its own.
+op
+let ig_pin1 = @n.xdut.xcore.xpin1.nsg13_lv_pmos[ige]
+let ig_pin2 = @n.xdut.xcore.xpin2.nsg13_lv_pmos[ige]
+write noise_op.raw v(vcm) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn) v(xdut.ci1) v(xdut.ci2) v(xdut.co1) v(xdut.co2) v(xdut.cf1) v(xdut.cf2) v(cmp) ig_pin1 ig_pin2
+
+* amplifier alone, 0.5 Hz steps across 2048 -+ 300 Hz; noise saves nothing while a save list stands
+delete all
+noise v(outn,outp) vsig lin 1201 1748 2348
+setplot noise1
+write noise_amp.raw inoise_spectrum onoise_spectrum
+
+* with the electrodes' thermal noise
+alter rbody noisy=1
+alter relp noisy=1
+alter reln noisy=1
+noise v(outn,outp) vsig lin 1201 1748 2348
+setplot noise3
+write noise_source.raw inoise_spectrum onoise_spectrum
+.endc
+.end

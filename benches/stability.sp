@@ -1,0 +1,66 @@
+* zanchop stability with the choppers held
+.include cells/zanchop.sp
+
+* supply and reference
+vsup vdd 0 {vdd}
+iref vdd iref 100n
+
+* mode lines held still: clkch, chop_en and cal low keep every chopper in phase 1; code at mid scale
+rclk clkch 0 1k
+rcal cal 0 1k
+rorst orst 0 1k
+ren chop_en 0 1k
+rstrobe strobe 0 1k
+rt4 t4 vdd 1k
+rt3 t3 0 1k
+rt2 t2 0 1k
+rt1 t1 0 1k
+rt0 t0 0 1k
+
+* electrodes, 10 kOhm each, body to vcm; differential source for the ac run
+rbody vcm body 10k
+vsign sign body 0
+vsig sigp sign dc 0 ac 1
+relp sigp inp 10k
+reln sign inn 10k
+
+xdut inp inn outp outn vcm iref clkch cal orst chop_en strobe t4 t3 t2 t1 t0 cmp vdd 0 zanchop
+xcmpload cmpbuf cmp vdd 0 sg13g2_buf_1
+
+* common-mode kick: 0.2 V up at 5 us and down at 35 us through 50 fF to each output
+* 50 fF is an eighth of the ~0.4 pF on each output, so the kick barely changes the loop it tests
+vkick kicksrc 0 pwl(0 0 5u 0 5.01u 0.2 35u 0.2 35.01u 0)
+rkick kicksrc kick 1k
+ckp outp kick 50f
+ckn outn kick 50f
+
+* operating point: latches and the phase generator's loops set to their held state
+.nodeset v(xdut.xclk.xensync.net5)=0 v(xdut.xclk.xensync.net2)={vdd}
+.nodeset v(xdut.xclk.gap1)={vdd} v(xdut.xclk.gap2)=0 v(xdut.xclk.gapslow1)=0 v(xdut.xclk.gapslow2)={vdd}
+.nodeset v(xdut.xclk.lap1)={vdd} v(xdut.xclk.lap2)=0 v(xdut.xclk.lapslow1)=0 v(xdut.xclk.lapslow2)={vdd}
+.nodeset v(cmp)=0 v(xdut.xcmp.qb)={vdd}
+.nodeset v(vcm)={0.4*vdd} v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xdut.vgp)={0.4*vdd} v(xdut.vgn)={0.4*vdd}
+.nodeset v(xdut.cip)={0.4*vdd} v(xdut.cin)={0.4*vdd}
+* Newton crawls here for several hundred iterations: the held amplifier's DC loop runs through
+* TOhm pseudo-resistors, so the outputs are nearly undetermined at DC
+.options itl1=5000
+
+.control
+* stop on a failed operating point rather than fall back to a transient one
+optran 1 1 1 0 0 0
+save v(vdd) v(vcm) v(outp) v(outn) v(sigp) v(sign) v(kick) v(xdut.vgp) v(xdut.vgn)
++ v(xdut.ci1) v(xdut.ci2) v(xdut.co1) v(xdut.co2) v(xdut.cf1) v(xdut.cf2) v(cmp)
+
+* operating point: v(vdd), saved first, is the plot's scale, and write puts it first on its own
+op
+write stability_op.raw v(vcm) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn) v(xdut.ci1) v(xdut.ci2) v(xdut.co1) v(xdut.co2) v(xdut.cf1) v(xdut.cf2) v(cmp)
+
+* differential response
+ac dec 50 0.1 1meg
+write stability_ac.raw v(outp) v(outn) v(sigp) v(sign)
+
+* common-mode kick from the operating point
+tran 10n 65u 0 10n
+write stability_tran.raw v(outp) v(outn) v(kick)
+.endc
+.end

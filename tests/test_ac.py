@@ -1,0 +1,204 @@
+"""Held-chopper measurement tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from zanchop import ac
+from zanchop.raw import Plot, RawFileError
+
+
+def decades(start, stop, per_decade=200):
+    return np.logspace(math.log10(start), math.log10(stop), int(per_decade * math.log10(stop / start)) + 1)
+
+
+def second_order_db(freq, f0, q):
+    s = 1j * freq / f0
+    return 20 * np.log10(np.abs(1.0 / (1.0 + s / q + s * s)))
+
+
+def band_pass_db(freq, low, high, gain=100.0):
+    return 20 * np.log10(np.abs(gain * (1j * freq / low) / (1 + 1j * freq / low) / (1 + 1j * freq / high)))
+
+
+def test_peaking_of_known_second_order():
+    freq = decades(1, 1e5)
+    q = 2.0
+    peak_db = 20 * math.log10(q / math.sqrt(1 - 1 / (4 * q * q)))
+    expected = peak_db - second_order_db(np.array([100.0]), 1e3, q)[0]
+    peaking, where = ac.peaking_db(freq, second_order_db(freq, 1e3, q), 100.0)
+    assert peaking == pytest.approx(expected, abs=2e-3)
+    assert where == pytest.approx(1e3 * math.sqrt(1 - 1 / (2 * q * q)), rel=0.01)
+
+
+def test_no_peaking_from_a_rising_high_pass():
+    # a 25 Hz high-pass corner lifts the gain toward 100 Hz; that is not loop peaking
+    freq = decades(0.1, 1e6)
+    peaking, where = ac.peaking_db(freq, band_pass_db(freq, 25.0, 330.0), 100.0)
+    assert peaking == 0.0 and where == 100.0
+
+
+def exact_corners(low, high, gain=100.0):
+    # |H|^2 = g^2 (x / l^2) / ((1 + x / l^2)(1 + x / h^2)) with x = f^2 peaks at x = l h; solve for 3 dB under it
+    l2, h2 = low * low, high * high
+    level = 10 ** (-0.3) * gain ** 2 * (high / low) / ((1 + high / low) * (1 + low / high))
+    roots = np.roots([level / (l2 * h2), level * (1 / l2 + 1 / h2) - gain ** 2 / l2, level])
+    return sorted(math.sqrt(root.real) for root in roots)
+
+
+@pytest.mark.parametrize("low, high", [(0.5, 330.0), (25.0, 600.0)])
+def test_corners_of_band_pass(low, high):
+    freq = decades(0.01, 1e6, 1000)
+    expected = exact_corners(low, high)
+    corners = ac.passband_corners(freq, band_pass_db(freq, low, high))
+    assert corners == pytest.approx(expected, rel=1e-3)
+    assert ac.passband_corners(freq, band_pass_db(freq, low, high) - 40.0) == pytest.approx(expected, rel=1e-3)
+
+
+def test_corner_beyond_the_sweep_fails():
+    freq = decades(1, 200)
+    with pytest.raises(ValueError, match="both sides"):
+        ac.passband_corners(freq, band_pass_db(freq, 0.5, 330.0))
+
+
+def test_level_outside_the_sweep_fails():
+    with pytest.raises(ValueError, match="outside the sweep"):
+        ac.level_at([10.0, 20.0, 30.0], [1.0, 2.0, 3.0], 40.0)
+
+
+def damped(time, settled, kick, tau, omega):
+    return settled + kick * np.exp(-time / tau) * np.cos(omega * time)
+
+
+@pytest.mark.parametrize("kick", [0.02, -0.02])
+def test_ring_of_damped_cosine(kick):
+    tau, omega = 0.5e-6, 2 * math.pi * 1.1e6
+    time = np.linspace(0, 30e-6, 300001)
+    signal = damped(time, 0.48, kick, tau, omega)
+    # first extremum past the settled value: tan(omega t) = -1 / (omega tau)
+    first = (math.pi - math.atan(1 / (omega * tau))) / omega
+    expected = 100 * math.exp(-first / tau) * abs(math.cos(omega * first))
+    percent, size = ac.ring_pct(time, signal, 0.0, 30e-6)
+    assert percent == pytest.approx(expected, rel=1e-3)
+    assert size == pytest.approx(abs(kick), rel=1e-6)
+
+
+def test_no_ring_when_overdamped():
+    time = np.linspace(0, 30e-6, 30001)
+    percent, _ = ac.ring_pct(time, 0.4 + 0.02 * np.exp(-time / 1e-6), 0.0, 30e-6)
+    assert percent == pytest.approx(0.0, abs=1e-6)
+
+
+def test_ring_still_moving_fails():
+    time = np.linspace(0, 30e-6, 30001)
+    with pytest.raises(ValueError, match="not settled"):
+        ac.ring_pct(time, 0.4 + 0.02 * np.exp(-time / 20e-6), 0.0, 30e-6)
+
+
+def test_edges_of_a_two_way_kick():
+    time = np.linspace(0, 65e-6, 6501)
+    drive = np.interp(time, [0, 5e-6, 5.01e-6, 35e-6, 35.01e-6, 65e-6], [0, 0, 0.2, 0.2, 0, 0])
+    assert ac.edges(time, drive) == pytest.approx([5.005e-6, 35.005e-6], abs=1e-12)
+
+
+def noise_sweep():
+    return 1748.0 + 0.5 * np.arange(1201)
+
+
+def test_band_of_white_noise():
+    freq = noise_sweep()
+    assert ac.band_rms(freq, np.full(freq.size, 40e-9)) == pytest.approx(40e-9 * math.sqrt(299.5), rel=1e-9)
+
+
+def test_band_skips_the_chopper_frequency():
+    freq = noise_sweep()
+    density = np.full(freq.size, 40e-9)
+    density[freq == 2048.0] = 1.0
+    assert ac.band_rms(freq, density) == pytest.approx(40e-9 * math.sqrt(299.5), rel=1e-9)
+
+
+def test_band_of_sloped_power():
+    # power a + b (f - 2048): the slope cancels between the two bands, the offset stays
+    freq = noise_sweep()
+    power = 1e-15 + 2e-18 * (freq - 2048.0)
+    assert ac.band_rms(freq, np.sqrt(power)) == pytest.approx(math.sqrt(1e-15 * 299.5), rel=1e-9)
+
+
+def test_band_outside_the_sweep_fails():
+    freq = 1800.0 + 0.5 * np.arange(1000)
+    with pytest.raises(ValueError, match="does not cover"):
+        ac.band_rms(freq, np.full(freq.size, 40e-9))
+
+
+def op_plot(**changes):
+    values = {"v(vdd)": 1.2, "v(xdut.ci1)": 1.2, "v(xdut.co1)": 1.2, "v(xdut.cf1)": 1.2,
+              "v(xdut.ci2)": 0.0, "v(xdut.co2)": 0.0, "v(xdut.cf2)": 0.0, "v(cmp)": 0.0}
+    values.update(changes)
+    names = list(values)
+    plot = Plot(title="", date="", name="Operating Point", complex=False, variables=names,
+                types=["voltage"] * len(names), points=1)
+    plot.data = {name: np.array([value]) for name, value in values.items()}
+    return plot
+
+
+def test_held_operating_point():
+    assert ac.check_held(op_plot()) == pytest.approx(1.2)
+    assert ac.check_held(op_plot(**{"v(cmp)": 1.2})) == pytest.approx(1.2)
+    # an idle latch at its balance point is printed, not judged
+    assert ac.check_held(op_plot(**{"v(cmp)": 0.59})) == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"v(xdut.ci1)": 0.0, "v(xdut.ci2)": 1.2}, "phase 1"),
+    ({"v(xdut.cf2)": 1.2}, "phase 1"),
+])
+def test_unheld_operating_point_fails(changes, message):
+    with pytest.raises(ValueError, match=message):
+        ac.check_held(op_plot(**changes))
+
+
+def test_missing_raw_files_fail(tmp_path):
+    with pytest.raises(RawFileError, match="no such raw file"):
+        ac.stability(tmp_path)
+    with pytest.raises(RawFileError, match="no such raw file"):
+        ac.noise(tmp_path)
+
+
+def write_binary(path, name, columns):
+    """A real binary raw file of one plot, as ngspice writes it."""
+    names = list(columns)
+    header = ["Title: known values", "Date: today", f"Plotname: {name}", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(columns[names[0]])}", "Variables:"]
+    header += [f"\t{index}\t{variable}\tvoltage" for index, variable in enumerate(names)]
+    table = np.column_stack([np.asarray(columns[variable], dtype=float) for variable in names])
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
+    return path
+
+
+def write_noise_bench(folder, amplifier_nv, source_nv):
+    held = {"v(vdd)": [1.2], "v(vcm)": [0.48], "v(xdut.vgp)": [0.4925], "v(xdut.ci1)": [1.2],
+            "v(xdut.co1)": [1.2], "v(xdut.cf1)": [1.2], "v(xdut.ci2)": [0.0], "v(xdut.co2)": [0.0],
+            "v(xdut.cf2)": [0.0], "v(cmp)": [0.0], "ig_pin1": [1.2e-12], "ig_pin2": [1.4e-12]}
+    write_binary(folder / "noise_op.raw", "Operating Point", held)
+    for file, density in (("noise_amp.raw", amplifier_nv), ("noise_source.raw", source_nv)):
+        write_binary(folder / file, "Noise Spectral Density Curves",
+                     {"frequency": noise_sweep(), "inoise_spectrum": np.full(1201, density * 1e-9)})
+
+
+def test_noise_figures(tmp_path):
+    write_noise_bench(tmp_path, 40.0, 50.0)
+    figures = ac.noise(tmp_path)
+    assert figures["vn_uvrms"] == pytest.approx(0.04 * math.sqrt(299.5), rel=1e-9)
+    assert figures["vn_with_electrodes_uvrms"] == pytest.approx(0.05 * math.sqrt(299.5), rel=1e-9)
+    assert figures["vn_density_nv"] == pytest.approx(40.0, rel=1e-9)
+    assert figures["ig_pa"] == pytest.approx(1.3, rel=1e-9)
+    assert figures["vg_vcm_mv"] == pytest.approx(12.5, rel=1e-9)
+
+
+def test_truncated_noise_file_fails(tmp_path):
+    write_noise_bench(tmp_path, 40.0, 50.0)
+    path = tmp_path / "noise_amp.raw"
+    path.write_bytes(path.read_bytes()[:-24])
+    with pytest.raises(RawFileError, match="truncated"):
+        ac.noise(tmp_path)

@@ -1,0 +1,236 @@
+"""Held-chopper figures: response, common-mode kick and input noise"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import raw
+
+CHOPPER_FREQUENCY = 2048.0
+
+# phase 1 held: CHin, CHout and CHfb straight, CHpf crossed
+HELD_PHASE = {"v(xdut.ci1)": 1, "v(xdut.co1)": 1, "v(xdut.cf1)": 1,
+              "v(xdut.ci2)": 0, "v(xdut.co2)": 0, "v(xdut.cf2)": 0}
+
+
+def op_value(plot, name):
+    """One value of an operating-point plot."""
+    values = np.asarray(plot[name])
+    if values.size != 1:
+        raise ValueError(f"{name} holds {values.size} points; an operating point has one")
+    value = float(np.real(values[0]))
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is {value} in the operating point")
+    return value
+
+
+def check_held(plot):
+    """Fail unless the operating point has the choppers in phase 1.
+
+    The comparator's idle SR latch may converge to its balance point: its output is returned for
+    printing, not judged, since the latch loads the outputs only through the comparator's input
+    gates, whose tail is off while strobe is low."""
+    vdd = op_value(plot, "v(vdd)")
+    if not vdd > 0:
+        raise ValueError(f"supply is {vdd} V in the operating point")
+    for name, level in HELD_PHASE.items():
+        value = op_value(plot, name)
+        if abs(value - level * vdd) > 0.1 * vdd:
+            raise ValueError(f"{name} sits at {value:.4g} V, not {'high' if level else 'low'}: "
+                             "the choppers are not held in phase 1")
+    return vdd
+
+
+def _sweep(freq, level):
+    freq = np.asarray(freq, dtype=float)
+    level = np.asarray(level, dtype=float)
+    if freq.ndim != 1 or freq.shape != level.shape:
+        raise ValueError(f"frequency and response must be 1-D of one length, got {freq.shape} and {level.shape}")
+    if freq.size < 2:
+        raise ValueError(f"a sweep needs at least 2 points, got {freq.size}")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(level))):
+        raise ValueError("the sweep holds NaN or infinite values")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequencies must be positive and rising")
+    return freq, level
+
+
+def level_at(freq, level, at):
+    """The response at one frequency, interpolated on a log frequency axis."""
+    freq, level = _sweep(freq, level)
+    if not freq[0] <= at <= freq[-1]:
+        raise ValueError(f"{at} Hz is outside the sweep, {freq[0]:.4g} to {freq[-1]:.4g} Hz")
+    return float(np.interp(math.log(at), np.log(freq), level))
+
+
+def peaking_db(freq, gain_db, start=100.0):
+    """Highest gain at or above start less the gain at start, and where it lies."""
+    freq, gain_db = _sweep(freq, gain_db)
+    base = level_at(freq, gain_db, start)
+    above = freq > start
+    peak, where = base, start
+    if np.any(above):
+        index = int(np.argmax(gain_db[above]))
+        if gain_db[above][index] > peak:
+            peak, where = float(gain_db[above][index]), float(freq[above][index])
+    return peak - base, where
+
+
+def passband_corners(freq, gain_db, drop=3.0):
+    """Low and high frequencies where the gain falls drop dB under its highest value, on a log axis."""
+    freq, gain_db = _sweep(freq, gain_db)
+    top = int(np.argmax(gain_db))
+    target = gain_db[top] - drop
+    logf = np.log(freq)
+
+    def crossing(i, j):
+        return float(math.exp(logf[i] + (target - gain_db[i]) * (logf[j] - logf[i]) / (gain_db[j] - gain_db[i])))
+
+    below = np.nonzero(gain_db[:top] < target)[0]
+    above = np.nonzero(gain_db[top:] < target)[0]
+    if len(below) == 0 or len(above) == 0:
+        raise ValueError(f"the gain does not fall {drop} dB under its peak on both sides within "
+                         f"{freq[0]:.4g} to {freq[-1]:.4g} Hz")
+    low = crossing(below[-1], below[-1] + 1)
+    high = crossing(top + above[0] - 1, top + above[0])
+    return low, high
+
+
+def edges(time, drive):
+    """Times where the drive crosses halfway between its extremes, either way."""
+    time = np.asarray(time, dtype=float)
+    drive = np.asarray(drive, dtype=float)
+    middle = 0.5 * (float(np.max(drive)) + float(np.min(drive)))
+    high = drive > middle
+    hits = np.nonzero(high[:-1] != high[1:])[0]
+    return [float(time[i] + (middle - drive[i]) * (time[i + 1] - time[i]) / (drive[i + 1] - drive[i]))
+            for i in hits]
+
+
+def ring_pct(time, signal, start, stop, tail=0.25):
+    """Overshoot past the settled value after a kick at start, as a percentage of the kick.
+
+    The settled value is the mean over the last tail of the window; the kick is the largest
+    excursion from it, and the overshoot the largest excursion to the other side after that.
+    Returns the percentage and the kick.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape:
+        raise ValueError(f"time and signal must be 1-D of one length, got {time.shape} and {signal.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise ValueError("time or signal holds NaN or infinite samples")
+    window = (time >= start) & (time <= stop)
+    settle = window & (time >= stop - tail * (stop - start))
+    if np.count_nonzero(settle) < 5 or np.count_nonzero(window) < 20:
+        raise ValueError(f"too few samples between {start:.4g} and {stop:.4g} s")
+    t, y = time[window], signal[window]
+
+    # settled value: time-weighted mean over the tail
+    ts, ys = time[settle], signal[settle]
+    settled = float(np.sum(0.5 * (ys[1:] + ys[:-1]) * np.diff(ts)) / (ts[-1] - ts[0]))
+    deviation = y - settled
+    peak = int(np.argmax(np.abs(deviation)))
+    kick = float(abs(deviation[peak]))
+    if kick == 0.0:
+        raise ValueError("the signal does not move after the kick")
+    spread = float(np.max(np.abs(ys - settled)))
+    if spread > 0.05 * kick:
+        raise ValueError(f"not settled: the last {tail:.0%} of the window still moves {spread:.3g} "
+                         f"against a kick of {kick:.3g}")
+    sign = math.copysign(1.0, deviation[peak])
+    overshoot = max(0.0, float(np.max(-sign * deviation[peak:])))
+    return 100.0 * overshoot / kick, kick
+
+
+def band_rms(freq, density, center=CHOPPER_FREQUENCY, low=0.5, high=300.0):
+    """sqrt of half the integral of density^2 over center -+ (low..high), from a density in units/rtHz."""
+    freq, density = _sweep(freq, density)
+    if not 0 < low < high:
+        raise ValueError(f"band limits must satisfy 0 < low < high, got {low} and {high}")
+    if freq[0] > center - high or freq[-1] < center + high:
+        raise ValueError(f"the sweep, {freq[0]:.6g} to {freq[-1]:.6g} Hz, does not cover "
+                         f"{center - high:.6g} to {center + high:.6g} Hz")
+    power = density ** 2
+    total = 0.0
+    for lower, upper in ((center - high, center - low), (center + low, center + high)):
+        inside = (freq > lower) & (freq < upper)
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"fewer than 2 sweep points inside {lower:.6g} to {upper:.6g} Hz")
+        f = np.concatenate([[lower], freq[inside], [upper]])
+        p = np.concatenate([[np.interp(lower, freq, power)], power[inside], [np.interp(upper, freq, power)]])
+        total += float(np.sum(0.5 * (p[1:] + p[:-1]) * np.diff(f)))
+    return math.sqrt(0.5 * total)
+
+
+def stability(folder):
+    """Differential peaking and corner from .ac, and the common-mode ring after the kicks."""
+    op = raw.read_plot(folder / "stability_op.raw")
+    check_held(op)
+    figures = {}
+
+    # differential response, outn - outp over the source
+    ac = raw.read_plot(folder / "stability_ac.raw")
+    response = (ac["v(outn)"] - ac["v(outp)"]) / (ac["v(sigp)"] - ac["v(sign)"])
+    gain_db = 20 * np.log10(np.abs(response))
+    figures["dm_peak_db"], figures["dm_peak_hz"] = peaking_db(ac.scale, gain_db, 100.0)
+    figures["fl_hz"], figures["fc_hz"] = passband_corners(ac.scale, gain_db)
+    figures["held_gain_db"] = level_at(ac.scale, gain_db, 40.0)
+    figures["vod_mv"] = 1e3 * (op_value(op, "v(outp)") - op_value(op, "v(outn)"))
+    figures["cmp_op_v"] = op_value(op, "v(cmp)")
+
+    # common-mode ring, worst of the kick's two edges
+    tran = raw.read_plot(folder / "stability_tran.raw")
+    time = tran.scale
+    kicks = edges(time, tran["v(kick)"])
+    if len(kicks) != 2:
+        raise ValueError(f"expected the kick's two edges in stability_tran.raw, found {len(kicks)}")
+    common = 0.5 * (tran["v(outp)"] + tran["v(outn)"])
+    rings = []
+    for start, following in zip(kicks, kicks[1:] + [None]):
+        # stop short of the next edge, whose first half falls before its crossing
+        stop = float(time[-1]) if following is None else following - 0.02 * (following - start)
+        rings.append(ring_pct(time, common, start, stop))
+    worst = max(rings)
+    figures["cm_ring_pct"] = worst[0]
+    figures["cm_kick_mv"] = 1e3 * worst[1]
+    return figures
+
+
+def noise(folder):
+    """Input noise over 2048 -+ (0.5..300) Hz, without and with the electrodes, and the op's vg figures."""
+    op = raw.read_plot(folder / "noise_op.raw")
+    check_held(op)
+    figures = {}
+    for name, file in (("vn_uvrms", "noise_amp.raw"), ("vn_with_electrodes_uvrms", "noise_source.raw")):
+        plot = raw.read_plot(folder / file)
+        density = np.abs(plot["inoise_spectrum"])
+        figures[name] = 1e6 * band_rms(plot.scale, density)
+        if name == "vn_uvrms":
+            figures["vn_density_nv"] = 1e9 * level_at(plot.scale, density, CHOPPER_FREQUENCY)
+
+    # gate current of the pair, leaving the gates into vg, and where it puts vg
+    figures["ig_pa"] = 1e12 * 0.5 * (op_value(op, "ig_pin1") + op_value(op, "ig_pin2"))
+    figures["vg_vcm_mv"] = 1e3 * (op_value(op, "v(xdut.vgp)") - op_value(op, "v(vcm)"))
+    return figures
+
+
+BENCHES = {"stability": stability, "noise": noise}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m zanchop.ac {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    for name, value in BENCHES[argv[0]](folder).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
