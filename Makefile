@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/zanchop.toml
 FSM = build/rtl/cal_fsm.vvp
 
-.PHONY: all setup fsm channel test clean
+.PHONY: all setup fsm channel checks test clean
 
 all: channel
 
@@ -23,9 +23,15 @@ $(FSM): rtl/cal_fsm.sv rtl/clock_gate.sv
 channel: setup fsm
 	signoff sim $(CONFIG) channel --corner typ
 
-# unit tests, then the whole sign-off run
+# design checks that no row judges: vcm and bias current, and the channel with electrode offset
+checks: setup
+	signoff sim $(CONFIG) bias --corner typ,slow_cold,fast_hot
+	signoff sim $(CONFIG) eoffset --corner typ --at eoff=-2m,0,2m,10m
+
+# unit tests, the design checks, then the whole sign-off run
 test: setup fsm
 	$(PYTHON) -m pytest -q
+	$(MAKE) checks
 	signoff run $(CONFIG)
 
 clean:

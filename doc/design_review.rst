@@ -29,15 +29,16 @@ the sign-off run named in the README's results where it comes from CI.
      - The Zin budget ignored the closed loop's phase at 50 Hz.
      - serious
      - Cpf = Cfb from the same unit; fc of at least 300 Hz at every corner.
-     - zin bench at every corner (above); fc printed by the stability bench: FC_FIGURES.
+     - zin bench at every corner (above); row fc on the stability bench: 337 Hz at typ, 427 Hz at
+       fast_hot, not measured at slow_cold (no held operating point). Listed.
    * - R3
      - A passive servo could not set a high-pass with the choppers running.
      - serious
      - Servo removed; Rfb sets the corner with the choppers held; an electrode's DC offset passes
        at full gain and is stated in the datasheet.
-     - eoffset bench at typ with +2 mV: 208 mV of differential DC output, outputs 0.338 to
-       0.609 V, 200 Hz gain 37.73 dB against 37.71 dB with no offset. Met at typ; -2 mV and the
-       other corners not run. See S1 for larger offsets.
+     - eoffset bench at typ with +2 mV (run by make checks): 208 mV of differential DC output,
+       outputs 0.338 to 0.609 V, 200 Hz gain 37.73 dB against 37.71 dB with no offset. Met at typ;
+       the other corners are not run. See S1 for larger offsets.
    * - R4
      - Calibration trapped the electrode voltage and the un-reset output at vg.
      - serious
@@ -50,7 +51,8 @@ the sign-off run named in the README's results where it comes from CI.
      - serious
      - Open loop, inputs driven about vcm, sign of vod at zero input, offset from a .dc crossing.
      - trim bench: code 15 at typ with no mismatch; the FSM in the channel bench picks code 15 at
-       typ. Offset row: 1.10 mV worst of 40 samples at slow_cold and 70 C. Met.
+       typ. Offset row: 1.10 mV worst of 40 samples at slow_cold and 70 C. Met. On mismatch
+       samples see S3.
    * - R6
      - Pseudo-resistors were budgeted at typ only.
      - serious
@@ -67,18 +69,24 @@ the sign-off run named in the README's results where it comes from CI.
      - serious
      - vcm exported for the body electrode; pair in its own well; a common-mode-only path from vg
        to vcm.
-     - vg - vcm and the gate current printed by the stability bench: VG_FIGURES.
+     - row vg_bias on the noise bench: vg - vcm 12.6 mV at typ and 1.0 mV at fast_hot, gate current
+       1.26 pA and 2.11 pA. At slow_cold no held operating point converges, and a 3 s held
+       transient (outside CI) shows vg - vcm above 105 mV and rising. Listed.
    * - R9
      - CI time was not budgeted.
      - serious
      - 3 ms then one tone period, sine fits, at most 2 minutes a long run at typ.
-     - Run times at typ: gain 113 s, zin 45 s, power 9 s, startup 17 s, channel 219 s. The
-       channel bench misses the 2 minute budget and is listed.
+     - Run times at typ with signoff sim (one bench at a time, other runs beside it): gain
+       44 to 113 s, zin 45 s, power 9 s, startup 17 s, stability 21 s, noise 12 s, channel 176 to
+       219 s, cmrr about 165 s a sample, calcheck about 30 s a sample, trim about 6 s a sample.
+       The channel and cmrr benches miss the 2 minute budget; listed.
    * - R10
      - The stability row would have failed on a moving high-pass corner, not on peaking.
      - serious
      - The figure is the peak at or above 100 Hz less the 100 Hz gain.
-     - stability bench: STAB_FIGURES.
+     - stability bench: peak 0 dB at typ and 0.05 dB at fast_hot, common-mode overshoot 3.2% and
+       7.2% after the CMFB mirror was made smaller (27.7% and 31.3% before). Not measured at
+       slow_cold. Listed.
    * - R11
      - A non-overlap gap in CHout left the fold nodes without a path.
      - serious
@@ -106,7 +114,12 @@ the sign-off run named in the README's results where it comes from CI.
      - Every binding row passes when the transistor calibration picks a wrong code, because no
        bench compares the FSM's code with the right one on a part with real offset.
      - serious
-     - The channel bench prints the code and the range flag; the FSM's code is compared with the
-       trim bench's at typ with no mismatch (R5). The check on a mismatch sample with at least
-       3 mV of offset is not built.
-     - Open, listed.
+     - The calcheck bench runs the trim search and the whole channel with the FSM on the same
+       mismatch draw, and its row cal_code requires the two codes within one. Sample 1 has about
+       5 mV of untrimmed offset; sample 2 has under 1 mV, since no seed below it gives 3 mV at
+       every corner.
+     - Row cal_code misses: codes 2 to 3 apart at typ, 1 to 3 at slow_cold. The comparator
+       decides correctly at 100 ps steps (comparator bench), but at the channel's time steps
+       gear integration damps its regeneration. The same loss ends the nominal channel at code 7
+       at fast_hot, where the trim search gives 15, and the function row misses there. Open,
+       listed.

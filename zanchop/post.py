@@ -145,8 +145,9 @@ def eoffset(folder, frequency=200.0):
 
 
 def comparator(folder):
-    """Comparator decisions on a slow differential ramp: the input where they turn from 0 to 1 (the
-    offset), decisions out of order with the ramp, and outputs that change while strobe is low."""
+    """Comparator decisions on a slow differential ramp: the input where they first turn from 0 to 1
+    (the offset, to the ramp's 1 mV step), wrong signs beyond 5 mV of input, and outputs that change
+    while strobe is low."""
     plot = raw.read_plot(folder / "comparator.raw")
     time = plot.scale
     supply = float(np.max(plot["v(strobe)"]))
@@ -176,9 +177,11 @@ def comparator(folder):
                          f"{inputs[0] * 1e3:.1f} to {inputs[-1] * 1e3:.1f} mV")
     first_one = int(np.argmax(decisions))
     offset = 0.5 * (inputs[first_one - 1] + inputs[first_one]) if first_one else inputs[0]
-    # decisions that disagree with the step at the offset
-    out_of_order = int(np.sum(decisions != (inputs > offset)))
-    return {"offset_mv": 1e3 * offset, "out_of_order": out_of_order, "hold_errors": hold_errors}
+    # wrong signs beyond the 5 mV the budget allows for the comparator's offset and memory;
+    # behind the integrating gain of the calibration that is under 0.1 mV at the channel input
+    clear = np.abs(inputs) > 5e-3
+    wrong = int(np.sum(decisions[clear] != (inputs[clear] > 0)))
+    return {"offset_mv": 1e3 * offset, "wrong_decisions": wrong, "hold_errors": hold_errors}
 
 
 BENCHES = {"gain": gain, "zin": zin, "channel": channel, "startup": startup, "calreset": calreset, "eoffset": eoffset, "comparator": comparator}

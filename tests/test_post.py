@@ -1,0 +1,92 @@
+"""Bench measurement tests on synthetic raw files"""
+
+import numpy as np
+import pytest
+
+from zanchop import post
+from zanchop.raw import RawFileError
+from test_raw import write_raw
+
+VDD = 1.2
+
+
+def transient(path, signals):
+    """Write one transient plot of named signals, time first."""
+    variables = [(name, "time" if name == "time" else "voltage", np.asarray(values, dtype=float))
+                 for name, values in signals.items()]
+    return write_raw(path, [("Transient Analysis", False, variables)], binary=True)
+
+
+def strobes(count, period=1e-6, points=100):
+    """Time and a strobe high for the second half of each period."""
+    time = np.arange(count * points) * period / points
+    strobe = np.where((time % period) >= period / 2, VDD, 0.0)
+    return time, strobe
+
+
+def comparator_record(tmp_path, offset, flip_at=None):
+    time, strobe = strobes(61)
+    vid = np.interp(time, [0, time[-1]], [-30e-3, 30e-3])
+    # decision taken at each strobe rise and held until the next one
+    q = np.zeros_like(time)
+    decision = 0.0
+    for i in range(1, len(time)):
+        if strobe[i] > 0 and strobe[i - 1] == 0:
+            decision = VDD if vid[i] > offset else 0.0
+            if flip_at is not None and abs(vid[i] - flip_at) < 0.6e-3:
+                decision = VDD - decision
+        q[i] = decision
+    return transient(tmp_path / "comparator.raw", {"time": time, "v(inp)": 0.48 + vid / 2,
+                                                   "v(inn)": 0.48 - vid / 2, "v(strobe)": strobe, "v(q)": q})
+
+
+@pytest.mark.parametrize("offset", [-4e-3, 3e-3])
+def test_comparator_offset_sign(tmp_path, offset):
+    comparator_record(tmp_path, offset)
+    figures = post.comparator(tmp_path)
+    assert figures["offset_mv"] == pytest.approx(1e3 * offset, abs=1.0)
+    assert figures["wrong_decisions"] == 0
+    assert figures["hold_errors"] == 0
+
+
+def test_comparator_wrong_sign_counted(tmp_path):
+    comparator_record(tmp_path, 0.0, flip_at=20e-3)
+    assert post.comparator(tmp_path)["wrong_decisions"] == 1
+
+
+def test_comparator_stuck_fails(tmp_path):
+    time, strobe = strobes(61)
+    transient(tmp_path / "comparator.raw", {"time": time, "v(inp)": 0.5 + 0 * time, "v(inn)": 0.46 + 0 * time,
+                                            "v(strobe)": strobe, "v(q)": VDD + 0 * time})
+    with pytest.raises(ValueError, match="on every strobe"):
+        post.comparator(tmp_path)
+
+
+def calreset_record(tmp_path, delay):
+    time = np.arange(0, 200e-6, 10e-9)
+    cal = np.where((time > 50e-6) & (time < 110e-6), VDD, 0.0)
+    held = (time > 50e-6 + delay) & (time < 110e-6)
+    high = np.where(held, VDD, 0.0)
+    low = np.where(held, 0.0, VDD)
+    signals = {"time": time, "v(cal)": cal, "v(clkch)": VDD + 0 * time}
+    for name in ["v(ci1b)", "v(ci2b)", "v(co1)", "v(co2b)", "v(cf1)", "v(cf2b)"]:
+        signals[name] = high
+    for name in ["v(ci1)", "v(ci2)", "v(co1b)", "v(co2)", "v(cf1b)", "v(cf2)"]:
+        signals[name] = low
+    return transient(tmp_path / "calreset.raw", signals)
+
+
+@pytest.mark.parametrize("delay", [30e-9, 2e-6])
+def test_calreset_delay(tmp_path, delay):
+    calreset_record(tmp_path, delay)
+    figures = post.calreset(tmp_path)
+    assert figures["pulses"] == 1
+    assert figures["phase1_delay_ns"] == pytest.approx(1e9 * delay, abs=15)
+
+
+def test_garbled_and_missing_records_fail(tmp_path):
+    with pytest.raises(RawFileError):
+        post.calreset(tmp_path)
+    (tmp_path / "comparator.raw").write_bytes(b"Title: x\nPlotname: Transient Analysis\nNo. Variables: two\n")
+    with pytest.raises(RawFileError):
+        post.comparator(tmp_path)
