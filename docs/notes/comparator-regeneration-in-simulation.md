@@ -10,9 +10,21 @@ and parks the latch at its balance point, which no real latch holds.
 The comparator bench therefore limits its step to 100 ps. The whole-channel benches cannot afford
 that over 29 ms, so their calibration decisions are not trustworthy in simulation. On two mismatch
 samples at typ the FSM's code landed 2 and 3 codes from the trim search's code (calcheck bench),
-with decisions that contradict the sign of the output at the strobe. Trapezoidal integration, a
-slower tail turn-on and MIM loads on the latch outputs were tried; none gave reliable decisions at
-the channel's time steps.
+with decisions that contradict the sign of the output at the strobe, and the nominal channel at
+fast_hot ended at code 7 where the trim search gives 15.
+
+Attempts, each on the comparator bench at the channel's time steps (runs outside CI):
+
+1. Trapezoidal integration: mostly right, but wrong decisions between -43 and +47 mV, since the
+   trapezoidal rule turns an unstable mode into a growing oscillation of either sign.
+2. A slower tail turn-on (weak long pull-down on the tail gate, or on the strobe complement): no
+   better, the decisions changed during the strobe.
+3. MIM loads of 15 to 230 fF on the latch outputs, to slow the regeneration: right at some sizes
+   and corners and wrong at others, with no trend.
+4. Step guides in the bench: chains of XSPICE buffers and bridges forcing breakpoints every 100 ps
+   for 6 ns or 40 ns after each strobe edge, and a lossy 5 GHz tank rung by each edge: still wrong.
+
+Only a time step held at 100 ps over the whole record gave reliable decisions.
 
 Status: open, listed. A fix needs the transient to take short steps around the five strobe edges
 only, or a comparator whose decision does not rest on fast regeneration.
