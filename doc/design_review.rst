@@ -77,9 +77,9 @@ the sign-off run named in the README's results where it comes from CI.
      - serious
      - 3 ms then one tone period, sine fits, at most 2 minutes a long run at typ.
      - Run times at typ with signoff sim (one bench at a time, other runs beside it): gain
-       44 to 113 s, zin 45 s, power 9 s, startup 17 s, stability 21 s, noise 12 s, channel 176 to
-       219 s, cmrr about 165 s a sample, calcheck about 30 s a sample, trim about 6 s a sample.
-       The channel and cmrr benches miss the 2 minute budget; listed.
+       122 s, zin 98 s, power 9 s, startup 17 s, stability 21 s, noise 12 s, channel 634 s,
+       calcheck about 40 s a sample, trim about 6 s a sample. The channel, gain and cmrr benches
+       miss the 2 minute budget; listed.
    * - R10
      - The stability row would have failed on a moving high-pass corner, not on peaking.
      - serious

@@ -1,14 +1,22 @@
-# Transient runs too slow at the kit's suggested tolerances
+# Transient run time and robustness
 
 With `reltol=1e-4` and `abstol=1e-15`, the 28 ms gain transient ran several minutes at typ, over
-the 2 minutes a long run may take in CI. The time goes to the PSP device evaluations,
-about 4.6 Newton iterations a time point, not to the XSPICE FSM.
+the 2 minutes a long run may take in CI. The time goes to the PSP device evaluations, about 4.6
+Newton iterations a time point, not to the XSPICE FSM. A first relaxed set, `reltol=1e-3
+abstol=1e-12 trtol=20`, matched the tight one within 0.1% of the output amplitude on an 8 ms
+stretch of the gain bench and ran 3.7 times faster.
 
-Fix: the project's simulator options are `method=gear reltol=1e-3 abstol=1e-12 gmin=1e-15
-trtol=20`. On an 8 ms stretch of the gain bench they matched `reltol=1e-4 abstol=1e-15` within
-0.1% of the output amplitude and ran 3.7 times faster. The gain bench now takes 1 min 53 s at typ.
+XSPICE devices make ngspice drop trtol to 1 in any deck that holds them, which made the whole
+channel take 621 s at typ. The control variable `xtrtol` keeps the project's trtol there.
+
+The relaxed set then stopped benches at random with "Timestep too small": during the supply ramp,
+where the time step grew past a microsecond while the bias turned on, and at chopper edges. Three
+changes made every bench at typ run through: a corner every 0.5 us in the supply and reference
+ramps, `trtol=10` in place of 20, and `chgtol=1e-16`. The options are now `method=gear
+reltol=1e-3 abstol=1e-12 gmin=1e-15 trtol=10 chgtol=1e-16`, with `xtrtol=10`. The gain bench
+takes about 2 minutes at typ with other runs beside it (40.08 dB).
 
 The input impedance is the one figure that sits close to the tolerances, because the electrode
-current it measures is a few picoamperes. The zin bench at typ gave 1623 MOhm with the project's
-options and 1454 MOhm with `reltol=1e-4 abstol=1e-15 vntol=1e-8` (a run outside CI), so the
+current it measures is a few picoamperes. The zin bench at typ gave 1623 MOhm with the first
+relaxed set and 1454 MOhm with `reltol=1e-4 abstol=1e-15 vntol=1e-8` (a run outside CI), so the
 figure carries about 12% of numerical uncertainty, far from the specification's 100 MOhm limit.
