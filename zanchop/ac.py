@@ -1,13 +1,11 @@
 """Held-chopper figures: response, common-mode kick and input noise"""
 
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from . import raw
+from . import post, raw
 
 CHOPPER_FREQUENCY = 2048.0
 
@@ -222,14 +220,7 @@ BENCHES = {"stability": stability, "noise": noise}
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m zanchop.ac {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    for name, value in BENCHES[argv[0]](folder).items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run(BENCHES, "zanchop.ac", argv)
 
 
 if __name__ == "__main__":

@@ -38,7 +38,7 @@ from pathlib import Path
 import numpy as np
 
 from . import raw, trim
-from .post import rising_edge
+from .post import calibration
 
 TOP_CELL = "cells/zanchop.sp"
 CHANNEL_BENCH = "benches/channel.sp"
@@ -249,13 +249,10 @@ def decisions(time, strobe, cmp, vod, code, level):
 def channel_figures(plot, report):
     """cal_time_ms and the FSM's code from the channel record; the decisions go to report."""
     time = plot.scale
-    level = 0.5 * float(np.max(plot["v(rst_n)"]))
-    released = rising_edge(time, plot["v(rst_n)"], level)
-    done = rising_edge(time, plot["v(done)"], level)
-    if released is None:
-        raise SimulationError(f"rst_n never rises in {RAW}")
-    if done is None:
-        raise SimulationError(f"the FSM never reached run: done never rises in the {time[-1] * 1e3:.3g} ms of {RAW}")
+    try:
+        level, released, done = calibration(plot, RAW)
+    except ValueError as error:
+        raise SimulationError(str(error)) from None
     if done > time[-1] - HOLD:
         raise SimulationError(f"done rises at {done * 1e3:.4g} ms, less than {HOLD * 1e3:.3g} ms "
                               "before the record ends")

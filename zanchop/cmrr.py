@@ -1,14 +1,13 @@
 """Common-mode rejection at 50 Hz"""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import raw
-from .post import code_at_end, last_period, rising_edge
+from .post import calibration, code_at_end, last_period, run
 
 COMMON_FREQUENCY = 50.0
 # The differential tone shares the 20 ms period. The closed-loop gain there is about 0.3 dB below the
@@ -118,13 +117,7 @@ def cmrr(folder, period_frequency=COMMON_FREQUENCY):
     """CMRR over the last whole 50 Hz period, which must start after the FSM has finished calibrating."""
     plot = raw.read_plot(Path(folder) / "cmrr.raw")
     time = plot.scale
-    level = 0.5 * float(np.max(plot["v(rst_n)"]))
-    released = rising_edge(time, plot["v(rst_n)"], level)
-    done = rising_edge(time, plot["v(done)"], level)
-    if released is None:
-        raise ValueError("rst_n never rises in cmrr.raw")
-    if done is None:
-        raise ValueError("the FSM never reached run: done never rises in cmrr.raw")
+    level, released, done = calibration(plot, "cmrr.raw")
 
     # chopper period, from the clock's rising edges in run
     clock = plot["v(clkch)"]
@@ -158,10 +151,7 @@ def cmrr(folder, period_frequency=COMMON_FREQUENCY):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    for name, value in cmrr(folder).items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run({"cmrr": cmrr}, "zanchop.cmrr", ["cmrr"])
 
 
 if __name__ == "__main__":

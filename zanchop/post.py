@@ -59,17 +59,24 @@ def code_at_end(plot, level):
     return sum(int(bit) << (4 - i) for i, bit in enumerate(bits))
 
 
-def channel(folder, frequency=40.0):
-    """Calibration time, code and range flag from the FSM, then the 40 Hz gain in run mode."""
-    plot = raw.read_plot(folder / "channel.raw")
+def calibration(plot, record):
+    """Logic level, reset release and the time done rises, from a record with the FSM in it."""
     time = plot.scale
     level = 0.5 * float(np.max(plot["v(rst_n)"]))
     released = rising_edge(time, plot["v(rst_n)"], level)
     done = rising_edge(time, plot["v(done)"], level)
     if released is None:
-        raise ValueError("rst_n never rises in channel.raw")
+        raise ValueError(f"rst_n never rises in {record}")
     if done is None:
-        raise ValueError("the FSM never reached run: done never rises in channel.raw")
+        raise ValueError(f"the FSM never reached run: done never rises in {record}")
+    return level, released, done
+
+
+def channel(folder, frequency=40.0):
+    """Calibration time, code and range flag from the FSM, then the 40 Hz gain in run mode."""
+    plot = raw.read_plot(folder / "channel.raw")
+    time = plot.scale
+    level, released, done = calibration(plot, "channel.raw")
     if done > time[-1] - 1.0 / frequency:
         raise ValueError(f"run starts at {done * 1e3:.3g} ms, less than one tone period before the record ends")
     figures = {"cal_time_ms": 1e3 * (done - released), "code": code_at_end(plot, level),
@@ -187,15 +194,20 @@ def comparator(folder):
 BENCHES = {"gain": gain, "zin": zin, "channel": channel, "startup": startup, "calreset": calreset, "eoffset": eoffset, "comparator": comparator}
 
 
-def main(argv=None):
+def run(benches, module, argv=None):
+    """Print the figures of the bench named on the command line, read from $SIGNOFF_DIR."""
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m zanchop.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: python3 -m {module} {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    for name, value in BENCHES[argv[0]](folder).items():
+    for name, value in benches[argv[0]](folder).items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return run(BENCHES, "zanchop.post", argv)
 
 
 if __name__ == "__main__":
