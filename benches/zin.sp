@@ -6,11 +6,11 @@
 vsup vdd 0 pwl(0 0 0.5u {0.05*vdd} 1u {0.1*vdd} 1.5u {0.15*vdd} 2u {0.2*vdd} 2.5u {0.25*vdd} 3u {0.3*vdd}
 + 3.5u {0.35*vdd} 4u {0.4*vdd} 4.5u {0.45*vdd} 5u {0.5*vdd} 5.5u {0.55*vdd} 6u {0.6*vdd} 6.5u {0.65*vdd}
 + 7u {0.7*vdd} 7.5u {0.75*vdd} 8u {0.8*vdd} 8.5u {0.85*vdd} 9u {0.9*vdd} 9.5u {0.95*vdd} 10u {vdd})
-* the reference current comes up with the supply: an ideal 100 nA into an unpowered chip
-* would lift iref above vdd
-iref vdd iref pwl(0 0 0.5u {0.05*100n} 1u {0.1*100n} 1.5u {0.15*100n} 2u {0.2*100n} 2.5u {0.25*100n} 3u {0.3*100n}
-+ 3.5u {0.35*100n} 4u {0.4*100n} 4.5u {0.45*100n} 5u {0.5*100n} 5.5u {0.55*100n} 6u {0.6*100n} 6.5u {0.65*100n}
-+ 7u {0.7*100n} 7.5u {0.75*100n} 8u {0.8*100n} 8.5u {0.85*100n} 9u {0.9*100n} 9.5u {0.95*100n} 10u {100n})
+* the reference: 100 nA from a source with 100 MOhm of output resistance, brought up with the
+* supply; an ideal current source would lift iref above vdd in the ramp, and its node stalled
+* the transient at chopper edges
+vref refsrc 0 pwl(0 0 10u 10)
+rref refsrc iref 97.7meg
 
 * chopper clock, 2.048 kHz, 10 ns edges through 1 kOhm
 vclk clksrc 0 pulse(0 {vdd} 100u 10n 10n 244.13u 488.28u)

@@ -34,13 +34,14 @@ plate loads); no block is drawn yet. Figures not met, and parts not built yet, a
 You need the `signoff` command, which judges the design (`signoff help`). Only its last line
 SIGNOFF PASS signs the design off; SIGNOFF OPEN means that everything that failed is on the
 pending list. You also need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, the IHP SG13G2
-PDK under `PDK_ROOT`, GNU make and Python 3.11. The Makefile installs the Python packages in
-`requirements.txt`.
+PDK under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME` with Yosys and OpenROAD, GNU make and
+Python 3.11. The Makefile installs the Python packages in `requirements.txt`, and `.ci/run` installs
+make from Debian and checks that the rest is on the machine.
 
 | command | what it does |
 |---|---|
 | `make` | compiles the FSM and runs the whole channel at typ: calibration from reset, then the 40 Hz gain |
-| `make test` | runs the unit tests, then `signoff run signoff/zanchop.toml` over every corner |
+| `make test` | runs the unit tests, the design checks that no row judges (`make checks`), then `signoff run signoff/zanchop.toml` over every corner |
 | `.ci/run` | installs what the build uses and runs `make test` |
 
 A single bench at one corner runs as `signoff sim signoff/zanchop.toml BENCH --corner typ`.
@@ -66,9 +67,10 @@ flags a code that ends at 0 or 31 on `range` and raises `done` when the channel 
 | path | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `zanchop.sp` is the top, `calfsm.sp` wraps the FSM for d_cosim |
-| `rtl/` | the calibration FSM and its clock gate |
+| `rtl/` | the calibration FSM, its clock gate and its reset test |
 | `benches/` | ngspice decks, one a bench |
-| `zanchop/` | measurements: raw-file reader, sine fit, successive approximation, worst picker, trim bench |
+| `zanchop/` | measurements (raw-file reader, sine fit, successive approximation, worst picker) and the command benches (trim search, calibration-code check, FSM reset test, FSM flow) |
+| `flow/` | the FSM's stock OpenROAD flow configuration, constraints and timing script |
 | `tests/` | unit tests of the measurements |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/design_review.rst` | the design review table |

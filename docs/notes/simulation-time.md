@@ -10,11 +10,13 @@ XSPICE devices make ngspice drop trtol to 1 in any deck that holds them, which m
 channel take 621 s at typ. The control variable `xtrtol` keeps the project's trtol there.
 
 The relaxed set then stopped benches at random with "Timestep too small": during the supply ramp,
-where the time step grew past a microsecond while the bias turned on, and at chopper edges. Three
-changes made every bench at typ run through: a corner every 0.5 us in the supply and reference
-ramps, `trtol=10` in place of 20, and `chgtol=1e-16`. The options are now `method=gear
-reltol=1e-3 abstol=1e-12 gmin=1e-15 trtol=10 chgtol=1e-16`, with `xtrtol=10`. The gain bench
-takes about 2 minutes at typ with other runs beside it (40.08 dB).
+where the time step grew past a microsecond while the bias turned on, and at chopper edges. A
+corner every 0.5 us in the supply and reference ramps cured the ramp. At the edges, `trtol=10` and
+`chgtol=1e-16` passed every bench at typ but a whole sign-off run still lost the gain, zin and
+channel benches at slow_cold and the reset-phase bench at typ. `reltol=1e-4`, as the kit's notes
+advise, with `trtol=10` passed each of those decks (runs outside CI), at about 1.4 to 2 times the
+time. The options are now `method=gear reltol=1e-4 abstol=1e-12 gmin=1e-15 trtol=10`, with
+`xtrtol=10`. The CMRR bench, a stretch row with 30 long runs, keeps `trtol=20` and `xtrtol=20`.
 
 The input impedance is the one figure that sits close to the tolerances, because the electrode
 current it measures is a few picoamperes. The zin bench at typ gave 1623 MOhm with the first
