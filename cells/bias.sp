@@ -3,10 +3,6 @@
 
 * reference diode, 100 nA from the bench
 xnref iref iref vss vss sg13_lv_nmos w=1u l=4u
-* 1 pF on the reference line
-* The switching of the choppers kicks the mirror gates through their overlap capacitance; with only
-* gate capacitance on iref the line jumps, and the transient stalls there at chopper edges.
-xcref iref vss cap_cmim w=25.8u l=25.8u
 * long L: matching and output resistance of every mirror below
 
 * pmos gate line

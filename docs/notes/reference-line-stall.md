@@ -1,10 +1,13 @@
 # Transient stalls on the reference line
 
-The eoffset bench stopped with "Timestep too small ... trouble with node iref" at a chopper edge,
-and the same deck at a tighter reltol stopped during the supply ramp. The reference line carried
-only the mirror gates and the bench's ideal 100 nA source, so each switching edge, coupled through
-the mirrors' overlap capacitance, moved it sharply and Newton's iterations failed there.
+The benches stopped at random with "Timestep too small ... trouble with node iref", during the
+supply ramp and at chopper edges, at different corners for different option sets. The reference
+line carried only the mirror gates and the bench's ideal 100 nA source.
 
-Fix: a 1 pF MIM capacitor on the reference line in `bias`. The same deck then runs through, and
-it filters the reference as well. With the project's trtol=20 relaxed to 7, the deck also ran
-through without the capacitor, so the option set alone was not the cause.
+A 1 pF MIM capacitor on the reference line was tried first and made it worse: the kit's cap_cmim
+has a 55 mOhm series resistor, whose internal node beside the high-impedance reference line left
+the transient still stalling there (eoffset bench at typ with +2 mV). With the capacitor removed,
+or replaced by an ideal one, the same deck ran through (runs outside CI).
+
+Fix: no capacitor on the reference line, and the benches feed iref through an output resistance
+(see the note on the reference current), with a corner every 0.5 us in the supply ramp.
