@@ -28,6 +28,9 @@ xlco2 mid mid co2ya co2yb co1 co1b co2 co2b vdd 0 chopper
 xlfb mid mid fbya fbyb cf1 cf1b cf2 cf2b vdd 0 chopper
 xlpf mid mid pfya pfyb cf2 cf2b cf1 cf1b vdd 0 chopper
 
+* ngspice's default trtol: at the project's 10 the transient stalled on clkch at slow_cold
+.option trtol=7
+
 .control
 save v(cal) v(clkch) v(ci1) v(ci1b) v(ci2) v(ci2b) v(co1) v(co1b) v(co2) v(co2b) v(cf1) v(cf1b) v(cf2) v(cf2b)
 tran 20n 3.92m 0 1u uic

@@ -35,9 +35,12 @@ xcmpload cmpbuf cmp vdd 0 sg13g2_buf_1
 .nodeset v(cmp)=0 v(xdut.xcmp.qb)={vdd}
 .nodeset v(vcm)={0.4*vdd} v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xdut.vgp)={0.4*vdd} v(xdut.vgn)={0.4*vdd}
 .nodeset v(xdut.cip)={0.4*vdd} v(xdut.cin)={0.4*vdd}
-* Newton crawls here for several hundred iterations: the held amplifier's DC loop runs through
+* Newton crawls here for thousands of iterations: the held amplifier's DC loop runs through
 * TOhm pseudo-resistors, so the outputs are nearly undetermined at DC
-.options itl1=5000
+.options itl1=30000
+* operating points converge at ngspice's default reltol of 1e-3; the project's 1e-4, there for the
+* long transients, left them without a converged point
+.options reltol=1e-3
 
 .control
 * stop on a failed operating point rather than fall back to a transient one

@@ -109,7 +109,7 @@ the sign-off run named in the README's results where it comes from CI.
      - Already in the design: cal clears clkgen's chop_en synchroniser asynchronously, which forces
        CHout, CHfb and CHpf into phase 1 and opens CHin at once.
      - calreset bench, row cal_forces_phase1: cal pulses at six phases of clkch, the worst time to
-       phase 1 is 30 ns at typ. Met.
+       phase 1 is 29 ns at typ, 42 ns at slow_cold and 20 ns at fast_hot. Met.
    * - S3
      - Every binding row passes when the transistor calibration picks a wrong code, because no
        bench compares the FSM's code with the right one on a part with real offset.
@@ -118,8 +118,7 @@ the sign-off run named in the README's results where it comes from CI.
        mismatch draw, and its row cal_code requires the two codes within one. Sample 1 has about
        5 mV of untrimmed offset; sample 2 has under 1 mV, since no seed below it gives 3 mV at
        every corner.
-     - Row cal_code misses: codes 2 to 3 apart at typ, 1 to 3 at slow_cold. The comparator
-       decides correctly at 100 ps steps (comparator bench), but at the channel's time steps
-       gear integration damps its regeneration. The same loss ends the nominal channel at code 7
-       at fast_hot, where the trim search gives 15, and the function row misses there. Open,
-       listed.
+     - Row cal_code met: the codes are equal on every sample at every corner with the project's
+       reltol of 1e-4. At reltol 1e-3 they were 1 to 3 apart and the nominal channel ended at
+       code 7 at fast_hot, because gear integration at long steps damps the comparator's
+       regeneration (comparator bench, which holds its step at 100 ps). Fixed.

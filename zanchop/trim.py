@@ -84,6 +84,10 @@ egn vgn vcm din 0 -0.5
 einp inp vcm din 0 0.5
 einn inn vcm din 0 -0.5
 
+* operating points and sweeps at ngspice's default reltol of 1e-3: the project's 1e-4, there for
+* the long transients, left some sweeps without a converged operating point
+.options reltol=1e-3
+
 * trim code, set by the search
 vt4 t4 0 0
 vt3 t3 0 0

@@ -8,10 +8,10 @@ nanosecond. Gear integration with steps much longer than that damps the regenera
 and parks the latch at its balance point, which no real latch holds.
 
 The comparator bench therefore limits its step to 100 ps. The whole-channel benches cannot afford
-that over 29 ms, so their calibration decisions are not trustworthy in simulation. On two mismatch
-samples at typ the FSM's code landed 2 and 3 codes from the trim search's code (calcheck bench),
-with decisions that contradict the sign of the output at the strobe, and the nominal channel at
-fast_hot ended at code 7 where the trim search gives 15.
+that over 29 ms. With `reltol=1e-3` their calibration decisions were not trustworthy: on two
+mismatch samples at typ the FSM's code landed 2 and 3 codes from the trim search's code (calcheck
+bench), with decisions that contradict the sign of the output at the strobe, and the nominal
+channel at fast_hot ended at code 7 where the trim search gives 15.
 
 Attempts, each on the comparator bench at the channel's time steps (runs outside CI):
 
@@ -24,7 +24,9 @@ Attempts, each on the comparator bench at the channel's time steps (runs outside
 4. Step guides in the bench: chains of XSPICE buffers and bridges forcing breakpoints every 100 ps
    for 6 ns or 40 ns after each strobe edge, and a lossy 5 GHz tank rung by each edge: still wrong.
 
-Only a time step held at 100 ps over the whole record gave reliable decisions.
+Only a time step held at 100 ps over the whole record gave reliable decisions on the comparator
+bench.
 
-Status: open, listed. A fix needs the transient to take short steps around the five strobe edges
-only, or a comparator whose decision does not rest on fast regeneration.
+Fix: `reltol=1e-4`, adopted for the robustness of the long transients, also keeps the channel's
+steps short enough at the strobes. In the sign-off run the FSM's code equals the trim search's code
+on every calcheck sample at every corner, and the function row holds at every corner.
