@@ -22,48 +22,52 @@ the sign-off run named in the README's results where it comes from CI.
      - serious
      - Cpf on cip/cin, driven through CHpf crossed in phase 1 by the output that moves with that
        input.
-     - zin bench at every corner: 1454 to 1623 MOhm at typ, 1437 MOhm at slow_cold, 570 MOhm at
-       fast_hot; 28 MOhm at typ with Cpf removed (a run outside CI). Met. The planted fault
+     - zin bench at every corner: 1473 MOhm at typ, 1326 MOhm at slow_cold, 548 MOhm at fast_hot
+       (sign-off run); 28 MOhm at typ with Cpf removed (a run outside CI). Met. The planted fault
        (CHpf straight) is not built yet and is listed.
    * - R2
      - The Zin budget ignored the closed loop's phase at 50 Hz.
      - serious
      - Cpf = Cfb from the same unit; fc of at least 300 Hz at every corner.
-     - zin bench at every corner (above); row fc on the stability bench: 337 Hz at typ, 427 Hz at
+     - zin bench at every corner (above); row fc on the stability bench: 333 Hz at typ, 427 Hz at
        fast_hot, not measured at slow_cold (no held operating point). Listed.
    * - R3
      - A passive servo could not set a high-pass with the choppers running.
      - serious
      - Servo removed; Rfb sets the corner with the choppers held; an electrode's DC offset passes
-       at full gain and is stated in the datasheet.
-     - eoffset bench at typ with +2 mV (run by make checks): 208 mV of differential DC output,
-       outputs 0.338 to 0.609 V, 200 Hz gain 37.73 dB against 37.71 dB with no offset. Met at typ;
-       the other corners are not run. See S1 for larger offsets.
+       at full gain, to be stated in the datasheet (not written yet).
+     - eoffset bench at typ (run by make checks in CI): +2 mV gives 207 mV of differential DC
+       output and -2 mV gives -204 mV, outputs within 0.333 to 0.611 V, 200 Hz gain 37.73 and
+       37.66 dB against 37.71 dB with no offset. Met at typ; the other corners are not run. See
+       S1 for larger offsets.
    * - R4
      - Calibration trapped the electrode voltage and the un-reset output at vg.
      - serious
      - CHin open and cip, cin, vgp, vgn at vcm during calibration; one orst cycle at the end;
        chop_en taken on a clkch edge.
-     - channel bench, tone running through calibration: done at 1.67 ms, 40.14 dB over the last
-       40 Hz period at typ. Met at typ.
+     - channel bench, tone running through calibration: done at 1.67 ms, then 40.14 dB at typ,
+       40.34 dB at slow_cold and 39.98 dB at fast_hot over the last 40 Hz period (sign-off run).
+       Met.
    * - R5
      - A trim bench closed through Rfb reads leakage, not offset.
      - serious
      - Open loop, inputs driven about vcm, sign of vod at zero input, offset from a .dc crossing.
      - trim bench: code 15 at typ with no mismatch; the FSM in the channel bench picks code 15 at
-       typ. Offset row: 1.10 mV worst of 40 samples at slow_cold and 70 C. Met. On mismatch
+       typ. Offset row: 1.30 mV worst of 40 samples at slow_cold and 70 C. Met. On mismatch
        samples see S3.
    * - R6
      - Pseudo-resistors were budgeted at typ only.
      - serious
      - Rfb of at least 1 TOhm at fast_hot for abs(V) below 50 mV.
-     - pseudores bench: 3.4 TOhm at typ, 68 TOhm at slow_cold, 38 GOhm at fast_hot (10 mV).
-       Missed at fast_hot, listed; the gain at fast_hot is still 40.41 dB.
+     - row rfb on the pseudores bench: 3.6 TOhm at typ, 125 TOhm at slow_cold, 38 GOhm at
+       fast_hot (sign-off run). Missed at fast_hot, listed; the gain at fast_hot is 39.56 dB, 0.06 dB
+       above its limit.
    * - R7
      - The CMFB sense node was never reset, so start-up took milliseconds.
      - serious
      - Sense resistors shorted while orst is high.
-     - startup bench: 118.7 us at typ, 112.6 us at slow_cold, 16.8 us at fast_hot. Met.
+     - startup bench: 15.0 us at typ, 114.3 us at slow_cold, 12.3 us at fast_hot (sign-off run),
+       after the vcm stack was made stronger. Met.
    * - R8
      - The OTA input common mode had no defined source.
      - serious
@@ -84,15 +88,15 @@ the sign-off run named in the README's results where it comes from CI.
      - The stability row would have failed on a moving high-pass corner, not on peaking.
      - serious
      - The figure is the peak at or above 100 Hz less the 100 Hz gain.
-     - stability bench: peak 0 dB at typ and 0.05 dB at fast_hot, common-mode overshoot 3.2% and
+     - stability bench: peak 0 dB at typ and 0.05 dB at fast_hot, common-mode overshoot 3.4% and
        7.2% after the CMFB mirror was made smaller (27.7% and 31.3% before). Not measured at
        slow_cold. Listed.
    * - R11
      - A non-overlap gap in CHout left the fold nodes without a path.
      - serious
      - CHout make-before-break; the other choppers break-before-make with a 10 to 20 ns gap.
-     - gain bench prints the output common-mode glitch: 1.3 mV at typ, 12.6 mV at slow_cold,
-       1.2 mV at fast_hot. Met.
+     - gain bench prints the output common-mode glitch: 2.8 mV at typ, 11.0 mV at slow_cold,
+       2.8 mV at fast_hot (sign-off run). Met.
    * - S1
      - The running channel has no high-pass for an electrode's DC offset. 10 mV between the
        electrodes saturates the output and the tone is lost.
@@ -100,7 +104,7 @@ the sign-off run named in the README's results where it comes from CI.
      - None yet. A DC servo (a pseudo-resistor integrator on the outputs, fed back through a
        chopper and capacitors to vg) is the candidate; it is outside the specification's block
        list and is not built.
-     - eoffset bench at typ with 10 mV: 693 mV of differential DC output, outputs 0.12 to 0.86 V,
+     - eoffset bench at typ with 10 mV: 690 mV of differential DC output, outputs 0.12 to 0.87 V,
        200 Hz gain 28.8 dB against 37.7 dB. Open, listed.
    * - S2
      - A short reset during run could start calibration while CHout still chops, so the first

@@ -18,12 +18,47 @@ successive-approximation FSM sets. It runs from one 1.08 to 1.32 V rail with sg1
 ```
 
 The gain is Cin/Cfb. The boost capacitor Cpf, equal to Cfb, returns through its own chopper the
-charge that the chopped Cin draws from the electrodes at every edge, which raises the input
-impedance from about 28 MOhm to over 1 GOhm at 50 Hz.
+charge that the chopped Cin draws from the electrodes at every edge. At typ this raises the input
+impedance at 50 Hz from 28 MOhm (a zin run with Cpf removed, outside CI) to about 1.5 GOhm.
 
 ## Results
 
-RESULTS_TABLE
+The figures below are from the sign-off run that `make test` makes (`signoff run
+signoff/zanchop.toml`, commit 5cbcc6d, 2026-12-23), all on the schematic. A blank means that the
+row's bench gave no figure at that corner in that run, or that the row is stated at fewer corners.
+
+| row | limit | typ | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| gain (gain bench) | 39.5 to 40.5 dB | 40.09 | 40.05 | 39.56 | met |
+| noise (noise bench, an estimate from .noise) | at most 3 uVrms | 6.75 | | 7.47 | missed, no operating point at slow_cold |
+| zin (zin bench) | at least 100 MOhm | 1473 | 1326 | 548 | met |
+| offset (trim bench, 40 samples, 0 and 70 C) | at most 1.5 mV | | 0.004 to 1.305 | | met |
+| cal_time (channel bench) | at most 3 ms | 1.674 | 1.674 | 1.674 | met |
+| power (power bench) | at most 6.5 uW | 4.21 | | | met |
+| function_typ, function (channel bench) | 39.5 to 40.5 dB | 40.14 | 40.34 | 39.98 | met |
+| stability_dm (stability bench) | at most 1 dB | 0 | | 0.05 | no operating point at slow_cold |
+| stability_cm (stability bench) | at most 20 % | 3.4 | | 7.2 | no operating point at slow_cold |
+| startup (startup bench) | at most 200 us | 15.0 | 114.3 | 12.3 | met |
+| cmrr, stretch (cmrr bench, 10 samples) | at least 80 dB | 83.5 to 106.6 | | | 8 samples measured, 2 stopped |
+| model_gain, thd, fsm_bench | | | | | not built (no model yet) |
+| fsm_reset (Icarus) | 0 unknown outputs | 0 | | | met |
+| fsm_setup, fsm_hold (stock flow, slow and fast, 5% derate) | at least 0 ns | 15258, 0.128 | | | met |
+| fsm_route (stock flow) | 0 violations | 0 | | | met |
+
+The project adds rows that guard fixes from the design review:
+
+| row | limit | typ | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| rfb (pseudores bench) | at least 1000 GOhm | 3573 | 124800 | 38.4 | missed at fast_hot |
+| fc (stability bench) | at least 300 Hz | 333 | | 427 | no operating point at slow_cold |
+| vg_bias (noise bench) | at most 30 mV | 12.6 | | 1.0 | no operating point at slow_cold |
+| cal_forces_phase1 (calreset bench) | at most 1000 ns | 28.8 | 42.4 | 20.1 | met |
+| cal_code (calcheck bench, 2 samples) | at most 1 code | 0 | 0 | 0 | met |
+| comparator_sign, comparator_hold (comparator bench) | 0 | 0 | 0 | 0 | met |
+
+The noise, stability, fc and vg_bias figures at typ and fast_hot are read from the same run's
+logs of those benches, since the sign-off table drops a row's figures when one of its corners gives
+none. The gain at fast_hot sits 0.06 dB above its lower limit.
 
 Every figure above is from the schematic (transistors, the kit's MIM capacitors, estimated wire and
 plate loads); no block is drawn yet. Figures not met, and parts not built yet, are listed in

@@ -7,7 +7,7 @@ changes by two units, not one. The unit is also about 9 nA at typ, not 6 nA, whi
 gm is about 18 uS at 0.9 uA a device, below the 21 uS planned.
 
 A sign-only search leaves up to one step of residual, plus the major-carry step, which reached
-1.45 mV on the worst sample. The offset row still holds with 0.4 mV of margin: 1.10 mV worst over
+1.45 mV on the worst sample. The offset row still holds with 0.2 mV of margin: 1.30 mV worst over
 40 samples at slow_cold and 70 C (trim bench, slow_cold, 40 samples, schematic).
 
 Status: open as a margin item. Either a half-unit source on fp while cal is low, which centres the
