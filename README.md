@@ -1,6 +1,6 @@
 # zanchop
 
-zanchop is one ECG channel for IHP SG13G2: a capacitively coupled chopper amplifier with 40 dB of
+zanchop is one ECG channel for IHP SG13G2: a capacitively coupled chopper amplifier built for 40 dB of
 midband gain over 0.5 to 300 Hz, whose input impedance is raised by a positive-feedback loop, and
 whose amplifier offset is trimmed once after reset by a 5-bit current DAC that a
 successive-approximation FSM sets. It runs from one 1.08 to 1.32 V rail with sg13_lv MOS over 0 to
