@@ -38,7 +38,7 @@ from pathlib import Path
 import numpy as np
 
 from . import raw, trim
-from .post import calibration
+from .post import calibration, codes, transitions
 
 TOP_CELL = "cells/zanchop.sp"
 CHANNEL_BENCH = "benches/channel.sp"
@@ -54,7 +54,6 @@ RAW = "calcheck.raw"
 # use: signoff's netlist holds the kit cells of the listed leaf cells alone
 STANDARD_CELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_CELLS = "kitcells.spice"
-CODE_LINES = ["v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)"]
 
 # devices whose mismatch sets the offset, by their path in the top cell: the bias's reference, the
 # input pair, the fold sinks, the cmfb sinks, the output sources and every trim dac source, up to
@@ -221,20 +220,10 @@ def code_error(code_channel, code_trim):
     return abs(int(code_channel) - int(code_trim))
 
 
-def codes(plot, level):
-    """The code on t4..t0 at every sample, top bit first."""
-    code = np.zeros(len(plot.scale), dtype=int)
-    for name in CODE_LINES:
-        code = 2 * code + (np.asarray(plot[name]) > level).astype(int)
-    return code
-
-
 def decisions(time, strobe, cmp, vod, code, level):
     """The FSM's decisions: for each strobe pulse, the trial code on t4..t0 and outp - outn as the
     strobe rises, and the comparator's output as the strobe falls (the FSM samples cmp on that edge)."""
-    high = np.asarray(strobe) > level
-    rises = np.nonzero(~high[:-1] & high[1:])[0] + 1
-    falls = np.nonzero(high[:-1] & ~high[1:])[0] + 1
+    rises, falls = transitions(np.asarray(strobe) > level)
     found = []
     for rise in rises:
         later = falls[falls > rise]

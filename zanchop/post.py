@@ -53,10 +53,24 @@ def rising_edge(time, signal, level):
     return float(time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i]))
 
 
+def transitions(high):
+    """Sample indices where a logic record turns high, and where it turns low."""
+    rises = np.nonzero(~high[:-1] & high[1:])[0] + 1
+    falls = np.nonzero(high[:-1] & ~high[1:])[0] + 1
+    return rises, falls
+
+
+def codes(plot, level):
+    """The trim code on t4..t0 at every sample, top bit first."""
+    code = np.zeros(len(plot.scale), dtype=int)
+    for name in ["v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)"]:
+        code = 2 * code + (np.asarray(plot[name]) > level).astype(int)
+    return code
+
+
 def code_at_end(plot, level):
     """The trim code t4..t0 read at the end of the record."""
-    bits = [plot[f"v(t{k})"][-1] > level for k in (4, 3, 2, 1, 0)]
-    return sum(int(bit) << (4 - i) for i, bit in enumerate(bits))
+    return int(codes(plot, level)[-1])
 
 
 def calibration(plot, record):
@@ -127,9 +141,7 @@ def calreset(folder):
     for name in ["v(ci1)", "v(ci2)", "v(co1b)", "v(co2)", "v(cf1b)", "v(cf2)"]:
         held &= plot[name] < 0.1 * supply
 
-    cal = plot["v(cal)"] > 0.5 * supply
-    rises = np.nonzero(~cal[:-1] & cal[1:])[0] + 1
-    falls = np.nonzero(cal[:-1] & ~cal[1:])[0] + 1
+    rises, falls = transitions(plot["v(cal)"] > 0.5 * supply)
     if len(rises) == 0 or len(rises) != len(falls) or np.any(falls <= rises):
         raise ValueError(f"calreset.raw holds {len(rises)} cal rises and {len(falls)} falls, expected whole pulses")
     delays = []
@@ -158,9 +170,7 @@ def comparator(folder):
     plot = raw.read_plot(folder / "comparator.raw")
     time = plot.scale
     supply = float(np.max(plot["v(strobe)"]))
-    strobe = plot["v(strobe)"] > 0.5 * supply
-    rises = np.nonzero(~strobe[:-1] & strobe[1:])[0] + 1
-    falls = np.nonzero(strobe[:-1] & ~strobe[1:])[0] + 1
+    rises, falls = transitions(plot["v(strobe)"] > 0.5 * supply)
     falls = falls[falls > rises[0]] if len(rises) else falls
     if len(rises) < 10 or len(falls) < len(rises) - 1:
         raise ValueError(f"comparator.raw holds {len(rises)} strobes, expected a ramp of tens")
