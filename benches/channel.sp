@@ -33,7 +33,7 @@ vsign sign body sin(0 -0.25m 40 0)
 relp sigp inp 10k
 reln sign inn 10k
 
-xdut inp inn outp outn vcm iref clkch cal orst chop_en strobe t4 t3 t2 t1 t0 cmp vdd 0 zanchop
+xdut inp inn outp outn vcm iref clkch cal orst cal chop_en strobe t4 t3 t2 t1 t0 cmp vdd 0 zanchop
 xfsm rst_n clk32k cmp cal orst chop_en strobe t4 t3 t2 t1 t0 done range vdd 0 calfsm
 
 * loads on the flags

@@ -43,7 +43,7 @@ vsign sign mains sin(0 -0.25m 100 2m)
 relp sigp inp 10k
 reln sign inn 12k
 
-xdut inp inn outp outn vcm iref clkch cal orst chop_en strobe t4 t3 t2 t1 t0 cmp vdd 0 zanchop
+xdut inp inn outp outn vcm iref clkch cal orst cal chop_en strobe t4 t3 t2 t1 t0 cmp vdd 0 zanchop
 xfsm rst_n clk32k cmp cal orst chop_en strobe t4 t3 t2 t1 t0 done range vdd 0 calfsm
 
 * loads on the flags

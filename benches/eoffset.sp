@@ -39,7 +39,7 @@ vsign sign body sin({-eoff/2} -0.25m 200 3m)
 relp sigp inp 10k
 reln sign inn 10k
 
-xdut inp inn outp outn vcm iref clkch cal orst chop_en strobe t4 t3 t2 t1 t0 cmp vdd 0 zanchop
+xdut inp inn outp outn vcm iref clkch cal orst cal chop_en strobe t4 t3 t2 t1 t0 cmp vdd 0 zanchop
 
 * comparator's next stage
 xcmpload cmpbuf cmp vdd 0 sg13g2_buf_1

@@ -36,7 +36,7 @@ rbody vcm body 10k
 relp body inp 10k
 reln body inn 10k
 
-xdut inp inn outp outn vcm iref clkch cal orst chop_en strobe t4 t3 t2 t1 t0 cmp vdd 0 zanchop
+xdut inp inn outp outn vcm iref clkch cal orst cal chop_en strobe t4 t3 t2 t1 t0 cmp vdd 0 zanchop
 xcmpload cmpbuf cmp vdd 0 sg13g2_buf_1
 
 .control

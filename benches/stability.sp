@@ -9,6 +9,8 @@ iref vdd iref 100n
 rclk clkch 0 1k
 rcal cal 0 1k
 rorst orst 0 1k
+* servo held in reset: with CHhp held, Chp closes no DC loop and its integrator would rail
+rsrst srst vdd 1k
 ren chop_en 0 1k
 rstrobe strobe 0 1k
 rt4 t4 vdd 1k
@@ -24,7 +26,7 @@ vsig sigp sign dc 0 ac 1
 relp sigp inp 10k
 reln sign inn 10k
 
-xdut inp inn outp outn vcm iref clkch cal orst chop_en strobe t4 t3 t2 t1 t0 cmp vdd 0 zanchop
+xdut inp inn outp outn vcm iref clkch cal orst srst chop_en strobe t4 t3 t2 t1 t0 cmp vdd 0 zanchop
 xcmpload cmpbuf cmp vdd 0 sg13g2_buf_1
 
 * common-mode kick: 0.2 V up at 5 us and down at 35 us through 50 fF to each output

@@ -1,5 +1,5 @@
 * zanchop channel
-.subckt zanchop inp inn outp outn vcm iref clkch cal orst chop_en strobe t4 t3 t2 t1 t0 cmp vdd vss
+.subckt zanchop inp inn outp outn vcm iref clkch cal orst srst chop_en strobe t4 t3 t2 t1 t0 cmp vdd vss
 
 * bias and vcm
 xbias iref vcm itail pcas ifold vdd vss bias
