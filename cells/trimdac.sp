@@ -1,14 +1,48 @@
 * zanchop trim dac
 .subckt trimdac fp fn t4 t3 t2 t1 t0 idac vdd vss
 
-* binary-weighted sources on the pmos unit line, unit about 9 nA at typ
-* 0.3u/20u on the 1u/4u unit line; long L for matching at a few nA
-* m shares one mismatch draw a bit, so the larger bits' errors read pessimistic
-xpu4 s4 idac vdd vdd sg13_lv_pmos w=0.3u l=20u m=16
-xpu3 s3 idac vdd vdd sg13_lv_pmos w=0.3u l=20u m=8
-xpu2 s2 idac vdd vdd sg13_lv_pmos w=0.3u l=20u m=4
-xpu1 s1 idac vdd vdd sg13_lv_pmos w=0.3u l=20u m=2
-xpu0 s0 idac vdd vdd sg13_lv_pmos w=0.3u l=20u
+* unit sources on the pmos unit line, about 4.5 nA at typ
+* 0.3u/40u on the 1u/4u unit line: a code step moves two units, half a millivolt at the input
+* every unit its own instance, so that each draws its own mismatch
+* bit 4, 16 units
+xpu4_1 s4 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu4_2 s4 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu4_3 s4 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu4_4 s4 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu4_5 s4 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu4_6 s4 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu4_7 s4 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu4_8 s4 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu4_9 s4 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu4_10 s4 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu4_11 s4 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu4_12 s4 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu4_13 s4 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu4_14 s4 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu4_15 s4 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu4_16 s4 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+* bit 3, 8 units
+xpu3_1 s3 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu3_2 s3 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu3_3 s3 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu3_4 s3 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu3_5 s3 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu3_6 s3 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu3_7 s3 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu3_8 s3 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+* bit 2, 4 units
+xpu2_1 s2 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu2_2 s2 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu2_3 s2 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu2_4 s2 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+* bit 1, 2 units
+xpu1_1 s1 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+xpu1_2 s1 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+* bit 0, 1 unit
+xpu0_1 s0 idac vdd vdd sg13_lv_pmos w=0.3u l=40u
+
+* fixed unit to fn, half a code step: mid code steers 16 units each way, an exact zero
+xpuz fn idac vdd vdd sg13_lv_pmos w=0.3u l=40u
 
 * code complements
 xinv4 t4b t4 vdd vss sg13g2_inv_1
