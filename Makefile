@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/zanchop.toml
 FSM = build/rtl/cal_fsm.vvp
 
-.PHONY: all setup fsm channel checks test clean
+.PHONY: all setup fsm channel checks test long crossings clean
 
 all: channel
 
@@ -33,6 +33,14 @@ test: setup fsm
 	$(PYTHON) -m pytest -q
 	$(MAKE) checks
 	signoff run $(CONFIG)
+
+# outside CI: the gain bench's circuit for 250 ms at typ, recorded in docs/long-run.md
+long: setup
+	$(PYTHON) -m zanchop.outside long
+
+# outside CI: each block's shortest bench at the crossing corners, recorded in docs/crossings.md
+crossings: setup fsm
+	$(PYTHON) -m zanchop.outside crossings
 
 clean:
 	rm -rf build

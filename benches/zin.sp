@@ -11,6 +11,9 @@ vsup vdd 0 pwl(0 0 0.5u {0.05*vdd} 1u {0.1*vdd} 1.5u {0.15*vdd} 2u {0.2*vdd} 2.5
 * the transient at chopper edges
 vref refsrc 0 pwl(0 0 10u 10)
 rref refsrc iref 97.7meg
+* the reference pin's pad and wire, 1 pF: without it the line, loaded only by mirror gates, stalled
+* transients at chopper edges with "Timestep too small"
+cref iref 0 1p
 
 * chopper clock, 2.048 kHz, 10 ns edges through 1 kOhm
 vclk clksrc 0 pulse(0 {vdd} 100u 10n 10n 244.13u 488.28u)
@@ -30,12 +33,23 @@ rt2 t2 0 1k
 rt1 t1 0 1k
 rt0 t0 0 1k
 
-* electrodes: 4 mVpp differential at 50 Hz from 3 ms, 10 kOhm each, body to vcm
+* electrodes: 4 mVpp differential at 50 Hz from 3 ms, rel each (10 kOhm, then 4 MOhm), body to vcm
+.param rel=10k
 rbody vcm body 10k
 vsigp sigp body sin(0 1m 50 3m)
 vsign sign body sin(0 -1m 50 3m)
-relp sigp inp 10k
-reln sign inn 10k
+vip sigp elp 0
+vin sign eln 0
+relp elp inp {rel}
+reln eln inn {rel}
+
+* charge meters: each pin's current integrated on 1 pF, 1 mV a femtocoulomb
+* The current is a train of charge packets at the chopper edges; its integral, taken by the
+* simulator with the circuit's own steps, is the quantity that stays far above the tolerances.
+fqp 0 qp vip 1
+cqp qp 0 1p
+fqn 0 qn vin 1
+cqn qn 0 1p
 
 xdut inp inn outp outn vcm iref clkch cal orst cal chop_en strobe t4 t3 t2 t1 t0 cmp vdd 0 zanchop
 
@@ -43,8 +57,16 @@ xdut inp inn outp outn vcm iref clkch cal orst cal chop_en strobe t4 t3 t2 t1 t0
 xcmpload cmpbuf cmp vdd 0 sg13g2_buf_1
 
 .control
-save v(inp) v(inn) v(sigp) v(sign)
+save v(inp) v(inn) v(sigp) v(sign) v(qp) v(qn)
 tran 2u 23m 0 5u uic
-write zin.raw v(inp) v(inn) v(sigp) v(sign)
+write zin.raw v(inp) v(inn) v(sigp) v(sign) v(qp) v(qn)
+
+* division: 4 MOhm electrodes drop about 5% of the tone, far above the tolerances, and still let
+* each Cin settle within a chopper half period (40 us against 244 us)
+alterparam rel=4meg
+reset
+save v(inp) v(inn) v(sigp) v(sign) v(qp) v(qn)
+tran 2u 23m 0 5u uic
+write zin_division.raw v(inp) v(inn) v(sigp) v(sign) v(qp) v(qn)
 .endc
 .end

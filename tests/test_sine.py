@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from zanchop.sine import fit, gain_db, impedance
+from zanchop.sine import fit, gain_db, impedance, impedance_from_charge
 
 FREQUENCY = 40.0
 
@@ -55,6 +55,39 @@ def test_impedance():
     real, magnitude = impedance(time, voltage, current, FREQUENCY)
     assert magnitude == pytest.approx(200e6, rel=1e-6)
     assert real == pytest.approx(200e6 * math.cos(math.radians(30.0)), rel=1e-6)
+
+
+def charge_staircase(time, current_amplitude, packets_per_second=4096.0, drift=0.0):
+    # the charge a chopped input draws: packets at every edge, the integral of the tone between them
+    omega = 2 * math.pi * FREQUENCY
+    edges = np.floor(time * packets_per_second) / packets_per_second
+    return current_amplitude / omega * (1 - np.cos(omega * edges)) + drift * time
+
+
+def test_impedance_from_charge():
+    time = uneven_time()
+    charge = charge_staircase(time, 1e-12, drift=1e-13)
+    voltage = tone(time, 1e-12 * 150e6, offset=0.5)
+    real, magnitude = impedance_from_charge(time, voltage, charge, FREQUENCY)
+    # the staircase lags the tone by half a packet: a few degrees at 40 Hz
+    assert magnitude == pytest.approx(150e6, rel=0.01)
+    assert real == pytest.approx(150e6, rel=0.01)
+
+
+def test_impedance_from_charge_catches_a_factor_of_two_and_a_sign():
+    time = uneven_time()
+    voltage = tone(time, 1e-12 * 150e6)
+    _, single = impedance_from_charge(time, voltage, charge_staircase(time, 1e-12), FREQUENCY)
+    _, double = impedance_from_charge(time, voltage, charge_staircase(time, 2e-12), FREQUENCY)
+    assert single / double == pytest.approx(2.0, rel=1e-3)
+    negative, _ = impedance_from_charge(time, voltage, -charge_staircase(time, 1e-12), FREQUENCY)
+    assert negative < 0
+
+
+def test_impedance_from_charge_without_tone_raises():
+    time = uneven_time()
+    with pytest.raises(ValueError, match="no component"):
+        impedance_from_charge(time, tone(time, 1e-3), np.zeros_like(time), FREQUENCY)
 
 
 def test_short_record_raises():

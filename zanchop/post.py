@@ -33,14 +33,37 @@ def gain(folder, frequency=40.0):
     return figures
 
 
-def zin(folder, frequency=50.0, electrode=10e3):
-    """Differential input impedance at the tone from the pin voltage and the electrode current."""
-    plot = raw.read_plot(folder / "zin.raw")
-    names = ["v(inp)", "v(inn)", "v(sigp)", "v(sign)"]
-    time, (inp, inn, sigp, sign) = last_period(plot, frequency, names)
-    current = 0.5 * ((sigp - inp) - (sign - inn)) / electrode
-    real, magnitude = sine.impedance(time, inp - inn, current, frequency)
-    return {"zin_mohm": math.copysign(magnitude, real) / 1e6, "zin_real_mohm": real / 1e6}
+METER_FARAD = 1e-12
+
+
+def signed_mohm(real, magnitude):
+    """An impedance in MOhm, its magnitude carrying the sign of its real part."""
+    return math.copysign(magnitude, real) / 1e6
+
+
+def zin(folder, frequency=50.0, electrodes=(10e3, 4e6)):
+    """Differential input impedance at the tone, by two methods.
+
+    charge: the pins' voltage over the current that the bench's charge meters integrate, with the
+    specification's 10 kOhm electrodes. division: the pins' voltage over the drop across 4 MOhm
+    electrodes, which divide the source by about 5%. The row takes the lower of the two; the drop
+    across 10 kOhm, tens of nanovolts, is printed for comparison only."""
+    figures = {}
+    for name, electrode in zip(["zin.raw", "zin_division.raw"], electrodes):
+        plot = raw.read_plot(folder / name)
+        names = ["v(inp)", "v(inn)", "v(sigp)", "v(sign)", "v(qp)", "v(qn)"]
+        time, (inp, inn, sigp, sign, qp, qn) = last_period(plot, frequency, names)
+        drop = 0.5 * ((sigp - inp) - (sign - inn)) / electrode
+        charge = 0.5 * (qp - qn) * METER_FARAD
+        if name == "zin.raw":
+            figures["zin_charge_mohm"] = signed_mohm(*sine.impedance_from_charge(time, inp - inn, charge, frequency))
+            figures["zin_drop_10k_mohm"] = signed_mohm(*sine.impedance(time, inp - inn, drop, frequency))
+        else:
+            figures["zin_division_mohm"] = signed_mohm(*sine.impedance(time, inp - inn, drop, frequency))
+            figures["zin_division_charge_mohm"] = signed_mohm(
+                *sine.impedance_from_charge(time, inp - inn, charge, frequency))
+    figures["zin_mohm"] = min(figures["zin_charge_mohm"], figures["zin_division_mohm"])
+    return figures
 
 
 def rising_edge(time, signal, level):

@@ -62,6 +62,13 @@ def impedance(t, v, i, frequency):
     return float(ratio.real), float(abs(ratio))
 
 
+def impedance_from_charge(t, v, q, frequency):
+    """Real part and magnitude of V/I at the tone, where q is the charge that has flowed into the
+    port: I = j omega Q at the tone, and a drift of q (a DC current) goes into the fit's slope."""
+    ratio = _ratio(t, v, q, frequency, "charge") / (2j * math.pi * frequency)
+    return float(ratio.real), float(abs(ratio))
+
+
 def _ratio(t, numerator, denominator, frequency, what):
     below = fit(t, denominator, frequency).phasor
     if below == 0:
