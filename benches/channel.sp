@@ -22,7 +22,9 @@ cref iref 0 1p
 * chopper clock 2.048 kHz and FSM clock 32.768 kHz, 10 ns edges through 1 kOhm
 vclk clksrc 0 pulse(0 {vdd} 100u 10n 10n 244.13u 488.28u)
 rclk clksrc clkch 1k
-v32k c32src 0 pulse(0 {vdd} 5u 10n 10n 15.25u 30.52u)
+* the host runs the 32.768 kHz clock for 98 cycles (3 ms), past the calibration's 56; the FSM has
+* gated it inside by then, and its edges at the input buffer had cost most of the run time
+v32k c32src 0 pulse(0 {vdd} 5u 10n 10n 15.25u 30.52u 98)
 r32k c32src clk32k 1k
 
 * reset released at 40 us

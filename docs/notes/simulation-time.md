@@ -22,3 +22,15 @@ The input impedance is the one figure that sits close to the tolerances, because
 current it measures is a few picoamperes. The zin bench at typ gave 1623 MOhm with the first
 relaxed set and 1454 MOhm with `reltol=1e-4 abstol=1e-15 vntol=1e-8` (a run outside CI), so the
 figure carries about 12% of numerical uncertainty, far from the specification's 100 MOhm limit.
+
+## The whole-channel bench
+
+The channel bench took 12 min at typ where the gain bench takes about 2 min for a similar span.
+Its raw file held 80,600 time points against some 20,000 for the gain bench: after the
+calibration, about 2,800 points a millisecond went to the 32.768 kHz clock's 10 ns edges at the
+FSM's input buffer and bridge (65 edges a millisecond), while the FSM had already gated its clock
+inside. The bench's host now runs the 32.768 kHz clock for 98 cycles (3 ms, against the
+calibration's 56) and then holds it low, as a host may once calibration is done. The channel
+bench at typ then took 4 min 7 s and gave the same figures to the last digit printed (40.1714 dB,
+code 16, 1.67413 ms; `signoff sim signoff/zanchop.toml channel --corner typ`, before and after).
+The CMRR bench, which calibrates each sample with the FSM, takes the same clock.
