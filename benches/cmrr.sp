@@ -57,11 +57,8 @@ xrangeload rangeb range vdd 0 sg13g2_buf_1
 
 * The output's differential offset builds up from the start of chopping (2.05 ms) with the closed loop's
 * 0.5 ms time constant and leaks into the 50 Hz fit: the fitted period starts 4 ms after it.
-* the looser step control of the first option set, for this stretch row's 30 long transients
-.option trtol=20
 
 .control
-set xtrtol=20
 save v(clkch) v(mains) v(body) v(sigp) v(sign) v(inp) v(inn) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn) v(done) v(range) v(t4) v(t3) v(t2) v(t1) v(t0) v(rst_n)
 tran 2u 26m 0 5u uic
 write cmrr.raw v(clkch) v(mains) v(body) v(sigp) v(sign) v(inp) v(inn) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn) v(done) v(range) v(t4) v(t3) v(t2) v(t1) v(t0) v(rst_n)

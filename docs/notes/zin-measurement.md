@@ -20,3 +20,9 @@ The drop across 10 kOhm is still printed, for comparison only.
 First figures, before the core and vg-path redesign (zin bench at typ, scratch runs of the deck
 outside CI): division 1673 MOhm and charge 1373 MOhm with 4 MOhm electrodes; the run with
 10 kOhm electrodes stopped at a chopper edge (see the note on the reference line stall).
+
+With the step control at trtol=7 (zin bench at typ, slow_cold and fast_hot, `signoff sim
+signoff/zanchop.toml zin`, same design): charge 1384, 1396 and 530 MOhm; division 1609, 1500 and
+556 MOhm; the charge meters with 4 MOhm electrodes 1372, 1383 and 527 MOhm; the drop across
+10 kOhm 1463, 1336 and 548 MOhm. The four agree within 15% at each corner, so the figure is the
+circuit's and not the tolerances'; the 512 MOhm of the 100 MOhm cross-check was the unsettled Cin.
