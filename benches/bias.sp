@@ -8,8 +8,7 @@ vsup vdd 0 dc {vdd} pwl(0 0 0.5u {0.05*vdd} 1u {0.1*vdd} 1.5u {0.15*vdd} 2u {0.2
 * the transient at chopper edges
 vref refsrc 0 dc 10 pwl(0 0 10u 10)
 rref refsrc iref 97.7meg
-* the reference pin's pad and wire, 1 pF: without it the line, loaded only by mirror gates, stalled
-* transients at chopper edges with "Timestep too small"
+* the reference pin's pad and wire
 cref iref 0 1p
 xdut iref vcm itail pcas ifold vdd 0 bias
 

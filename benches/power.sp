@@ -12,12 +12,13 @@ vsup vdd 0 pwl(0 0 0.5u {0.05*vdd} 1u {0.1*vdd} 1.5u {0.15*vdd} 2u {0.2*vdd} 2.5
 * the transient at chopper edges
 vref refsrc 0 pwl(0 0 10u 10)
 rref refsrc iref 97.7meg
-* the reference pin's pad and wire, 1 pF: without it the line, loaded only by mirror gates, stalled
-* transients at chopper edges with "Timestep too small"
+* the reference pin's pad and wire
 cref iref 0 1p
 
-* chopper clock, 2.048 kHz, 10 ns edges through 1 kOhm
-vclk clksrc 0 pulse(0 {vdd} 100u 10n 10n 244.13u 488.28u)
+* chopper clock, 7.5 ns edges through 1 kOhm
+* every time a binary fraction of a second (delay 2^-14 s, edges 2^-27 s, period 2^-11 s):
+* with decimal times the long transients stalled at the clock's rising edges
+vclk clksrc 0 pulse(0 {vdd} 61.03515625u 7.450580596923828125n 7.450580596923828125n 244.133174419403076171875u 488.28125u)
 rclk clksrc clkch 1k
 
 * mode lines: a short reset, then run with the choppers on; code at mid scale

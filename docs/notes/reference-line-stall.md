@@ -14,13 +14,21 @@ Fix: no capacitor on the reference line, and the benches feed iref through an ou
 
 ## Stalls at the clock's rising edges
 
-With trtol=10 the stall came back in new decks, each time at the start of a rising edge of the
-2.048 kHz clock and at the same time in repeated runs: the zin bench with charge meters stopped at
-5.47108 ms at typ, the first zin deck with the trim DAC's new units at 6.93592 ms, and the gain
-bench with the first extracted core at 6.93592 ms, each with a time step of 6.25e-18 s, an eighth
-of ngspice's smallest step (1e-11 of the 5 us maximum). A step that small leaves the tens of pF
-of the channel against TOhm elements beyond double precision, so Newton cannot converge at any
-node and the one named is incidental. The same zin deck ran through with any of trtol=7,
-chgtol=1e-16, abstol=1e-13 or vntol=1e-7 (scratch runs at typ), and ran through at all three
-corners with trtol=7 and xtrtol=7, ngspice's default, which the project now uses; a bench took
-about a fifth longer. A 1 pF pad and wire capacitance on the benches' reference pin stays.
+The stall came back in new decks, each time at the start of a rising edge of the 2.048 kHz clock,
+at the same time in repeated runs, with a time step of 6.25e-18 s (an eighth of ngspice's smallest
+step, 1e-11 of the 5 us maximum): with trtol=10 the zin bench with charge meters stopped at
+5.47108 ms at typ, the first zin deck with the trim DAC's new units and the gain bench with the
+first extracted core at 6.93592 ms; with trtol=7 the 250 ms gain run at typ stopped at 68.9 ms, and
+with method=trap at 67.5 ms. Newton failed there at every step size and with up to 100 iterations
+(itl4), so raising the iteration limit or the pivot tolerance did nothing; small changes anywhere
+(the reference pin's capacitance, abstol, vntol, chgtol) only moved the stall to another edge
+(scratch runs at typ). The node named, iref, is incidental: at such a step the tens of pF of the
+channel against TOhm elements are beyond double precision.
+
+Fix: every time of the benches' clock sources is a binary fraction of a second (the chopper clock
+has a delay of 2^-14 s, edges of 2^-27 s and a period of 2^-11 s, which is also exactly 2.048 kHz;
+the 32.768 kHz clock a period of 2^-15 s), and the step control is ngspice's default trtol=7. The
+250 ms gain run at typ then ran to its end in 24 min (40.171 dB over its last 40 Hz period,
+scratch run of the gain deck on the design before the core's noise redesign), where the decimal
+clock had stopped it at 68.9 ms. With trtol=10 the binary clock alone still stopped the zin deck
+at 7.87 ms, so both changes stay. The benches' reference pin keeps its 1 pF of pad and wire.
