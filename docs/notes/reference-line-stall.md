@@ -20,9 +20,9 @@ step, 1e-11 of the 5 us maximum): with trtol=10 the zin bench with charge meters
 5.47108 ms at typ, the first zin deck with the trim DAC's new units and the gain bench with the
 first extracted core at 6.93592 ms; with trtol=7 the 250 ms gain run at typ stopped at 68.9 ms, and
 with method=trap at 67.5 ms. Newton failed there at every step size and with up to 100 iterations
-(itl4), so raising the iteration limit or the pivot tolerance did nothing; small changes anywhere
-(the reference pin's capacitance, abstol, vntol, chgtol) only moved the stall to another edge
-(scratch runs at typ). The node named, iref, is incidental: at such a step the tens of pF of the
+(itl4), so raising the iteration limit or the pivot tolerance did nothing; small changes elsewhere
+(the reference pin's capacitance, abstol, vntol, chgtol) let the 23 ms zin deck run through but
+moved its time steps, which is no proof for the next edge (scratch runs at typ). The node named, iref, is incidental: at such a step the tens of pF of the
 channel against TOhm elements are beyond double precision.
 
 Fix: every time of the benches' clock sources is a binary fraction of a second (the chopper clock
