@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/zanchop.toml
 FSM = build/rtl/cal_fsm.vvp
 
-.PHONY: all setup fsm channel checks test clean
+.PHONY: all setup fsm layout channel checks test clean
 
 all: channel
 
@@ -19,6 +19,13 @@ $(FSM): rtl/cal_fsm.sv rtl/clock_gate.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s cal_fsm -o $@ $^
 
+# draw the core with the kit's PCells (klayout.db)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout:
+	klayout -zz -r layout/core.py
+
 # run the whole channel at typ and print its figures
 channel: setup fsm
 	signoff sim $(CONFIG) channel --corner typ
@@ -29,10 +36,11 @@ checks: setup
 	signoff sim $(CONFIG) eoffset --corner typ --at eoff=-2m,0,2m,10m
 
 # unit tests, the design checks, then the whole sign-off run
-test: setup fsm
+test: setup fsm layout
 	$(PYTHON) -m pytest -q
 	$(MAKE) checks
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 clean:
 	rm -rf build
