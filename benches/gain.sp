@@ -1,5 +1,14 @@
 * zanchop gain at 40 Hz
 .include cells/zanchop.sp
+* every leaf's schematic: signoff replaces those it lists, drawn or not, and keeps the rest
+.include cells/core.sp
+.include cells/bias.sp
+.include cells/trimdac.sp
+.include cells/pseudores.sp
+.include cells/chopper.sp
+.include cells/calsw.sp
+.include cells/clkgen.sp
+.include cells/comparator.sp
 
 * supply, ramped from zero in 10 us: every transient here starts from rest, not from an operating point
 * the ramps have a corner every 0.5 us: the time step stays short while the bias turns on

@@ -413,17 +413,22 @@ for net in JOIN_WELLS:
         hull += b
     box("nwell", hull.left, hull.bottom, hull.right, hull.top)
 
-# Metal3 tracks, Metal4 spines for nets in more than one track
-xmin = min(sx[0] for xs in xs_by_row for sx in xs) - 1.0
+# Metal3 tracks, Metal4 spines for nets in more than one track; a spine runs over the rows
+# near the middle of its net's terminals, the spines kept a pitch apart
 groups = {}
 for (c, g, n) in tracks:
     groups.setdefault(n, []).append((c, g))
-spine_x = {n: xmin - k * P for k, n in enumerate(sorted(n for n, v in groups.items() if len(v) > 1))}
+want = {n: sorted(x for k in v for x in tracks[(k[0], k[1], n)])
+        for n, v in groups.items() if len(v) > 1}
+spine_x, last = {}, -1e9
+for n in sorted(want, key=lambda n: want[n][len(want[n]) // 2]):
+    last = max(round(want[n][len(want[n]) // 2], 2), round(last + P, 2))
+    spine_x[n] = last
 for (c, g, n), txs in tracks.items():
     y = track_y[(c, g, n)]
     x0, x1 = min(txs) - 0.2, max(txs) + 0.2
     if n in spine_x:
-        x0 = spine_x[n] - 0.2
+        x0, x1 = min(x0, spine_x[n] - 0.2), max(x1, spine_x[n] + 0.2)
         sq("v3", spine_x[n], y, 0.19)
     box("m3", x0, y - TW / 2, max(x1, x0 + 0.7), y + TW / 2)
 for n, x in spine_x.items():
