@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/zanchop.toml
 FSM = build/rtl/cal_fsm.vvp
 
-.PHONY: all setup fsm layout channel checks test clean
+.PHONY: all setup fsm layout layout-png channel checks test clean
 
 all: channel
 
@@ -25,6 +25,10 @@ export KLAYOUT_PATH
 
 layout:
 	klayout -zz -r layout/core.py
+
+# the picture of the core in docs/
+layout-png: layout
+	klayout -zz -r layout/png.py
 
 # run the whole channel at typ and print its figures
 channel: setup fsm
