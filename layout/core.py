@@ -114,6 +114,9 @@ ROWS = [
     "xccp xcsp ^ xcsn~ xccn~",
 ]
 JOIN_WELLS = ["tail"]   # wells of this bulk in several rows are drawn as one
+# gate tracks that run side by side get a vss track between them: the cmfb output beside the
+# sinks' bias line coupled 29 fF into it
+SHIELD = [("cmc", "ifold")]
 
 # rules and pitches (um)
 DEV_GAP = 0.6    # active to active in a segment
@@ -376,6 +379,12 @@ nch = len(rows) + 1
 lower = [sorted({n for (x, y, d, n) in terms_by_row[c - 1] if d == "up"}) if c else [] for c in range(nch)]
 upper = [sorted({n for (x, y, d, n) in terms_by_row[c] if d != "up"}) if c < len(rows) else []
          for c in range(nch)]
+shields = []
+for c in range(nch):
+    for a, b in SHIELD:
+        if a in lower[c] and b in lower[c] and "vss" not in lower[c]:
+            lower[c] = [n for n in lower[c] if n not in (a, b)] + [a, "vss", b]
+            shields.append((c, a, b))
 
 # heights: each channel's tracks, then the row above; rows stay far enough apart that
 # wells of different nets keep 1.8 um
@@ -407,6 +416,9 @@ for r in range(len(rows)):
         box("m2", tx - 0.1, min(ty, yt) - 0.145, tx + 0.1, max(ty, yt) + 0.145)
         sq("v2", tx, yt, 0.19)
         tracks.setdefault(key, []).append(tx)
+for c, a, b in shields:
+    txs = tracks[(c, "lo", a)] + tracks[(c, "lo", b)]
+    tracks[(c, "lo", "vss")] = [min(txs), max(txs)]
 for net in JOIN_WELLS:
     hull = pya.DBox()
     for b in wells.get(net, []):
