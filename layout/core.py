@@ -91,6 +91,10 @@ def rep(seq, n):
     return (seq + " ") * n
 
 
+# input pair: a cross-coupled quad over two rows in one well, dummies at the ends
+PAIR = ("xdum xpin1 xpin2 ^ xpin2~ xpin1~ xdum~",
+        "xdum xpin2 xpin1 ^ xpin1~ xpin2~ xdum~")
+
 # Rows, bottom to top. A row is segments split by "|", each on one well or on the substrate;
 # a name ending in "~" is drawn mirrored, and "^" marks the pair's axis, x = 0, in every row.
 ROWS = [
@@ -105,9 +109,9 @@ ROWS = [
     "xpbp xpcasp xpldp xpldn xpldp ^ xpldn~ xpldp~ xpldn~ xpcasn~ xpbn~",
     # tail and cmfb tail
     rep("xptail", 7) + "^ " + rep("xptail~", 7) + "xpcmt",
-    # input pair: a cross-coupled quad over two rows in one well, dummies at the ends
-    "xprsp1 xprsp2 | xdum xpin1 xpin2 ^ xpin2~ xpin1~ xdum~ | xprsn2~ xprsn1~",
-    "xpgp1 xpgp2 | xdum xpin2 xpin1 ^ xpin1~ xpin2~ xdum~ | xpgn2~ xpgn1~ | xpcm1 xpcm2",
+    # input pair with the sense pseudo-resistors, the vg path and the cmfb pair beside it
+    "xprsp1 xprsp2 | " + PAIR[0] + " | xprsn2~ xprsn1~",
+    "xpgp1 xpgp2 | " + PAIR[1] + " | xpgn2~ xpgn1~ | xpcm1 xpcm2",
     # input chopper
     "xcipp2 xcipp1 | xcinp2 xcinp1 ^ xcinn1~ xcinn2~ | xcipn1~ xcipn2~",
     # capacitors
