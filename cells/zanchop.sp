@@ -47,14 +47,15 @@ xcal cal orst cip cin vgp vgn outp outn vcm vdd vss calsw
 * comparator on the outputs
 xcmp outp outn strobe cmp vdd vss comparator
 
-* estimated plate and wire loads outside the drawn core, whose own wiring comes with its extraction
+* estimated plate and wire loads
 xwcip cip vss cparasitic c=60f
 xwcin cin vss cparasitic c=60f
+xwvgp vgp vss cparasitic c=20f
+xwvgn vgn vss cparasitic c=20f
 xwfbp fbp vss cparasitic c=5f
 xwfbn fbn vss cparasitic c=5f
 xwpfp pfp vss cparasitic c=5f
 xwpfn pfn vss cparasitic c=5f
-* 130 fF: the outputs' run to the load, comparator and feedback choppers, without the part in the core
-xwoutp outp vss cparasitic c=130f
-xwoutn outn vss cparasitic c=130f
+xwoutp outp vss cparasitic c=150f
+xwoutn outn vss cparasitic c=150f
 .ends zanchop

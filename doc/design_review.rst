@@ -4,7 +4,8 @@ Design review
 The plan for zanchop was reviewed before any circuit was drawn, by working concrete failing cases
 through it. The table keeps each finding, the fix taken into the design, and the bench or test
 that shows it handled now. A second review of the plan and the specification added the cases
-S1 to S3. Figures are from the schematic. A figure names the bench and corner that made it, and
+S1 to S3, and a review of the first cut with its revised plan added D1 to D15. Figures are from
+the schematic unless they name the extracted core. A figure names the bench and corner that made it, and
 the sign-off run named in the README's results where it comes from CI.
 
 .. list-table::
@@ -126,3 +127,96 @@ the sign-off run named in the README's results where it comes from CI.
        reltol of 1e-4. At reltol 1e-3 they were 1 to 3 apart and the nominal channel ended at
        code 7 at fast_hot, because gear integration at long steps damps the comparator's
        regeneration (comparator bench, which holds its step at 100 ps). Fixed.
+   * - D1
+     - Devices after CHout keep their flicker at baseband: the output sources give about 8 uVrms
+       each over 0.5 to 300 Hz, which the held estimate around 2.048 kHz does not see.
+     - serious
+     - Output sources and boosters behind choppers of their own, so that their flicker is chopped;
+       a baseband sweep with per-device parts and rows noise_baseband and noise_total.
+     - Built and measured outside CI (0.17 uVrms baseband at fast_hot), not in this design: see
+       the note on the core redesign attempt. Listed (noise_domains).
+   * - D2
+     - No high-pass corner while the choppers run: 10 mV between the electrodes saturates the
+       output.
+     - serious
+     - A DC servo through its own chopper and Chp onto vg.
+     - Not built. The top cell has its reset line srst, driven with cal on the running benches and
+       held high on the held ones. Listed (dc_servo).
+   * - D3
+     - The vg path cannot carry the gate current at slow_cold, so no held operating point.
+     - serious
+     - A vg path of bounded resistance from one biased element.
+     - Element built (spread 1.3 over the corners), not in this design because the running
+       transients stopped at chopper edges with it. Listed (vg_bias, biased_element).
+   * - D4
+     - The trim spans twice the specified range (1.0 mV step).
+     - serious
+     - A unit half as large and a fixed unit on fn, so that mid code is an exact zero.
+     - trim bench: 0.9 uV at mid code with no mismatch (typ); step 0.37 to 0.57 mV over the
+       corners and temperatures. Offset row from the sign-off run in the README. Fixed.
+   * - D5
+     - Arrays written with m= share one mismatch draw.
+     - serious
+     - Repeated instances.
+     - Trim DAC: every unit an instance. The core's arrays still use m=; listed (mismatch_arrays).
+   * - D6
+     - The gain has no margin for extraction (39.56 dB at fast_hot).
+     - serious
+     - Losses itemised and removed; 0.2 dB to each limit.
+     - Extracted core in the sign-off run (README). Losses not itemised; listed (gain_margin).
+   * - D7
+     - Runs that stop ("Timestep too small" at iref) or run long.
+     - serious
+     - Clock sources at binary-fraction times and trtol=7; the 32.768 kHz clock stopped after
+       98 cycles in the channel and CMRR benches.
+     - A 250 ms gain run at typ ran to its end (40.171 dB, before the core was drawn); the channel
+       bench went from 12 to 4 min at typ with equal figures. See the notes on the reference line
+       stall and simulation time.
+   * - D8
+     - Held analyses had no valid operating point: no code gives zero, and 1 + Rfb/Rc multiplies
+       the offset.
+     - serious
+     - Exact zero at mid code; Rc and Rfb from one biased element; held benches fail above 10 mV
+       of output offset.
+     - Exact zero built (D4). Biased element and the balance check not in this design; listed
+       (biased_element, held_balance).
+   * - D9
+     - The held estimate counts the output sources at 2 kHz, so a larger pair alone leaves it
+       within 4% of the limit.
+     - serious
+     - Budget device by device; output sources larger at lower gm/ID.
+     - Redesign measured 2.10 uVrms at typ and 2.36 at fast_hot outside CI; not in this design.
+       Listed (noise).
+   * - D10
+     - The servo's resistors break the baseband budget unless Cint is sized for noise.
+     - serious
+     - Cint about 5 pF a side near f_hp = 0.1 Hz.
+     - With the servo; listed (dc_servo).
+   * - D11
+     - Nothing checks the servo's sign or its start from rest.
+     - serious
+     - Non-inverting integrator with its phase printed; acquisition time on the model.
+     - With the servo; listed (dc_servo).
+   * - D12
+     - The CI budget rested on run times already missed.
+     - serious
+     - Bench times recorded in core-minutes against 240.
+     - CI run's times in the README. The channel bench is 4 min at typ; listed (channel_run_time).
+   * - D13
+     - The output's low peak at slow_cold sits under the NMOS floor.
+     - minor
+     - Output common mode set above vcm.
+     - Done in the redesign (0.49 V at slow_cold), not in this design; listed with the core.
+   * - D14
+     - The running response falls faster than the held one (300 Hz 2.86 dB under 40 Hz at typ).
+     - serious
+     - Boosters ahead of their own chopper; a 300 Hz bench with the choppers running.
+     - Redesign: 1.81 dB at typ; not in this design. Listed (band_running).
+   * - D15
+     - The input impedance figure sat at the simulator's tolerances.
+     - serious
+     - Two methods, charge meters behind 10 kOhm and division across 4 MOhm; the row takes the
+       lower.
+     - zin bench: the four figures agree within 15% at each corner (1384, 1396 and 530 MOhm by
+       charge at typ, slow_cold and fast_hot, before the core was drawn); the sign-off run's
+       figures in the README. Fixed.

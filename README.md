@@ -19,7 +19,14 @@ successive-approximation FSM sets. It runs from one 1.08 to 1.32 V rail with sg1
 
 The gain is Cin/Cfb. The boost capacitor Cpf, equal to Cfb, returns through its own chopper the
 charge that the chopped Cin draws from the electrodes at every edge. At typ this raises the input
-impedance at 50 Hz from 28 MOhm (a zin run with Cpf removed, outside CI) to about 1.5 GOhm.
+impedance at 50 Hz from 28 MOhm (a zin run with Cpf removed, outside CI) to about 1.4 GOhm.
+
+The core (the OTA with CHin and CHout) is drawn by `layout/core.py` on the kit's PCells: the input
+pair cross-coupled in a common-centroid quad with dummies, sinks and output sources interdigitated,
+the choppers mirrored about the pair's axis. `make layout` writes it to build/, and the sign-off
+judges its DRC, LVS and the 40 Hz gain with the core extracted.
+
+![core layout](docs/core-layout.png)
 
 ## Results
 
@@ -71,12 +78,15 @@ SIGNOFF PASS signs the design off; SIGNOFF OPEN means that everything that faile
 pending list. You also need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, the IHP SG13G2
 PDK under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME` with Yosys and OpenROAD, GNU make and
 Python 3.11. The Makefile installs the Python packages in `requirements.txt`, and `.ci/run` installs
-make from Debian and checks that the rest is on the machine.
+make from Debian and checks that the rest (KLayout, Magic and Netgen too) is on the machine.
 
 | command | what it does |
 |---|---|
 | `make` | compiles the FSM and runs the whole channel at typ: calibration from reset, then the 40 Hz gain |
-| `make test` | runs the unit tests, the design checks that no row judges (`make checks`), then `signoff run signoff/zanchop.toml` over every corner |
+| `make layout` | draws the core into build/layout/core.gds (`make layout-png` renews the picture in docs/) |
+| `make test` | draws the core, runs the unit tests, the design checks that no row judges (`make checks`), then `signoff run` on `signoff/zanchop.toml` and `signoff/core.toml` over every corner |
+| `make long` | outside CI: the gain bench's circuit for 250 ms at typ, recorded in docs/long-run.md |
+| `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, recorded in docs/crossings.md |
 | `.ci/run` | installs what the build uses and runs `make test` |
 
 A single bench at one corner runs as `signoff sim signoff/zanchop.toml BENCH --corner typ`.
@@ -106,7 +116,9 @@ flags a code that ends at 0 or 31 on `range` and raises `done` when the channel 
 | `benches/` | ngspice decks, one a bench |
 | `zanchop/` | measurements (raw-file reader, sine fit, successive approximation, worst picker) and the command benches (trim search, calibration-code check, FSM reset test, FSM flow) |
 | `flow/` | the FSM's stock OpenROAD flow configuration, constraints and timing script |
-| `tests/` | unit tests of the measurements |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests of the measurements; `tests/faults/` holds the planted faults' patches |
+| `layout/` | the core's layout script and the script for its picture |
+| `signoff/` | the sign-off configurations (`zanchop.toml` for the channel, `core.toml` for the drawn core), the locked limits and the pending list |
+| `benches/outside.toml` | the configuration of the runs kept outside CI (crossing corners) |
 | `doc/design_review.rst` | the design review table |
 | `docs/notes/` | design failures met, with cause and fix |
