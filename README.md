@@ -30,46 +30,31 @@ judges its DRC, LVS and the 40 Hz gain with the core extracted.
 
 ## Results
 
-The figures below are from the sign-off run that `make test` makes (`signoff run
-signoff/zanchop.toml`, commit 5cbcc6d, 2026-12-23), all on the schematic. A blank means that the
-row's bench gave no figure at that corner in that run, or that the row is stated at fewer corners.
+The sign-off is `signoff run signoff/zanchop.toml` (the channel, every block as its schematic with
+estimated wire loads) and `signoff run signoff/core.toml` (the drawn core, extracted, with the
+other blocks as schematics), both run by `make test`. The figures below come from the runs named
+beside them, all on 2026-12-23; rows not met and parts not built are listed in `signoff/pending`,
+which CI prints, with their best figures.
 
-| row | limit | typ | slow_cold | fast_hot | status |
+| row | limit | typ | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| gain (gain bench) | 39.5 to 40.5 dB | 40.09 | 40.05 | 39.56 | met |
-| noise (noise bench, an estimate from .noise) | at most 3 uVrms | 6.75 | | 7.47 | missed, no operating point at slow_cold |
-| zin (zin bench) | at least 100 MOhm | 1473 | 1326 | 548 | met |
-| offset (trim bench, 40 samples, 0 and 70 C) | at most 1.5 mV | | 0.004 to 1.305 | | met |
-| cal_time (channel bench) | at most 3 ms | 1.674 | 1.674 | 1.674 | met |
-| power (power bench) | at most 6.5 uW | 4.21 | | | met |
-| function_typ, function (channel bench) | 39.5 to 40.5 dB | 40.14 | 40.34 | 39.98 | met |
-| stability_dm (stability bench) | at most 1 dB | 0 | | 0.05 | no operating point at slow_cold |
-| stability_cm (stability bench) | at most 20 % | 3.4 | | 7.2 | no operating point at slow_cold |
-| startup (startup bench) | at most 200 us | 15.0 | 114.3 | 12.3 | met |
-| cmrr, stretch (cmrr bench, 10 samples) | at least 80 dB | 83.5 to 106.6 | | | 8 samples measured, 2 stopped |
-| model_gain, thd, fsm_bench | | | | | not built (no model yet) |
-| fsm_reset (Icarus) | 0 unknown outputs | 0 | | | met |
-| fsm_setup, fsm_hold (stock flow, slow and fast, 5% derate) | at least 0 ns | 15258, 0.128 | | | met |
-| fsm_route (stock flow) | 0 violations | 0 | | | met |
+| gain, extracted core | 39.5 to 40.5 dB | 40.08 | 40.05 | stopped at 15.7 ms | `signoff run signoff/core.toml` |
+| DRC, LVS of the core | 0 errors, match | met | | | same run; the planted layout fault fails LVS |
+| zin (lower of two methods) | at least 100 MOhm | 1394 | 1355 | 539 | `signoff sim ... zin`, schematic core |
+| offset after trim, 40 samples | at most 1.5 mV | | in the CI run | | trim bench, exact zero at mid code (0.9 uV, no mismatch) |
+| startup | at most 200 us | 22.9 | 155.9 | 20.7 | `signoff sim ... startup` |
+| rfb | at least 1000 GOhm | | | 38.4 | two-terminal stack, listed |
+| noise | at most 3 uVrms | 6.73 | | | noise bench, listed |
+| power | at most 6.5 uW | 4.05 | | | power bench |
+| function_typ, cal_time | 39.5 to 40.5 dB, 3 ms | 40.17, 1.67 ms | | | channel bench, 4 min at typ |
 
-The project adds rows that guard fixes from the design review:
+The zin bench measures the input impedance twice: bench charge meters integrate each electrode's
+current behind the 10 kOhm electrodes, and 4 MOhm electrodes divide the tone by about 0.5%; the
+row takes the lower. Both agree within 15% at every corner (docs/notes/zin-measurement.md).
 
-| row | limit | typ | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| rfb (pseudores bench) | at least 1000 GOhm | 3573 | 124800 | 38.4 | missed at fast_hot |
-| fc (stability bench) | at least 300 Hz | 333 | | 427 | no operating point at slow_cold |
-| vg_bias (noise bench) | at most 30 mV | 12.6 | | 1.0 | no operating point at slow_cold |
-| cal_forces_phase1 (calreset bench) | at most 1000 ns | 28.8 | 42.4 | 20.1 | met |
-| cal_code (calcheck bench, 2 samples) | at most 1 code | 0 | 0 | 0 | met |
-| comparator_sign, comparator_hold (comparator bench) | 0 | 0 | 0 | 0 | met |
-
-The noise, stability, fc and vg_bias figures at typ and fast_hot are read from the same run's
-logs of those benches, since the sign-off table drops a row's figures when one of its corners gives
-none. The gain at fast_hot sits 0.06 dB above its lower limit.
-
-Every figure above is from the schematic (transistors, the kit's MIM capacitors, estimated wire and
-plate loads); no block is drawn yet. Figures not met, and parts not built yet, are listed in
-`signoff/pending`, which CI prints.
+Every figure is from the schematic except the extracted core's gain. Stalls of ngspice at the
+chopper clock's edges ('Timestep too small') still stop some runs; they are described in
+docs/notes/reference-line-stall.md and listed where they cost a figure.
 
 ## Using it
 
