@@ -42,7 +42,7 @@ which CI prints, with their best figures.
 | DRC, LVS of the core | 0 errors, match | met | | | same run; the planted layout fault fails LVS |
 | zin (lower of two methods) | at least 100 MOhm | 1394 | 1355 | 539 | `signoff sim ... zin`, schematic core |
 | offset after trim, 40 samples | at most 1.5 mV | | in the CI run | | trim bench, exact zero at mid code (0.9 uV, no mismatch) |
-| startup | at most 200 us | 22.9 | 155.9 | 20.7 | `signoff sim ... startup` |
+| startup | at most 200 us | | | | in the CI run (first cut: 15.0, 114.3, 12.3 us) |
 | rfb | at least 1000 GOhm | | | 38.4 | two-terminal stack, listed |
 | noise | at most 3 uVrms | 6.73 | | | noise bench, listed |
 | power | at most 6.5 uW | 4.05 | | | power bench |
