@@ -19,7 +19,7 @@ CROSSINGS = "ff_1v08_hot,ss_1v32_hot,tt_passives_wcs,tt_passives_bcs"
 RUNS = {
     "crossings": [
         ("bias", "bias (vcm, supply current, vcm settling)", ["bias", "--corner", CROSSINGS]),
-        ("pseudores", "pseudores (biased element)", ["pseudores", "--corner", CROSSINGS]),
+        ("pseudores", "pseudores (feedback pseudo-resistor)", ["pseudores", "--corner", CROSSINGS]),
         ("comparator", "comparator", ["comparator", "--corner", CROSSINGS]),
         ("calreset", "clkgen (phases under cal)", ["calreset", "--corner", CROSSINGS]),
         ("trim", "core and trim dac, open loop", ["trim", "--corner", CROSSINGS, "--samples", "0"]),
