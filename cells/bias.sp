@@ -27,4 +27,11 @@ xpv2 t2 t2 t1 t1 sg13_lv_pmos w=8u l=0.5u
 xpv3 vcm vcm t2 t2 sg13_lv_pmos w=8u l=0.5u
 xpv4 t4 t4 vcm vcm sg13_lv_pmos w=8u l=0.5u
 xpv5 vss vss t4 t4 sg13_lv_pmos w=8u l=0.5u
+* bias-line decoupling: every chopper edge kicks the gate lines through the mirrors' gate-drain
+* capacitance; 1 pF a line (25.8 um square MIM) keeps them still, and with 1 pF of pad alone the
+* reference line stopped long transients at clock edges ('Timestep too small' at iref)
+xdref iref vss cap_cmim w=25.8u l=25.8u
+xdtail vdd itail cap_cmim w=25.8u l=25.8u
+xdfold ifold vss cap_cmim w=25.8u l=25.8u
+xdpcas vdd pcas cap_cmim w=25.8u l=25.8u
 .ends bias
