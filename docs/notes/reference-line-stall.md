@@ -32,3 +32,25 @@ the 32.768 kHz clock a period of 2^-15 s), and the step control is ngspice's def
 scratch run of the gain deck on the design before the core's noise redesign), where the decimal
 clock had stopped it at 68.9 ms. With trtol=10 the binary clock alone still stopped the zin deck
 at 7.87 ms, so both changes stay. The benches' reference pin keeps its 1 pF of pad and wire.
+
+## What the stall is, and what did not cure it (2026-12-23)
+
+Scratch copies of the zin deck at typ (first-cut core, 2.1 to 8 ms records, 12 to 40 s each),
+saving every node up to the stop, show the mechanism: in a quiet stretch, 2 to 4 us before a clock
+edge, Newton fails at the 5 us step, at 625 ns and at 78 ns, converges at 9.8 ns, and a few
+steps later fails at every step down to ngspice's least (6.25e-18 s), while no node has moved by
+more than a few microvolts. The node named is not the cause: with iref held by an ideal source the
+same deck stopped at the same time naming cal. The fastest nodes just before each collapse were the
+core's booster, cascode and fold nodes (30 to 50 V/s over 10 ns, a fraction of a microvolt).
+
+Each of these moved the stop to another edge or let a short record through, with no pattern that
+held in a longer one: 1 or 10 pF on iref, 1 pF decoupling on each bias line, abstol 1e-11 or 1e-10,
+chgtol 1e-12 (stopped at 21.9 us in the 23 ms deck), vntol 1e-5, gmin 1e-12, itl4 100, KLU, the
+kit capacitor's 55 mOhm series resistor removed, ideal resistors for every pseudo-resistor, the
+comparator removed, 200 fF on the booster outputs, a smooth clock with no breakpoints
+(tanh of a sine). Six perturbed copies (pad capacitance 1.00 to 1.065 pF) of an 8 ms record
+stopped once with the project's options, once with abstol 1e-11; backward Euler (maxord=1) ran
+about three times slower. So the stops are a low rate per simulated edge that any change of the
+circuit moves, and each deck is deterministic: a bench that runs through keeps running through
+until its circuit changes. The bias lines keep their 1 pF decoupling as a design measure (the
+mirrors' gate lines take each chopper edge's kickback), not as a cure.
