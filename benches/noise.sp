@@ -20,7 +20,7 @@ rt1 t1 0 1k
 rt0 t0 0 1k
 
 * electrodes, 10 kOhm each, body to vcm; differential source as the noise input
-* Noiseless for the amplifier's own figure; the second run turns them on.
+* Noiseless for the amplifier's own figure; the second run turns them on, the third off again.
 rbody vcm body 10k noisy=0
 vsign sign body 0
 vsig sigp sign dc 0 ac 1
@@ -71,5 +71,15 @@ alter reln noisy=1
 noise v(outn,outp) vsig lin 1201 1748 2348
 setplot noise3
 write noise_source.raw inoise_spectrum onoise_spectrum
+
+* amplifier alone at baseband, 0.5 to 300 Hz, every device's contribution: the devices after the
+* last chopper keep their noise there while the choppers run; the summary count of 1 keeps every
+* device's contribution at every point
+alter rbody noisy=0
+alter relp noisy=0
+alter reln noisy=0
+noise v(outn,outp) vsig dec 20 0.5 400 1
+setplot noise5
+write noise_baseband.raw all
 .endc
 .end

@@ -166,17 +166,40 @@ def test_missing_raw_files_fail(tmp_path):
 
 
 def write_binary(path, name, columns):
-    """A real binary raw file of one plot, as ngspice writes it."""
-    names = list(columns)
+    """A real binary raw file of one plot, as ngspice writes it; columns is a dict, or a list of
+    (name, values) pairs where names repeat."""
+    pairs = list(columns.items()) if isinstance(columns, dict) else list(columns)
+    names = [variable for variable, _ in pairs]
     header = ["Title: known values", "Date: today", f"Plotname: {name}", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {len(columns[names[0]])}", "Variables:"]
+              f"No. Variables: {len(names)}", f"No. Points: {len(pairs[0][1])}", "Variables:"]
     header += [f"\t{index}\t{variable}\tvoltage" for index, variable in enumerate(names)]
-    table = np.column_stack([np.asarray(columns[variable], dtype=float) for variable in names])
+    table = np.column_stack([np.asarray(values, dtype=float) for _, values in pairs])
     path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
     return path
 
 
-def write_noise_bench(folder, amplifier_nv, source_nv):
+def baseband_sweep():
+    return 0.5 * 10 ** (np.arange(58) / 20)
+
+
+def baseband_columns(cascode_density, gain=100.0):
+    """ngspice's per-device noise plot: totals, generators whose names repeat, bench parts."""
+    freq = baseband_sweep()
+    flat = np.ones(freq.size)
+    cascode = cascode_density * flat
+    pair = 1e-3 * flat
+    output = np.sqrt(cascode ** 2 + pair ** 2)
+    return [("frequency", freq), ("inoise_spectrum", output / gain),
+            ("onoise_n.xcmpload.xn0.nsg13_lv_nmos", 1e-2 * flat),
+            ("onoise_n.xdut.xcore.xpcasp.nsg13_lv_pmos", cascode),
+            ("onoise_n.xdut.xcore.xpcasp.nsg13_lv_pmos_flicker", 0 * flat),
+            ("onoise_n.xdut.xcore.xpcasp.nsg13_lv_pmos_flicker", cascode),
+            ("onoise_n.xdut.xcore.xpin1.nsg13_lv_pmos", pair),
+            ("onoise_n.xdut.xcore.xpin1.nsg13_lv_pmos_flicker", pair),
+            ("onoise_rt3", 1e-2 * flat), ("onoise_spectrum", output)]
+
+
+def write_noise_bench(folder, amplifier_nv, source_nv, cascode_density=1e-5):
     held = {"v(vdd)": [1.2], "v(vcm)": [0.48], "v(xdut.vgp)": [0.4925], "v(xdut.ci1)": [1.2],
             "v(xdut.co1)": [1.2], "v(xdut.cf1)": [1.2], "v(xdut.ci2)": [0.0], "v(xdut.co2)": [0.0],
             "v(xdut.cf2)": [0.0], "v(cmp)": [0.0], "ig_pin1": [1.2e-12], "ig_pin2": [1.4e-12]}
@@ -184,6 +207,7 @@ def write_noise_bench(folder, amplifier_nv, source_nv):
     for file, density in (("noise_amp.raw", amplifier_nv), ("noise_source.raw", source_nv)):
         write_binary(folder / file, "Noise Spectral Density Curves",
                      {"frequency": noise_sweep(), "inoise_spectrum": np.full(1201, density * 1e-9)})
+    write_binary(folder / "noise_baseband.raw", "Noise Spectral Density Curves", baseband_columns(cascode_density))
 
 
 def test_noise_figures(tmp_path):
@@ -194,6 +218,41 @@ def test_noise_figures(tmp_path):
     assert figures["vn_density_nv"] == pytest.approx(40.0, rel=1e-9)
     assert figures["ig_pa"] == pytest.approx(1.3, rel=1e-9)
     assert figures["vg_vcm_mv"] == pytest.approx(12.5, rel=1e-9)
+    # the cascode alone counts at baseband, over the gain of 100: 0.1 uV/rtHz over 299.5 Hz
+    assert figures["vn_baseband_uvrms"] == pytest.approx(0.1 * math.sqrt(299.5), rel=1e-6)
+    assert figures["vn_total_uvrms"] == pytest.approx(math.hypot(0.04, 0.1) * math.sqrt(299.5), rel=1e-6)
+    assert figures["baseband_gain_db"] == pytest.approx(40.0, rel=1e-9)
+
+
+def test_baseband_catches_a_factor_of_two(tmp_path):
+    write_noise_bench(tmp_path, 40.0, 50.0, cascode_density=2e-5)
+    assert ac.noise(tmp_path)["vn_baseband_uvrms"] == pytest.approx(0.2 * math.sqrt(299.5), rel=1e-6)
+
+
+def test_unchopped_devices():
+    for path in ["xcore.xpcasp.nsg13_lv_pmos", "xcore.xncasn.nsg13_lv_nmos", "xcore.xcsp.r1",
+                 "xcore.xchsp1.nsg13_lv_pmos", "xcmp.xpin1.nsg13_lv_pmos", "xservo.xpin1.nsg13_lv_pmos"]:
+        assert ac.unchopped(path), path
+    for path in ["xcore.xpin1.nsg13_lv_pmos", "xcore.xpldp1.nsg13_lv_pmos", "xcore.xnsp9.nsg13_lv_nmos",
+                 "xcore.xnbp.nsg13_lv_nmos", "xrfbp.xp1.nsg13_lv_pmos", "xcal.xnvgp.nsg13_lv_nmos"]:
+        assert not ac.unchopped(path), path
+
+
+def test_baseband_without_devices_fails(tmp_path):
+    write_noise_bench(tmp_path, 40.0, 50.0)
+    write_binary(tmp_path / "noise_baseband.raw", "Noise Spectral Density Curves",
+                 {"frequency": baseband_sweep(), "inoise_spectrum": np.full(58, 1e-7),
+                  "onoise_spectrum": np.full(58, 1e-5)})
+    with pytest.raises(ValueError, match="per-device"):
+        ac.noise(tmp_path)
+
+
+def test_baseband_short_of_the_band_fails(tmp_path):
+    write_noise_bench(tmp_path, 40.0, 50.0)
+    columns = [(name, values[:50]) for name, values in baseband_columns(1e-5)]
+    write_binary(tmp_path / "noise_baseband.raw", "Noise Spectral Density Curves", columns)
+    with pytest.raises(ValueError, match="does not cover"):
+        ac.noise(tmp_path)
 
 
 def test_truncated_noise_file_fails(tmp_path):

@@ -90,3 +90,36 @@ def test_garbled_and_missing_records_fail(tmp_path):
     (tmp_path / "comparator.raw").write_bytes(b"Title: x\nPlotname: Transient Analysis\nNo. Variables: two\n")
     with pytest.raises(RawFileError):
         post.comparator(tmp_path)
+
+
+def band_record(tmp_path, high_gain, low_gain=100.0, sign=1.0):
+    """Both tones through a band-pass: 40 Hz at low_gain, 300 Hz at high_gain lagging 40 degrees."""
+    time = np.linspace(0, 28e-3, 14001)
+    vid = 0.5e-3 * np.sin(2 * np.pi * 40 * time) + 0.5e-3 * np.sin(2 * np.pi * 300 * time)
+    vod = sign * (low_gain * 0.5e-3 * np.sin(2 * np.pi * 40 * time)
+                  + high_gain * 0.5e-3 * np.sin(2 * np.pi * 300 * time - np.radians(40)))
+    # a slow drift of the output common mode and a differential offset
+    common = 0.5 + 2e-3 * time / time[-1]
+    return transient(tmp_path / "band.raw", {"time": time, "v(inp)": 0.48 + vid / 2, "v(inn)": 0.48 - vid / 2,
+                                             "v(outp)": common - vod / 2 + 1e-3, "v(outn)": common + vod / 2})
+
+
+@pytest.mark.parametrize("high_gain, expected", [(100 / np.sqrt(2), -3.0103), (50.0, -6.0206)])
+def test_band_rolloff(tmp_path, high_gain, expected):
+    band_record(tmp_path, high_gain)
+    figures = post.band(tmp_path)
+    assert figures["gain_40_db"] == pytest.approx(40.0, abs=1e-3)
+    assert figures["rolloff_db"] == pytest.approx(expected, abs=1e-3)
+    assert figures["phase_300_deg"] == pytest.approx(-40.0, abs=0.05)
+
+
+def test_band_of_an_inverted_output(tmp_path):
+    band_record(tmp_path, 50.0, sign=-1.0)
+    figures = post.band(tmp_path)
+    assert figures["rolloff_db"] == pytest.approx(-6.0206, abs=1e-3)
+    assert abs(figures["phase_40_deg"]) == pytest.approx(180.0, abs=0.05)
+
+
+def test_band_without_record_fails(tmp_path):
+    with pytest.raises(RawFileError):
+        post.band(tmp_path)

@@ -9,6 +9,18 @@ from . import post, raw
 
 CHOPPER_FREQUENCY = 2048.0
 
+# Devices whose noise the choppers leave at baseband, by instance path below the channel: the
+# cascodes and what hangs on the outputs (common-mode sense and amplifier, CL, the output reset,
+# the comparator), the switches of the output-side choppers and of CHfb and CHpf, and the servo.
+# Every other device sits ahead of the last chopper on its path and is chopped.
+UNCHOPPED = ("xcore.xncas", "xcore.xpcas", "xcore.xprs", "xcore.xcsp.", "xcore.xcsn.", "xcore.xsr",
+             "xcore.xorinv.", "xcore.xpcm", "xcore.xncmd.", "xcore.xccp.", "xcore.xccn.", "xcore.xcon",
+             "xcore.xcop", "xcore.xchb", "xcore.xchs", "xchfb.", "xchpf.", "xclp.", "xcln.", "xcmp.",
+             "xcal.xnorst.", "xcal.xporst.", "xcal.xorstinv.", "xservo.")
+BASEBAND = (0.5, 300.0)
+# the midband gain that refers the baseband output noise to the input: the gain row's frequency
+REFERENCE_FREQUENCY = 40.0
+
 # phase 1 held: CHin, CHout and CHfb straight, CHpf crossed
 HELD_PHASE = {"v(xdut.ci1)": 1, "v(xdut.co1)": 1, "v(xdut.cf1)": 1,
               "v(xdut.ci2)": 0, "v(xdut.co2)": 0, "v(xdut.cf2)": 0}
@@ -164,6 +176,65 @@ def band_rms(freq, density, center=CHOPPER_FREQUENCY, low=0.5, high=300.0):
     return math.sqrt(0.5 * total)
 
 
+def device_densities(plot):
+    """Each device's output noise density, keyed by its instance path below the bench's xdut.
+
+    ngspice names a device's total onoise_<element> and each of its generators onoise_<element>_<kind>,
+    and repeats some generator names: only the totals are kept, and a device outside xdut (a bench
+    part) is left out."""
+    names = {name.lower() for name, _ in plot.columns}
+    densities = {}
+    for name, values in plot.columns:
+        name = name.lower()
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        if any(name.startswith(other + "_") for other in names if len(other) < len(name)):
+            continue
+        element = name[len("onoise_"):]
+        _, _, path = element.partition(".")
+        if not path.startswith("xdut."):
+            continue
+        path = path[len("xdut."):]
+        if path in densities:
+            raise ValueError(f"device {path} appears twice in the noise plot")
+        densities[path] = np.abs(np.asarray(values))
+    if not densities:
+        raise ValueError("the noise plot holds no per-device contributions (onoise_<device> vectors)")
+    return densities
+
+
+def unchopped(path):
+    """True for a device whose noise stays at baseband while the choppers run."""
+    return (path + ".").startswith(UNCHOPPED)
+
+
+def baseband_rms(plot, low=BASEBAND[0], high=BASEBAND[1], reference=REFERENCE_FREQUENCY):
+    """Input-referred rms of every device over low..high, output noise over the midband gain.
+
+    The held response falls below a few hertz where Rfb, not the servo, sets the corner, so the
+    output noise is referred by the gain at the reference frequency rather than point by point.
+    Returns the gain and a dict of device path to rms in the input's units."""
+    freq = np.asarray(plot.scale, dtype=float)
+    output = np.abs(np.asarray(plot["onoise_spectrum"]))
+    source = np.abs(np.asarray(plot["inoise_spectrum"]))
+    if np.any(source <= 0):
+        raise ValueError("the input-referred noise is zero at some frequency: no gain to refer by")
+    gain = level_at(freq, output / source, reference)
+    if freq[0] > low * 1.0001 or freq[-1] < high:
+        raise ValueError(f"the sweep, {freq[0]:.4g} to {freq[-1]:.4g} Hz, does not cover {low} to {high} Hz")
+    inside = (freq > low) & (freq < high)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than 2 sweep points inside {low} to {high} Hz")
+    f = np.concatenate([[low], freq[inside], [high]])
+    rms = {}
+    for path, density in device_densities(plot).items():
+        _sweep(freq, density)
+        ends = [level_at(freq, density, low), level_at(freq, density, high)]
+        power = np.concatenate([[ends[0]], density[inside], [ends[1]]]) ** 2
+        rms[path] = math.sqrt(float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(f)))) / gain
+    return gain, rms
+
+
 def stability(folder):
     """Differential peaking and corner from .ac, and the common-mode ring after the kicks."""
     op = raw.read_plot(folder / "stability_op.raw")
@@ -209,6 +280,15 @@ def noise(folder):
         figures[name] = 1e6 * band_rms(plot.scale, density)
         if name == "vn_uvrms":
             figures["vn_density_nv"] = 1e9 * level_at(plot.scale, density, CHOPPER_FREQUENCY)
+
+    # baseband: the devices after the last chopper, input-referred, and the root sum with the held estimate
+    gain, rms = baseband_rms(raw.read_plot(folder / "noise_baseband.raw", repeated=True))
+    kept = [value for path, value in rms.items() if unchopped(path)]
+    if not kept:
+        raise ValueError("no device after the last chopper found in the baseband noise plot")
+    figures["vn_baseband_uvrms"] = 1e6 * math.sqrt(sum(value ** 2 for value in kept))
+    figures["vn_total_uvrms"] = math.hypot(figures["vn_uvrms"], figures["vn_baseband_uvrms"])
+    figures["baseband_gain_db"] = 20 * math.log10(gain)
 
     # gate current of the pair, leaving the gates into vg, and where it puts vg
     figures["ig_pa"] = 1e12 * 0.5 * (op_value(op, "ig_pin1") + op_value(op, "ig_pin2"))

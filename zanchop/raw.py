@@ -23,6 +23,7 @@ class Plot:
     commands: list = field(default_factory=list)
     options: list = field(default_factory=list)
     data: dict = field(default_factory=dict)
+    columns: list = field(default_factory=list)
 
     def __getitem__(self, name):
         key = name.lower()
@@ -39,8 +40,12 @@ class Plot:
         return values.real if self.complex else values
 
 
-def read(path):
-    """Return the list of plots in an ngspice raw file, binary or ASCII."""
+def read(path, repeated=False):
+    """Return the list of plots in an ngspice raw file, binary or ASCII.
+
+    A name that appears twice in a plot is an error unless repeated is set, as for the per-device
+    noise vectors, whose names repeat: each plot then keeps every column in order in columns, and
+    the first of a name under that name."""
     path = Path(path)
     try:
         content = path.read_bytes()
@@ -76,7 +81,7 @@ def read(path):
         elif label == "plotname":
             if header:
                 raise RawFileError(f"{where}: plot {value!r} starts before plot {header['name']!r} has data")
-            header = {"name": value, "commands": preamble, "options": []}
+            header = {"name": value, "commands": preamble, "options": [], "repeated": repeated}
             preamble = []
         elif label in ("flags", "no. variables", "no. points", "dimensions", "command", "option", "variables"):
             if not header:
@@ -122,9 +127,9 @@ def read(path):
     return plots
 
 
-def read_plot(path, name=None):
+def read_plot(path, name=None, repeated=False):
     """Return one plot of a raw file: the one whose name starts with name, or the only one."""
-    plots = read(path)
+    plots = read(path, repeated)
     if name is None:
         if len(plots) != 1:
             raise RawFileError(f"{path}: {len(plots)} plots; name the one wanted")
@@ -187,7 +192,7 @@ def _variables(content, position, rest, header, path):
                                f"(plot {header['name']!r} declares {header['nvars']} variables)")
         if fields[0] != str(len(names)):
             raise RawFileError(f"{where}: variable index {fields[0]!r}, expected {len(names)}")
-        if fields[1].lower() in (name.lower() for name in names):
+        if not header["repeated"] and fields[1].lower() in (name.lower() for name in names):
             raise RawFileError(f"{where}: variable {fields[1]!r} appears twice")
         names.append(fields[1])
         types.append(fields[2])
@@ -262,5 +267,8 @@ def _plot(title, date, header, arrays):
     plot = Plot(title=title, date=date, name=header["name"], complex=header["complex"],
                 variables=header["variables"], types=header["types"], points=header["npoints"],
                 dimensions=header.get("dimensions", ""), commands=header["commands"], options=header["options"])
-    plot.data = {name.lower(): values for name, values in zip(header["variables"], arrays)}
+    plot.columns = list(zip(header["variables"], arrays))
+    plot.data = {}
+    for name, values in plot.columns:
+        plot.data.setdefault(name.lower(), values)
     return plot
