@@ -95,9 +95,10 @@ xncasp outp ngp xp vss sg13_lv_nmos w=4u l=2u
 xncasn outn ngn xn vss sg13_lv_nmos w=4u l=2u
 
 * boosters on the fold nodes ahead of CHout, 50 nA, so that their flicker is chopped
-* 0.5u/8u: small gate on the fold node; 2u/32u boosters rang at 1.6 MHz
-xnbp bp fp vss vss sg13_lv_nmos w=0.5u l=8u
-xnbn bn fn vss vss sg13_lv_nmos w=0.5u l=8u
+* 2u/8u: their VGS sets the fold nodes, 0.24 V at slow_cold, low enough for the output's low peak;
+* 2u/32u boosters with 4u/32u loads rang at 1.6 MHz
+xnbp bp fp vss vss sg13_lv_nmos w=2u l=8u
+xnbn bn fn vss vss sg13_lv_nmos w=2u l=8u
 * 1u/8u on the 1u/4u unit line: half a unit
 xpbp bp itail vdd vdd sg13_lv_pmos w=1u l=8u
 xpbn bn itail vdd vdd sg13_lv_pmos w=1u l=8u
@@ -146,11 +147,20 @@ xsrpp outp orstb cms vdd sg13_lv_pmos w=0.3u l=0.13u
 xsrnn outn orst cms vss sg13_lv_nmos w=0.3u l=0.13u
 xsrpn outn orstb cms vdd sg13_lv_pmos w=0.3u l=0.13u
 
+* output common-mode reference at vdd/2, four equal diodes each in its own well
+* the outputs sit midway between the nmos floor (fold node and cascode, about 0.34 V at slow_cold)
+* and the pmos ceiling (about 0.83 V there), not at vcm = 0.4 vdd, where the low peak at 5 mVpp
+* would fall under the floor; 2u/1u at vdd/4 each: weak inversion, nanoamperes
+xpcr1 cr1 cr1 vdd vdd sg13_lv_pmos w=2u l=1u
+xpcr2 cmref cmref cr1 cr1 sg13_lv_pmos w=2u l=1u
+xpcr3 cr3 cr3 cmref cmref sg13_lv_pmos w=2u l=1u
+xpcr4 vss vss cr3 cr3 sg13_lv_pmos w=2u l=1u
+
 * cmfb amplifier: pmos pair, 100 nA tail
 xpcmt cmtail itail vdd vdd sg13_lv_pmos w=1u l=4u
-* 1u/1u: small gate, small gate current into cms
-xpcm1 vss cms cmtail cmtail sg13_lv_pmos w=1u l=1u
-xpcm2 cmc vcm cmtail cmtail sg13_lv_pmos w=1u l=1u
+* 4u/1u: weak inversion, so that the tail keeps its VSD with the outputs at vdd/2 at slow_cold
+xpcm1 vss cms cmtail cmtail sg13_lv_pmos w=4u l=1u
+xpcm2 cmc cmref cmtail cmtail sg13_lv_pmos w=4u l=1u
 xncmd cmc cmc vss vss sg13_lv_nmos w=1u l=4u
 
 * common-mode compensation

@@ -60,9 +60,9 @@ KIT_CELLS = "kitcells.spice"
 # the last device of the trim dac
 DRAWN = ["xbias.xnref.nsg13_lv_nmos",
          "xcore.xpin1.nsg13_lv_pmos", "xcore.xpin2.nsg13_lv_pmos",
-         "xcore.xnsp.nsg13_lv_nmos", "xcore.xnsn.nsg13_lv_nmos",
-         "xcore.xncp.nsg13_lv_nmos", "xcore.xncn.nsg13_lv_nmos",
-         "xcore.xpldp.nsg13_lv_pmos", "xcore.xpldn.nsg13_lv_pmos",
+         "xcore.xnsp1.nsg13_lv_nmos", "xcore.xnsn1.nsg13_lv_nmos",
+         "xcore.xncp1.nsg13_lv_nmos", "xcore.xncn1.nsg13_lv_nmos",
+         "xcore.xpldp1.nsg13_lv_pmos", "xcore.xpldn1.nsg13_lv_pmos",
          "xtrim.xpu4.nsg13_lv_pmos", "xtrim.xpu3.nsg13_lv_pmos", "xtrim.xpu2.nsg13_lv_pmos",
          "xtrim.xpu1.nsg13_lv_pmos", "xtrim.xpu0.nsg13_lv_pmos", "xtrim.xsn0.nsg13_lv_pmos"]
 DRAW_PARAMETERS = ["delvto", "factuo"]
