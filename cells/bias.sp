@@ -1,5 +1,5 @@
 * zanchop bias
-.subckt bias iref vcm itail pcas ifold vdd vss
+.subckt bias iref vcm itail pcas ifold prg vdd vss
 
 * reference diode, 100 nA from the bench
 xnref iref iref vss vss sg13_lv_nmos w=1u l=4u
@@ -27,4 +27,29 @@ xpv2 t2 t2 t1 t1 sg13_lv_pmos w=8u l=0.5u
 xpv3 vcm vcm t2 t2 sg13_lv_pmos w=8u l=0.5u
 xpv4 t4 t4 vcm vcm sg13_lv_pmos w=8u l=0.5u
 xpv5 vss vss t4 t4 sg13_lv_pmos w=8u l=0.5u
+
+* gate line prg of the pseudo-resistor elements (cells/pseudores.sp), held by a replica in a loop
+* replica: 920 fingers of the elements' 0.15u/1u unit, source and well at vcm, carrying the 1.85 nA
+* below, so about 2 pA a finger; an element with its gate on prg and both ends near vcm carries the
+* same density, so its resistance follows the thermal voltage over this current, not the corner
+xprep rd prg vcm vcm sg13_lv_pmos w=138u l=1u ng=920
+* the replica's current, mirrored 1:1 against the reference
+* 0.3u/20u: at 1.85 nA their gate sits 0.05 to 0.2 V up, so the replica keeps 0.2 V or more across it
+xnrd rd rd vss vss sg13_lv_nmos w=0.3u l=20u
+xnre re rd vss vss sg13_lv_nmos w=0.3u l=20u
+* 1u/200u on the 1u/4u unit line: 1.85 nA within 1% over the three corners (a composite of 50 units
+* in series); a 0.15u/60u source gave 0.77 to 1.61 nA, its narrow-width shift moving with the corner
+xpre re itail vdd vdd sg13_lv_pmos w=1u l=200u
+* the same current into vcm, which the replica draws from it: uncompensated, the diode stack's
+* high resistance at slow_cold let vcm fall 60 mV (0.372 V against 0.432 V)
+xpvc vcm itail vdd vdd sg13_lv_pmos w=1u l=200u
+* driver: re falls when the replica carries more than the reference, and the nmos lets prg rise
+* 0.5u/8u at 50 nA: its gate sits 0.17 V or more up, so the mirror output keeps its headroom
+xnpg prg re vss vss sg13_lv_nmos w=0.5u l=8u
+* 1u/8u on the unit line, 50 nA: prg moves under a chopper edge's charge with 1/gm, near 0.7 MOhm
+xppg prg itail vdd vdd sg13_lv_pmos w=1u l=8u
+* Miller capacitor, 2 pF: the loop's dominant pole
+xcpc prg re cap_cmim w=36u l=36u
+* 2 pF on prg against the charge of the chopper edges
+xcpg prg vss cap_cmim w=36u l=36u
 .ends bias

@@ -21,13 +21,6 @@ xptail tail itail vdd vdd sg13_lv_pmos w=1u l=4u m=14
 xpin1 fp vgp tail tail sg13_lv_pmos w=4u l=1u ng=2
 xpin2 fn vgn tail tail sg13_lv_pmos w=4u l=1u ng=2
 
-* vg common-mode path to vcm, about 10 GOhm each at typ
-* it carries the pair's gate current; the loop holds vgp - vgn near zero, so it carries no signal
-xpgp1 mgp mgp vgp mgp sg13_lv_pmos w=2.7u l=1u
-xpgp2 mgp mgp vcm mgp sg13_lv_pmos w=2.7u l=1u
-xpgn1 mgn mgn vgn mgn sg13_lv_pmos w=2.7u l=1u
-xpgn2 mgn mgn vcm mgn sg13_lv_pmos w=2.7u l=1u
-
 * fold sinks, 0.9 uA fixed each: 9 nmos units
 * 2u/8u units: the sinks see only 0.2 V, so long L keeps their output resistance up
 xnsp fp ifold vss vss sg13_lv_nmos w=2u l=8u m=9

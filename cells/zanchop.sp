@@ -2,7 +2,7 @@
 .subckt zanchop inp inn outp outn vcm iref clkch cal orst srst chop_en strobe t4 t3 t2 t1 t0 cmp vdd vss
 
 * bias and vcm
-xbias iref vcm itail pcas ifold vdd vss bias
+xbias iref vcm itail pcas ifold prg vdd vss bias
 xcvcm vcm vss cap_cmim w=28.2u l=28.2u
 * 1.2 pF on vcm: holds it against the charge the chopped inputs return through the body electrode,
 * small enough that the diode stack charges it within the start-up time at slow_cold
@@ -28,8 +28,15 @@ xcinn vgn cin cap_cmim w=81.58u l=81.58u
 xchfb outp outn fbp fbn cf1 cf1b cf2 cf2b vdd vss chopper
 xcfbp vgp fbp cap_cmim w=7.913u l=7.913u
 xcfbn vgn fbn cap_cmim w=7.913u l=7.913u
-xrfbp fbp vgp vdd vss pseudores
-xrfbn fbn vgn vdd vss pseudores
+* one element a side, 0.15u/280u on prg (cells/pseudores.sp), well on the feedback node
+xrfbp vgp fbp prg vdd vss pseudores
+xrfbn vgn fbn prg vdd vss pseudores
+
+* vg common-mode path, Rc: each vg to vcm through the same element, 10 fingers of 0.15u/1u, well on vcm
+* the pair's gate current (up to about 20 pA at fast_hot) leaves vg about 20 mV over vcm; with
+* Rfb of 280 such lengths, Rfb / Rc stays near 2000 to 2600 at every corner
+xrcp vgp vcm prg vdd vss pseudores l=1u nf=10
+xrcn vgn vcm prg vdd vss pseudores l=1u nf=10
 
 * boost: CHpf crossed in phase 1, so each Cin side is driven by the output that moves with its input
 xchpf outp outn pfp pfn cf2 cf2b cf1 cf1b vdd vss chopper
