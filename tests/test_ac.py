@@ -179,7 +179,8 @@ def write_binary(path, name, columns):
 def write_noise_bench(folder, amplifier_nv, source_nv):
     held = {"v(vdd)": [1.2], "v(vcm)": [0.48], "v(xdut.vgp)": [0.4925], "v(xdut.ci1)": [1.2],
             "v(xdut.co1)": [1.2], "v(xdut.cf1)": [1.2], "v(xdut.ci2)": [0.0], "v(xdut.co2)": [0.0],
-            "v(xdut.cf2)": [0.0], "v(cmp)": [0.0], "ig_pin1": [1.2e-12], "ig_pin2": [1.4e-12]}
+            "v(xdut.cf2)": [0.0], "v(cmp)": [0.0], "ig_pin1": [1.2e-12], "ig_pin2": [1.4e-12],
+            "v(outp)": [0.4830], "v(outn)": [0.4790]}
     write_binary(folder / "noise_op.raw", "Operating Point", held)
     for file, density in (("noise_amp.raw", amplifier_nv), ("noise_source.raw", source_nv)):
         write_binary(folder / file, "Noise Spectral Density Curves",
@@ -194,6 +195,18 @@ def test_noise_figures(tmp_path):
     assert figures["vn_density_nv"] == pytest.approx(40.0, rel=1e-9)
     assert figures["ig_pa"] == pytest.approx(1.3, rel=1e-9)
     assert figures["vg_vcm_mv"] == pytest.approx(12.5, rel=1e-9)
+    assert figures["vod_mv"] == pytest.approx(4.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("outp, outn, vod", [(0.485, 0.480, 5.0), (0.480, 0.489, -9.0)])
+def test_held_vod_in_both_orders(outp, outn, vod):
+    assert ac.held_vod_mv(op_plot(**{"v(outp)": outp, "v(outn)": outn})) == pytest.approx(vod, rel=1e-6)
+
+
+@pytest.mark.parametrize("outp, outn", [(0.492, 0.480), (0.480, 0.4905)])
+def test_held_off_balance_fails(outp, outn):
+    with pytest.raises(ValueError, match="off balance"):
+        ac.held_vod_mv(op_plot(**{"v(outp)": outp, "v(outn)": outn}))
 
 
 def test_truncated_noise_file_fails(tmp_path):

@@ -42,6 +42,20 @@ def check_held(plot):
     return vdd
 
 
+# design review D8: with the choppers held the output carries the input offset times 1 + Rfb/Rc, and
+# the symmetric circuit with the trim DAC's exact zero at mid code must sit near balance there
+HELD_VOD_LIMIT_MV = 10.0
+
+
+def held_vod_mv(plot):
+    """outp - outn at the operating point, in mV; fail when it exceeds HELD_VOD_LIMIT_MV."""
+    vod = 1e3 * (op_value(plot, "v(outp)") - op_value(plot, "v(outn)"))
+    if abs(vod) > HELD_VOD_LIMIT_MV:
+        raise ValueError(f"the held operating point is off balance: outp - outn = {vod:.4g} mV, "
+                         f"beyond {HELD_VOD_LIMIT_MV:g} mV")
+    return vod
+
+
 def _sweep(freq, level):
     freq = np.asarray(freq, dtype=float)
     level = np.asarray(level, dtype=float)
@@ -168,7 +182,7 @@ def stability(folder):
     """Differential peaking and corner from .ac, and the common-mode ring after the kicks."""
     op = raw.read_plot(folder / "stability_op.raw")
     check_held(op)
-    figures = {}
+    figures = {"vod_mv": held_vod_mv(op)}
 
     # differential response, outn - outp over the source
     ac = raw.read_plot(folder / "stability_ac.raw")
@@ -177,7 +191,6 @@ def stability(folder):
     figures["dm_peak_db"], figures["dm_peak_hz"] = peaking_db(ac.scale, gain_db, 100.0)
     figures["fl_hz"], figures["fc_hz"] = passband_corners(ac.scale, gain_db)
     figures["held_gain_db"] = level_at(ac.scale, gain_db, 40.0)
-    figures["vod_mv"] = 1e3 * (op_value(op, "v(outp)") - op_value(op, "v(outn)"))
     figures["cmp_op_v"] = op_value(op, "v(cmp)")
 
     # common-mode ring, worst of the kick's two edges
@@ -202,7 +215,7 @@ def noise(folder):
     """Input noise over 2048 -+ (0.5..300) Hz, without and with the electrodes, and the op's vg figures."""
     op = raw.read_plot(folder / "noise_op.raw")
     check_held(op)
-    figures = {}
+    figures = {"vod_mv": held_vod_mv(op)}
     for name, file in (("vn_uvrms", "noise_amp.raw"), ("vn_with_electrodes_uvrms", "noise_source.raw")):
         plot = raw.read_plot(folder / file)
         density = np.abs(plot["inoise_spectrum"])
