@@ -10,10 +10,10 @@ xbias iref vcm itail pcas ifold prg vdd 0 bias
 * a copy of vcm drives the elements' vg ends, so that their currents do not load the bias cell
 evg vgx 0 vcm 0 1
 
-* Rfb: vg end a through the meter vmfb, feedback end b swept
-vmfb vgx afb 0
-va bfb vgx 0
-xrfb afb bfb prg vdd 0 pseudores
+* Rfb: feedback end a swept, vg end b (the well's end) through the meter vmfb
+vmfb vgx vgend 0
+va fbend vgx 0
+xrfb fbend vgend prg vdd 0 pseudores
 
 * Rc: vg end swept through the meter vmc, vcm end at the copy
 vc ac vgx 0

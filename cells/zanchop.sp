@@ -28,13 +28,15 @@ xcinn vgn cin cap_cmim w=81.58u l=81.58u
 xchfb outp outn fbp fbn cf1 cf1b cf2 cf2b vdd vss chopper
 xcfbp vgp fbp cap_cmim w=7.913u l=7.913u
 xcfbn vgn fbn cap_cmim w=7.913u l=7.913u
-* one element a side, 0.15u/280u on prg (cells/pseudores.sp), well on the feedback node
-xrfbp vgp fbp prg vdd vss pseudores
-xrfbn vgn fbn prg vdd vss pseudores
+* one element a side, 0.15u/280u on prg (cells/pseudores.sp), its well on vg: with the well on the
+* feedback node, which CHfb moves by the output at every edge, the zin deck stopped with 'Timestep
+* too small' at 7.87 ms (typ); with the well on vg, or ideal resistors, it ran through
+xrfbp fbp vgp prg vdd vss pseudores
+xrfbn fbn vgn prg vdd vss pseudores
 
 * vg common-mode path, Rc: each vg to vcm through the same element, 10 fingers of 0.15u/1u, well on vcm
-* the pair's gate current (up to about 20 pA at fast_hot) leaves vg about 20 mV over vcm; with
-* Rfb of 280 such lengths, Rfb / Rc stays near 2000 to 2600 at every corner
+* 20 pA of gate current leaves vg 15 to 20 mV over vcm (pseudores bench, three corners); Rc about
+* 1.1 to 1.4 GOhm at zero volts, Rfb / Rc 1400 to 2600 over the corners (the element's length scaling)
 xrcp vgp vcm prg vdd vss pseudores l=1u nf=10
 xrcn vgn vcm prg vdd vss pseudores l=1u nf=10
 
