@@ -46,10 +46,12 @@ xpvc vcm itail vdd vdd sg13_lv_pmos w=1u l=200u
 * driver: re falls when the replica carries more than the reference, and the nmos lets prg rise
 * 0.5u/8u at 50 nA: its gate sits 0.17 V or more up, so the mirror output keeps its headroom
 xnpg prg re vss vss sg13_lv_nmos w=0.5u l=8u
-* 1u/8u on the unit line, 50 nA: prg moves under a chopper edge's charge with 1/gm, near 0.7 MOhm
-xppg prg itail vdd vdd sg13_lv_pmos w=1u l=8u
+* 1u/4u on the unit line, 100 nA: prg moves under a chopper edge's charge with about 1/gm; with
+* 50 nA and 2 pF below, the gain deck stopped with 'Timestep too small' at a chopper edge (3.97 ms,
+* typ), with 100 nA and 3.9 pF it ran through (scratch runs cut at 4.3 ms)
+xppg prg itail vdd vdd sg13_lv_pmos w=1u l=4u
 * Miller capacitor, 2 pF: the loop's dominant pole
 xcpc prg re cap_cmim w=36u l=36u
-* 2 pF on prg against the charge of the chopper edges
-xcpg prg vss cap_cmim w=36u l=36u
+* 3.9 pF on prg against the charge of the chopper edges
+xcpg prg vss cap_cmim w=51u l=51u
 .ends bias
