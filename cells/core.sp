@@ -34,13 +34,6 @@ xptail14 tail itail vdd vdd sg13_lv_pmos w=1u l=4u
 xpin1 fp vgp tail tail sg13_lv_pmos w=30u l=3u ng=4
 xpin2 fn vgn tail tail sg13_lv_pmos w=30u l=3u ng=4
 
-* vg common-mode path to vcm, about 10 GOhm each at typ
-* it carries the pair's gate current; the loop holds vgp - vgn near zero, so it carries no signal
-xpgp1 mgp mgp vgp mgp sg13_lv_pmos w=2.7u l=1u
-xpgp2 mgp mgp vcm mgp sg13_lv_pmos w=2.7u l=1u
-xpgn1 mgn mgn vgn mgn sg13_lv_pmos w=2.7u l=1u
-xpgn2 mgn mgn vcm mgn sg13_lv_pmos w=2.7u l=1u
-
 * gate line of the fold sinks: one pmos unit into a diode of the sinks' size
 xpsg sg itail vdd vdd sg13_lv_pmos w=1u l=4u
 xnsg sg sg vss vss sg13_lv_nmos w=2u l=16u

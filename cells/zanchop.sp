@@ -2,7 +2,7 @@
 .subckt zanchop inp inn outp outn vcm iref clkch cal orst srst chop_en strobe t4 t3 t2 t1 t0 cmp vdd vss
 
 * bias and vcm
-xbias iref vcm itail pcas ifold vdd vss bias
+xbias iref vcm itail pcas ifold prg vdd vss bias
 xcvcm vcm vss cap_cmim w=28.2u l=28.2u
 * 1.2 pF on vcm: holds it against the charge the chopped inputs return through the body electrode,
 * small enough that the diode stack charges it within the start-up time at slow_cold
@@ -28,8 +28,17 @@ xcinn vgn cin cap_cmim w=81.58u l=81.58u
 xchfb outp outn fbp fbn cf1 cf1b cf2 cf2b vdd vss chopper
 xcfbp vgp fbp cap_cmim w=7.913u l=7.913u
 xcfbn vgn fbn cap_cmim w=7.913u l=7.913u
-xrfbp fbp vgp vdd vss pseudores
-xrfbn fbn vgn vdd vss pseudores
+* one element a side, 0.15u/280u on prg (cells/pseudores.sp), its well on vg: with the well on the
+* feedback node, which CHfb moves by the output at every edge, the zin deck stopped with 'Timestep
+* too small' at 7.87 ms (typ); with the well on vg, or ideal resistors, it ran through
+xrfbp fbp vgp prg vdd vss pseudores
+xrfbn fbn vgn prg vdd vss pseudores
+
+* vg common-mode path, Rc: each vg to vcm through the same element, 10 fingers of 0.15u/1u, well on vcm
+* 20 pA of gate current leaves vg 15 to 20 mV over vcm (pseudores bench, three corners); Rc about
+* 1.1 to 1.4 GOhm at zero volts, Rfb / Rc 1400 to 2600 over the corners (the element's length scaling)
+xrcp vgp vcm prg vdd vss pseudores l=1u nf=10
+xrcn vgn vcm prg vdd vss pseudores l=1u nf=10
 
 * boost: CHpf crossed in phase 1, so each Cin side is driven by the output that moves with its input
 xchpf outp outn pfp pfn cf2 cf2b cf1 cf1b vdd vss chopper
