@@ -1,6 +1,6 @@
 * zanchop amplifier core
 .subckt core inp inn cip cin vgp vgn outp outn fp fn ci1 ci1b ci2 ci2b co1 co1b co2 co2b orst
-+ itail pcas ifold vcm vdd vss
++ itail pcas vdd vss
 
 * input chopper: phase 1 straight, phase 2 crossed
 * 1u/0.13u: 10 pF behind a 10 kOhm electrode settles in ns, least charge injected
@@ -13,33 +13,65 @@ xcipp2 inp ci2b cin vdd sg13_lv_pmos w=1u l=0.13u
 xcinn2 inn ci2 cip vss sg13_lv_nmos w=1u l=0.13u
 xcipn2 inn ci2b cip vdd sg13_lv_pmos w=1u l=0.13u
 
-* tail, 14 pmos units: 1.4 uA planned, about 1.8 uA at typ because it sits at a lower VSD than the unit diode
-xptail tail itail vdd vdd sg13_lv_pmos w=1u l=4u m=14
+* tail, 14 units of the 1u/4u pmos unit: about 1.8 uA at typ, since it sits at a lower VSD than the unit diode
+xptail1 tail itail vdd vdd sg13_lv_pmos w=1u l=4u
+xptail2 tail itail vdd vdd sg13_lv_pmos w=1u l=4u
+xptail3 tail itail vdd vdd sg13_lv_pmos w=1u l=4u
+xptail4 tail itail vdd vdd sg13_lv_pmos w=1u l=4u
+xptail5 tail itail vdd vdd sg13_lv_pmos w=1u l=4u
+xptail6 tail itail vdd vdd sg13_lv_pmos w=1u l=4u
+xptail7 tail itail vdd vdd sg13_lv_pmos w=1u l=4u
+xptail8 tail itail vdd vdd sg13_lv_pmos w=1u l=4u
+xptail9 tail itail vdd vdd sg13_lv_pmos w=1u l=4u
+xptail10 tail itail vdd vdd sg13_lv_pmos w=1u l=4u
+xptail11 tail itail vdd vdd sg13_lv_pmos w=1u l=4u
+xptail12 tail itail vdd vdd sg13_lv_pmos w=1u l=4u
+xptail13 tail itail vdd vdd sg13_lv_pmos w=1u l=4u
+xptail14 tail itail vdd vdd sg13_lv_pmos w=1u l=4u
 
 * input pair in its own well tied to the source
-* 4u/1u in two fingers, weak inversion: gm about 18 uS at 0.9 uA (typ); the small gate keeps the gate current near 1.3 pA
-xpin1 fp vgp tail tail sg13_lv_pmos w=4u l=1u ng=2
-xpin2 fn vgn tail tail sg13_lv_pmos w=4u l=1u ng=2
+* 30u/3u in 4 fingers (90 um2): flicker at 2 kHz about a fifth of the 4u/1u pair's, gm about 27 uS at 0.9 uA
+xpin1 fp vgp tail tail sg13_lv_pmos w=30u l=3u ng=4
+xpin2 fn vgn tail tail sg13_lv_pmos w=30u l=3u ng=4
 
-* vg common-mode path to vcm, about 10 GOhm each at typ
-* it carries the pair's gate current; the loop holds vgp - vgn near zero, so it carries no signal
-xpgp1 mgp mgp vgp mgp sg13_lv_pmos w=2.7u l=1u
-xpgp2 mgp mgp vcm mgp sg13_lv_pmos w=2.7u l=1u
-xpgn1 mgn mgn vgn mgn sg13_lv_pmos w=2.7u l=1u
-xpgn2 mgn mgn vcm mgn sg13_lv_pmos w=2.7u l=1u
+* gate line of the fold sinks: one pmos unit into a diode of the sinks' size
+xpsg sg itail vdd vdd sg13_lv_pmos w=1u l=4u
+xnsg sg sg vss vss sg13_lv_nmos w=2u l=16u
 
-* fold sinks, 0.9 uA fixed each: 9 nmos units
-* 2u/8u units: the sinks see only 0.2 V, so long L keeps their output resistance up
-xnsp fp ifold vss vss sg13_lv_nmos w=2u l=8u m=9
-xnsn fn ifold vss vss sg13_lv_nmos w=2u l=8u m=9
+* fold sinks, 9 units a side, 0.9 uA
+* 2u/16u: 32 um2 a unit against flicker at 2 kHz, low gm against the pair's; long L for output resistance at 0.2 V
+xnsp1 fp sg vss vss sg13_lv_nmos w=2u l=16u
+xnsp2 fp sg vss vss sg13_lv_nmos w=2u l=16u
+xnsp3 fp sg vss vss sg13_lv_nmos w=2u l=16u
+xnsp4 fp sg vss vss sg13_lv_nmos w=2u l=16u
+xnsp5 fp sg vss vss sg13_lv_nmos w=2u l=16u
+xnsp6 fp sg vss vss sg13_lv_nmos w=2u l=16u
+xnsp7 fp sg vss vss sg13_lv_nmos w=2u l=16u
+xnsp8 fp sg vss vss sg13_lv_nmos w=2u l=16u
+xnsp9 fp sg vss vss sg13_lv_nmos w=2u l=16u
+xnsn1 fn sg vss vss sg13_lv_nmos w=2u l=16u
+xnsn2 fn sg vss vss sg13_lv_nmos w=2u l=16u
+xnsn3 fn sg vss vss sg13_lv_nmos w=2u l=16u
+xnsn4 fn sg vss vss sg13_lv_nmos w=2u l=16u
+xnsn5 fn sg vss vss sg13_lv_nmos w=2u l=16u
+xnsn6 fn sg vss vss sg13_lv_nmos w=2u l=16u
+xnsn7 fn sg vss vss sg13_lv_nmos w=2u l=16u
+xnsn8 fn sg vss vss sg13_lv_nmos w=2u l=16u
+xnsn9 fn sg vss vss sg13_lv_nmos w=2u l=16u
 
-* cmfb share of the sinks, 0.2 uA each at balance
+* cmfb share of the sinks, 4 units a side
 * 1u/4u: a quarter of the 2u/8u gate area, so the mirror pole sits well above the cmfb loop's crossover
-xncp fp cmc vss vss sg13_lv_nmos w=1u l=4u m=4
-xncn fn cmc vss vss sg13_lv_nmos w=1u l=4u m=4
+xncp1 fp cmc vss vss sg13_lv_nmos w=1u l=4u
+xncp2 fp cmc vss vss sg13_lv_nmos w=1u l=4u
+xncp3 fp cmc vss vss sg13_lv_nmos w=1u l=4u
+xncp4 fp cmc vss vss sg13_lv_nmos w=1u l=4u
+xncn1 fn cmc vss vss sg13_lv_nmos w=1u l=4u
+xncn2 fn cmc vss vss sg13_lv_nmos w=1u l=4u
+xncn3 fn cmc vss vss sg13_lv_nmos w=1u l=4u
+xncn4 fn cmc vss vss sg13_lv_nmos w=1u l=4u
 
 * output chopper at the fold nodes: phase 1 fp to the outp branch
-* 1u/0.13u: low on resistance at 0.15 V; overlapping clocks keep a path at every edge
+* 1u/0.13u: low on resistance at 0.2 V; overlapping clocks keep a path at every edge
 xconp1 fp co1 xp vss sg13_lv_nmos w=1u l=0.13u
 xcopp1 fp co1b xp vdd sg13_lv_pmos w=1u l=0.13u
 xconn1 fn co1 xn vss sg13_lv_nmos w=1u l=0.13u
@@ -54,20 +86,43 @@ xcopn2 fn co2b xp vdd sg13_lv_pmos w=1u l=0.13u
 * leaves this side near 25 MOhm; a common-source booster on each fold node lifts it about 20 times
 xncasp outp ngp xp vss sg13_lv_nmos w=4u l=2u
 xncasn outn ngn xn vss sg13_lv_nmos w=4u l=2u
-* booster, 50 nA: its gate-source voltage sets the fold nodes near 0.2 V
-xnbp ngp xp vss vss sg13_lv_nmos w=1u l=2u
-xnbn ngn xn vss vss sg13_lv_nmos w=1u l=2u
-xpbp ngp itail vdd vdd sg13_lv_pmos w=1u l=8u
-xpbn ngn itail vdd vdd sg13_lv_pmos w=1u l=8u
+
+* boosters on the fold nodes ahead of CHout, 50 nA, so that their flicker is chopped
+* 2u/8u: their VGS sets the fold nodes, 0.24 V at slow_cold, low enough for the output's low peak;
+* 2u/32u boosters with 4u/32u loads rang at 1.6 MHz
+xnbp bp fp vss vss sg13_lv_nmos w=2u l=8u
+xnbn bn fn vss vss sg13_lv_nmos w=2u l=8u
+* 1u/8u on the 1u/4u unit line: half a unit
+xpbp bp itail vdd vdd sg13_lv_pmos w=1u l=8u
+xpbn bn itail vdd vdd sg13_lv_pmos w=1u l=8u
+
+* booster chopper, clocked with CHout: each booster drives the cascode that its fold node feeds
+* nmos alone: the cascode gates sit near 0.6 V and load only a gate, 0.5u/0.13u for little charge
+xchbp1 bp co1 ngp vss sg13_lv_nmos w=0.5u l=0.13u
+xchbn1 bn co1 ngn vss sg13_lv_nmos w=0.5u l=0.13u
+xchbp2 bp co2 ngn vss sg13_lv_nmos w=0.5u l=0.13u
+xchbn2 bn co2 ngp vss sg13_lv_nmos w=0.5u l=0.13u
 
 * pmos cascodes
-xpcasp outp pcas yp vdd sg13_lv_pmos w=2u l=1u
-xpcasn outn pcas yn vdd sg13_lv_pmos w=2u l=1u
+* 8u/2u: weak inversion, least VSD at the top of the output swing
+xpcasp outp pcas yp vdd sg13_lv_pmos w=8u l=2u
+xpcasn outn pcas yn vdd sg13_lv_pmos w=8u l=2u
 
-* pmos output sources, 0.3 uA each: 3 units
-* long L: low gm against the pair for baseband flicker after CHout
-xpldp yp itail vdd vdd sg13_lv_pmos w=1u l=4u m=3
-xpldn yn itail vdd vdd sg13_lv_pmos w=1u l=4u m=3
+* output source chopper, clocked with CHout: the sources' flicker leaves baseband
+* pmos alone near vdd; 1u/0.13u for low on resistance, both on through CHout's overlap
+xchsp1 sp co1b yp vdd sg13_lv_pmos w=1u l=0.13u
+xchsn1 sn co1b yn vdd sg13_lv_pmos w=1u l=0.13u
+xchsp2 sp co2b yn vdd sg13_lv_pmos w=1u l=0.13u
+xchsn2 sn co2b yp vdd sg13_lv_pmos w=1u l=0.13u
+
+* pmos output sources, 3 units a side, 0.3 uA
+* 2u/8u, the unit's W/L at four times its area: low gm/ID and large gate against flicker
+xpldp1 sp itail vdd vdd sg13_lv_pmos w=2u l=8u
+xpldp2 sp itail vdd vdd sg13_lv_pmos w=2u l=8u
+xpldp3 sp itail vdd vdd sg13_lv_pmos w=2u l=8u
+xpldn1 sn itail vdd vdd sg13_lv_pmos w=2u l=8u
+xpldn2 sn itail vdd vdd sg13_lv_pmos w=2u l=8u
+xpldn3 sn itail vdd vdd sg13_lv_pmos w=2u l=8u
 
 * common-mode sense: pseudo-resistors for DC, capacitors for speed
 * about 30 GOhm a side: far above the output resistance, low enough that the cmfb gate current moves cms a few mV
@@ -85,11 +140,20 @@ xsrpp outp orstb cms vdd sg13_lv_pmos w=0.3u l=0.13u
 xsrnn outn orst cms vss sg13_lv_nmos w=0.3u l=0.13u
 xsrpn outn orstb cms vdd sg13_lv_pmos w=0.3u l=0.13u
 
+* output common-mode reference at vdd/2, four equal diodes each in its own well
+* the outputs sit midway between the nmos floor (fold node and cascode, about 0.34 V at slow_cold)
+* and the pmos ceiling (about 0.83 V there), not at vcm = 0.4 vdd, where the low peak at 5 mVpp
+* would fall under the floor; 2u/1u at vdd/4 each: weak inversion, nanoamperes
+xpcr1 cr1 cr1 vdd vdd sg13_lv_pmos w=2u l=1u
+xpcr2 cmref cmref cr1 cr1 sg13_lv_pmos w=2u l=1u
+xpcr3 cr3 cr3 cmref cmref sg13_lv_pmos w=2u l=1u
+xpcr4 vss vss cr3 cr3 sg13_lv_pmos w=2u l=1u
+
 * cmfb amplifier: pmos pair, 100 nA tail
 xpcmt cmtail itail vdd vdd sg13_lv_pmos w=1u l=4u
-* 1u/1u: small gate, small gate current into cms
-xpcm1 vss cms cmtail cmtail sg13_lv_pmos w=1u l=1u
-xpcm2 cmc vcm cmtail cmtail sg13_lv_pmos w=1u l=1u
+* 4u/1u: weak inversion, so that the tail keeps its VSD with the outputs at vdd/2 at slow_cold
+xpcm1 vss cms cmtail cmtail sg13_lv_pmos w=4u l=1u
+xpcm2 cmc cmref cmtail cmtail sg13_lv_pmos w=4u l=1u
 xncmd cmc cmc vss vss sg13_lv_nmos w=1u l=4u
 
 * common-mode compensation

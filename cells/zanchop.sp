@@ -9,7 +9,7 @@ xcvcm vcm vss cap_cmim w=28.2u l=28.2u
 
 * amplifier core with CHin and CHout
 xcore inp inn cip cin vgp vgn outp outn fp fn ci1 ci1b ci2 ci2b co1 co1b co2 co2b orst
-+ itail pcas ifold vcm vdd vss core
++ itail pcas vdd vss core
 
 * trim dac at the fold nodes
 xtrim fp fn t4 t3 t2 t1 t0 itail vdd vss trimdac

@@ -9,9 +9,10 @@ import pya
 
 OUT = os.environ.get("CORE_GDS", "build/layout/core.gds")
 PORTS = ("inp inn cip cin vgp vgn outp outn fp fn ci1 ci1b ci2 ci2b co1 co1b co2 co2b orst "
-         "itail pcas ifold vcm vdd vss").split()
+         "itail pcas vdd vss").split()
 
-# device table: name: (type, d, g, s, b, w, l, ng), w in um for the whole device
+# device table: name: (type, d, g, s, b, w, l, ng), w in um for the whole device; an array of
+# the schematic is drawn as repeated units of one entry
 DEV = {
     # input chopper
     "xcinp1": ("n", "inp", "ci1", "cip", "vss", 1, 0.13, 1),
@@ -24,18 +25,16 @@ DEV = {
     "xcipn2": ("p", "inn", "ci2b", "cip", "vdd", 1, 0.13, 1),
     # tail unit, 14 drawn
     "xptail": ("p", "tail", "itail", "vdd", "vdd", 1, 4, 1),
-    # input pair unit, 4 a side; dummy shorted to the well
-    "xpin1": ("p", "fp", "vgp", "tail", "tail", 1, 1, 1),
-    "xpin2": ("p", "fn", "vgn", "tail", "tail", 1, 1, 1),
-    "xdum": ("p", "tail", "tail", "tail", "tail", 1, 1, 1),
-    # vg common-mode path
-    "xpgp1": ("p", "mgp", "mgp", "vgp", "mgp", 2.7, 1, 1),
-    "xpgp2": ("p", "mgp", "mgp", "vcm", "mgp", 2.7, 1, 1),
-    "xpgn1": ("p", "mgn", "mgn", "vgn", "mgn", 2.7, 1, 1),
-    "xpgn2": ("p", "mgn", "mgn", "vcm", "mgn", 2.7, 1, 1),
+    # input pair: each side 30u/3u in four fingers, drawn as four 7.5u/3u units; dummy on the well
+    "xpin1": ("p", "fp", "vgp", "tail", "tail", 7.5, 3, 1),
+    "xpin2": ("p", "fn", "vgn", "tail", "tail", 7.5, 3, 1),
+    "xdum": ("p", "tail", "tail", "tail", "tail", 7.5, 3, 1),
+    # sink gate line: pmos unit into the diode
+    "xpsg": ("p", "sg", "itail", "vdd", "vdd", 1, 4, 1),
+    "xnsg": ("n", "sg", "sg", "vss", "vss", 2, 16, 1),
     # fold sink units, 9 a side
-    "xnsp": ("n", "fp", "ifold", "vss", "vss", 2, 8, 1),
-    "xnsn": ("n", "fn", "ifold", "vss", "vss", 2, 8, 1),
+    "xnsp": ("n", "fp", "sg", "vss", "vss", 2, 16, 1),
+    "xnsn": ("n", "fn", "sg", "vss", "vss", 2, 16, 1),
     # cmfb sink units, 4 a side
     "xncp": ("n", "fp", "cmc", "vss", "vss", 1, 4, 1),
     "xncn": ("n", "fn", "cmc", "vss", "vss", 1, 4, 1),
@@ -48,18 +47,26 @@ DEV = {
     "xcopp2": ("p", "fp", "co2b", "xn", "vdd", 1, 0.13, 1),
     "xconn2": ("n", "fn", "co2", "xp", "vss", 1, 0.13, 1),
     "xcopn2": ("p", "fn", "co2b", "xp", "vdd", 1, 0.13, 1),
-    # regulated nmos cascodes and boosters
+    # regulated nmos cascodes, boosters on the fold nodes and their chopper
     "xncasp": ("n", "outp", "ngp", "xp", "vss", 4, 2, 1),
     "xncasn": ("n", "outn", "ngn", "xn", "vss", 4, 2, 1),
-    "xnbp": ("n", "ngp", "xp", "vss", "vss", 1, 2, 1),
-    "xnbn": ("n", "ngn", "xn", "vss", "vss", 1, 2, 1),
-    "xpbp": ("p", "ngp", "itail", "vdd", "vdd", 1, 8, 1),
-    "xpbn": ("p", "ngn", "itail", "vdd", "vdd", 1, 8, 1),
-    # pmos cascodes, output source units 3 a side
-    "xpcasp": ("p", "outp", "pcas", "yp", "vdd", 2, 1, 1),
-    "xpcasn": ("p", "outn", "pcas", "yn", "vdd", 2, 1, 1),
-    "xpldp": ("p", "yp", "itail", "vdd", "vdd", 1, 4, 1),
-    "xpldn": ("p", "yn", "itail", "vdd", "vdd", 1, 4, 1),
+    "xnbp": ("n", "bp", "fp", "vss", "vss", 2, 8, 1),
+    "xnbn": ("n", "bn", "fn", "vss", "vss", 2, 8, 1),
+    "xpbp": ("p", "bp", "itail", "vdd", "vdd", 1, 8, 1),
+    "xpbn": ("p", "bn", "itail", "vdd", "vdd", 1, 8, 1),
+    "xchbp1": ("n", "bp", "co1", "ngp", "vss", 0.5, 0.13, 1),
+    "xchbn1": ("n", "bn", "co1", "ngn", "vss", 0.5, 0.13, 1),
+    "xchbp2": ("n", "bp", "co2", "ngn", "vss", 0.5, 0.13, 1),
+    "xchbn2": ("n", "bn", "co2", "ngp", "vss", 0.5, 0.13, 1),
+    # pmos cascodes, output source chopper, output source units 3 a side
+    "xpcasp": ("p", "outp", "pcas", "yp", "vdd", 8, 2, 1),
+    "xpcasn": ("p", "outn", "pcas", "yn", "vdd", 8, 2, 1),
+    "xchsp1": ("p", "sp", "co1b", "yp", "vdd", 1, 0.13, 1),
+    "xchsn1": ("p", "sn", "co1b", "yn", "vdd", 1, 0.13, 1),
+    "xchsp2": ("p", "sp", "co2b", "yn", "vdd", 1, 0.13, 1),
+    "xchsn2": ("p", "sn", "co2b", "yp", "vdd", 1, 0.13, 1),
+    "xpldp": ("p", "sp", "itail", "vdd", "vdd", 2, 8, 1),
+    "xpldn": ("p", "sn", "itail", "vdd", "vdd", 2, 8, 1),
     # common-mode sense pseudo-resistors
     "xprsp1": ("p", "msp", "msp", "outp", "msp", 0.9, 1, 1),
     "xprsp2": ("p", "msp", "msp", "cms", "msp", 0.9, 1, 1),
@@ -70,10 +77,15 @@ DEV = {
     "xsrpp": ("p", "outp", "orstb", "cms", "vdd", 0.3, 0.13, 1),
     "xsrnn": ("n", "outn", "orst", "cms", "vss", 0.3, 0.13, 1),
     "xsrpn": ("p", "outn", "orstb", "cms", "vdd", 0.3, 0.13, 1),
+    # output common-mode reference, four diodes each in its own well
+    "xpcr1": ("p", "cr1", "cr1", "vdd", "vdd", 2, 1, 1),
+    "xpcr2": ("p", "cmref", "cmref", "cr1", "cr1", 2, 1, 1),
+    "xpcr3": ("p", "cr3", "cr3", "cmref", "cmref", 2, 1, 1),
+    "xpcr4": ("p", "vss", "vss", "cr3", "cr3", 2, 1, 1),
     # cmfb amplifier
     "xpcmt": ("p", "cmtail", "itail", "vdd", "vdd", 1, 4, 1),
-    "xpcm1": ("p", "vss", "cms", "cmtail", "cmtail", 1, 1, 1),
-    "xpcm2": ("p", "cmc", "vcm", "cmtail", "cmtail", 1, 1, 1),
+    "xpcm1": ("p", "vss", "cms", "cmtail", "cmtail", 4, 1, 1),
+    "xpcm2": ("p", "cmc", "cmref", "cmtail", "cmtail", 4, 1, 1),
     "xncmd": ("n", "cmc", "cmc", "vss", "vss", 1, 4, 1),
 }
 # MIM capacitors: name: (top plate, bottom plate, w, l)
@@ -98,20 +110,22 @@ PAIR = ("xdum xpin1 xpin2 ^ xpin2~ xpin1~ xdum~",
 # Rows, bottom to top. A row is segments split by "|", each on one well or on the substrate;
 # a name ending in "~" is drawn mirrored, and "^" marks the pair's axis, x = 0, in every row.
 ROWS = [
-    # fold sinks interdigitated, cmfb sinks at the ends
-    "xncp xncn | xnsp xnsn xnsp xnsn xnsp ^ xnsn xnsp xnsn xnsp xnsn | xncn~ xncp~",
-    "xncp xncn | xnsn xnsp xnsn xnsp ^ xnsp xnsn xnsp xnsn | xncn~ xncp~",
-    # CHout nmos, cascodes and boosters, sense reset, cmfb diode and the reset inverter
-    "xorinv | xsrnp xnbp xncasp xconp2 xconp1 ^ xconn1~ xconn2~ xncasn~ xnbn~ xsrnn~ | xncmd",
-    # CHout pmos and sense reset pmos
-    "xsrpp xcopp2 xcopp1 ^ xcopn1~ xcopn2~ xsrpn~",
-    # pmos cascodes and output sources interdigitated, booster sources
-    "xpbp xpcasp xpldp xpldn xpldp ^ xpldn~ xpldp~ xpldn~ xpcasn~ xpbn~",
+    # fold sinks interdigitated over three rows, 3 a side in each; cmfb sinks, the sinks' diode
+    # and the cmfb diode at the ends
+    "xncp xncn | xnsp xnsn xnsp ^ xnsn~ xnsp~ xnsn~ | xncn~ xncp~",
+    "xncp xncn | xnsn xnsp xnsn ^ xnsp~ xnsn~ xnsp~ | xncn~ xncp~",
+    "xnsg | xnsp xnsn xnsp ^ xnsn~ xnsp~ xnsn~ | xncmd",
+    # CHout nmos, cascodes, boosters and their chopper, sense reset, the reset inverter
+    "xorinv | xsrnp xchbn2 xchbp1 xnbp xncasp xconp2 xconp1 ^ xconn1~ xconn2~ xncasn~ xnbn~ xchbn1~ xchbp2~ xsrnn~",
+    # CHout pmos, sense reset pmos, source chopper
+    "xsrpp xchsn2 xchsp1 xcopp2 xcopp1 ^ xcopn1~ xcopn2~ xchsn1~ xchsp2~ xsrpn~",
+    # pmos cascodes and output sources interdigitated, booster loads, sink line source
+    "xpsg xpbp xpcasp xpldp xpldn xpldp ^ xpldn~ xpldp~ xpldn~ xpcasn~ xpbn~",
     # tail and cmfb tail
     rep("xptail", 7) + "^ " + rep("xptail~", 7) + "xpcmt",
-    # input pair with the sense pseudo-resistors, the vg path and the cmfb pair beside it
+    # input pair with the sense pseudo-resistors, the cmfb pair and its reference beside it
     "xprsp1 xprsp2 | " + PAIR[0] + " | xprsn2~ xprsn1~",
-    "xpgp1 xpgp2 | " + PAIR[1] + " | xpgn2~ xpgn1~ | xpcm1 xpcm2",
+    "xpcr1 | xpcr2 | " + PAIR[1] + " | xpcm1 xpcm2 | xpcr3 | xpcr4",
     # input chopper
     "xcipp2 xcipp1 | xcinp2 xcinp1 ^ xcinn1~ xcinn2~ | xcipn1~ xcipn2~",
     # capacitors
@@ -120,7 +134,7 @@ ROWS = [
 JOIN_WELLS = ["tail"]   # wells of this bulk in several rows are drawn as one
 # gate tracks that run side by side get a vss track between them: the cmfb output beside the
 # sinks' bias line coupled 29 fF into it
-SHIELD = [("cmc", "ifold")]
+SHIELD = [("cmc", "sg")]
 
 # rules and pitches (um)
 DEV_GAP = 0.6    # active to active in a segment
