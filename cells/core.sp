@@ -1,6 +1,6 @@
 * zanchop amplifier core
 .subckt core inp inn cip cin vgp vgn outp outn fp fn ci1 ci1b ci2 ci2b co1 co1b co2 co2b orst
-+ itail pcas ifold vcm vdd vss
++ itail pcas vdd vss
 
 * input chopper: phase 1 straight, phase 2 crossed
 * 1u/0.13u: 10 pF behind a 10 kOhm electrode settles in ns, least charge injected
