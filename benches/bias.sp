@@ -10,7 +10,7 @@ vref refsrc 0 dc 10 pwl(0 0 10u 10)
 rref refsrc iref 97.7meg
 * the reference pin's pad and wire
 cref iref 0 1p
-xdut iref vcm itail pcas ifold prg vdd 0 bias
+xdut iref vcm itail pcas prg vdd 0 bias
 
 * the loads vcm sees in reset: its 2.4 pF capacitor and the body electrode
 xcvcm vcm 0 cap_cmim w=28.2u l=28.2u

@@ -5,7 +5,7 @@
 
 vsup vdd 0 {vdd}
 iref vdd iref 100n
-xbias iref vcm itail pcas ifold prg vdd 0 bias
+xbias iref vcm itail pcas prg vdd 0 bias
 
 * a copy of vcm drives the elements' vg ends, so that their currents do not load the bias cell
 evg vgx 0 vcm 0 1

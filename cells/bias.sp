@@ -1,5 +1,5 @@
 * zanchop bias
-.subckt bias iref vcm itail pcas ifold prg vdd vss
+.subckt bias iref vcm itail pcas prg vdd vss
 
 * reference diode, 100 nA from the bench
 xnref iref iref vss vss sg13_lv_nmos w=1u l=4u
@@ -9,10 +9,6 @@ xnref iref iref vss vss sg13_lv_nmos w=1u l=4u
 xnmir itail iref vss vss sg13_lv_nmos w=1u l=4u
 xpdio itail itail vdd vdd sg13_lv_pmos w=1u l=4u
 * the pmos unit: 1u/4u at 100 nA, copied by the tail, loads, trim and cmfb
-
-* nmos sink line
-xpsnk ifold itail vdd vdd sg13_lv_pmos w=1u l=4u
-xnsnk ifold ifold vss vss sg13_lv_nmos w=2u l=8u
 
 * pmos cascode gate
 xnpc pcas iref vss vss sg13_lv_nmos w=1u l=4u
@@ -28,11 +24,10 @@ xpv3 vcm vcm t2 t2 sg13_lv_pmos w=8u l=0.5u
 xpv4 t4 t4 vcm vcm sg13_lv_pmos w=8u l=0.5u
 xpv5 vss vss t4 t4 sg13_lv_pmos w=8u l=0.5u
 * bias-line decoupling: every chopper edge kicks the gate lines through the mirrors' gate-drain
-* capacitance; 1 pF a line (25.8 um square MIM) keeps them still, and with 1 pF of pad alone the
-* reference line stopped long transients at clock edges ('Timestep too small' at iref)
+* capacitance, and the tail, loads and trim units would copy the kick; 1 pF a line (25.8 um square
+* MIM) against the lines' few hundred fF of gates
 xdref iref vss cap_cmim w=25.8u l=25.8u
 xdtail vdd itail cap_cmim w=25.8u l=25.8u
-xdfold ifold vss cap_cmim w=25.8u l=25.8u
 xdpcas vdd pcas cap_cmim w=25.8u l=25.8u
 
 * gate line prg of the pseudo-resistor elements (cells/pseudores.sp), held by a replica in a loop

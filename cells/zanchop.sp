@@ -2,7 +2,7 @@
 .subckt zanchop inp inn outp outn vcm iref clkch cal orst srst chop_en strobe t4 t3 t2 t1 t0 cmp vdd vss
 
 * bias and vcm
-xbias iref vcm itail pcas ifold prg vdd vss bias
+xbias iref vcm itail pcas prg vdd vss bias
 xcvcm vcm vss cap_cmim w=28.2u l=28.2u
 * 1.2 pF on vcm: holds it against the charge the chopped inputs return through the body electrode,
 * small enough that the diode stack charges it within the start-up time at slow_cold

@@ -48,9 +48,9 @@ WIRING = """\
 * the top cell's wiring of bias, core and trim dac (idac = itail); the capacitors, the other
 * choppers and the calibration switches carry no DC current, and the comparator's input gates
 * moved the crossing by under 0.1 uV at typ, so they are left out
-xbias iref vcm itail pcas ifold prg vdd 0 bias
+xbias iref vcm itail pcas prg vdd 0 bias
 xcore inp inn cip cin vgp vgn outp outn fp fn ci1 ci1b ci2 ci2b co1 co1b co2 co2b orst
-+ itail pcas ifold vcm vdd 0 core
++ itail pcas vdd 0 core
 xtrim fp fn t4 t3 t2 t1 t0 itail vdd 0 trimdac
 """
 
