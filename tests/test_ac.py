@@ -223,6 +223,7 @@ def test_noise_figures(tmp_path):
     assert figures["vn_baseband_uvrms"] == pytest.approx(0.1 * math.sqrt(299.5), rel=1e-6)
     assert figures["vn_total_uvrms"] == pytest.approx(math.hypot(0.04, 0.1) * math.sqrt(299.5), rel=1e-6)
     assert figures["baseband_gain_db"] == pytest.approx(40.0, rel=1e-9)
+    assert figures["vod_mv"] == pytest.approx(4.0, rel=1e-6)
 
 
 def test_baseband_catches_a_factor_of_two(tmp_path):
@@ -254,7 +255,6 @@ def test_baseband_short_of_the_band_fails(tmp_path):
     write_binary(tmp_path / "noise_baseband.raw", "Noise Spectral Density Curves", columns)
     with pytest.raises(ValueError, match="does not cover"):
         ac.noise(tmp_path)
-    assert figures["vod_mv"] == pytest.approx(4.0, rel=1e-6)
 
 
 @pytest.mark.parametrize("outp, outn, vod", [(0.485, 0.480, 5.0), (0.480, 0.489, -9.0)])
