@@ -45,10 +45,10 @@ rt0 t0 0 1k
 
 * electrodes: 1 mVpp differential at 40 Hz and 1 mVpp at 300 Hz together, 10 kOhm each, body to vcm
 rbody vcm body 10k
-vlowp lowp body sin(0 0.25m 40 3m)
-vlown lown body sin(0 -0.25m 40 3m)
-vsigp sigp lowp sin(0 0.25m 300 3m)
-vsign sign lown sin(0 -0.25m 300 3m)
+vlowp lowp body sin(0 0.25m 40 1m)
+vlown lown body sin(0 -0.25m 40 1m)
+vsigp sigp lowp sin(0 0.25m 300 1m)
+vsign sign lown sin(0 -0.25m 300 1m)
 relp sigp inp 10k
 reln sign inn 10k
 
@@ -57,7 +57,7 @@ xdut inp inn outp outn vcm iref clkch cal orst cal chop_en strobe t4 t3 t2 t1 t0
 * comparator's next stage
 xcmpload cmpbuf cmp vdd 0 sg13g2_buf_1
 
-* one whole 40 Hz period after 3 ms of settling
+* the tones start at 1 ms; the fit takes the last 40 Hz period, from 3 ms, after the onset has died away
 .control
 save v(inp) v(inn) v(outp) v(outn)
 tran 2u 28m 0 5u uic

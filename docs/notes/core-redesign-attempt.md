@@ -1,5 +1,8 @@
 # Core redesign for noise, and the biased vg path: not landed
 
+The core part has since been rebuilt from the sizes below and is in `cells/core.sp`, with its
+output common mode at vdd/2 and 2u/8u boosters (output-common-mode.md); the biased element is not.
+
 A redesign of the core for noise in both domains and a biased pseudo-resistor element for the vg
 path and Rfb were built and measured, but the whole channel with both did not run its running
 benches through, so neither is in this design. This note keeps what was built, what it measured

@@ -11,4 +11,5 @@ the input pair needs roughly seven to eight times its present gate area (4 um by
 fingers). That gate capacitance lowers the feedback factor and the closed-loop corner, which the
 input impedance budget needs at 300 Hz or more, so the pair, Cin and CL must be resized together.
 
-Status: open, listed with its figure.
+Status: the redesigned core gives 2.11 uVrms at typ and 2.45 uVrms at fast_hot in scratch copies of
+the noise bench (noise-two-domains.md); the bench itself waits for a held operating point.
