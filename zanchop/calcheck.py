@@ -63,8 +63,8 @@ DRAWN = ["xbias.xnref.nsg13_lv_nmos",
          "xcore.xnsp1.nsg13_lv_nmos", "xcore.xnsn1.nsg13_lv_nmos",
          "xcore.xncp1.nsg13_lv_nmos", "xcore.xncn1.nsg13_lv_nmos",
          "xcore.xpldp1.nsg13_lv_pmos", "xcore.xpldn1.nsg13_lv_pmos",
-         "xtrim.xpu4.nsg13_lv_pmos", "xtrim.xpu3.nsg13_lv_pmos", "xtrim.xpu2.nsg13_lv_pmos",
-         "xtrim.xpu1.nsg13_lv_pmos", "xtrim.xpu0.nsg13_lv_pmos", "xtrim.xsn0.nsg13_lv_pmos"]
+         "xtrim.xpu4_1.nsg13_lv_pmos", "xtrim.xpu3_1.nsg13_lv_pmos", "xtrim.xpu2_1.nsg13_lv_pmos",
+         "xtrim.xpu1_1.nsg13_lv_pmos", "xtrim.xpu0_1.nsg13_lv_pmos", "xtrim.xsn0.nsg13_lv_pmos"]
 DRAW_PARAMETERS = ["delvto", "factuo"]
 
 SimulationError = trim.SimulationError
