@@ -43,7 +43,11 @@ rt2 t2 0 1k
 rt1 t1 0 1k
 rt0 t0 0 1k
 
-* electrodes: 1 mVpp differential at 40 Hz, 10 kOhm each, body to vcm
+* electrodes: 1 mVpp differential at 40 Hz from 3 ms, 10 kOhm each, body to vcm
+* the fit (zanchop/post.py) takes the last whole period, 5.5 to 30.5 ms: the closed loop's corner,
+* 326 to 385 Hz over the corners, answers the onset with a 0.41 to 0.49 ms time constant, and
+* 2.5 ms after the onset the fit reads within 0.001 dB of later windows; the period from the onset
+* itself read 0.074 dB low at typ (docs/notes/gain-losses.md)
 rbody vcm body 10k
 vsigp sigp body sin(0 0.25m 40 3m)
 vsign sign body sin(0 -0.25m 40 3m)
@@ -55,8 +59,8 @@ xdut inp inn outp outn vcm iref clkch cal orst cal chop_en strobe t4 t3 t2 t1 t0
 * comparator's next stage
 xcmpload cmpbuf cmp vdd 0 sg13g2_buf_1
 
-* record length: 28 ms in sign-off, 250 ms for the long run outside CI
-.param tstop=28m
+* record length: 30.5 ms in sign-off (the fitted period ends there), 250 ms for the long run outside CI
+.param tstop=30.5m
 .csparam tstop={tstop}
 
 .control

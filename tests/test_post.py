@@ -123,3 +123,60 @@ def test_band_of_an_inverted_output(tmp_path):
 def test_band_without_record_fails(tmp_path):
     with pytest.raises(RawFileError):
         post.band(tmp_path)
+
+
+def gain_record(tmp_path, gain, corner_hz=336.0, end=30.5e-3, onset=post.GAIN_TONE_ONSET):
+    """The gain bench's record: 1 mVpp at 40 Hz from the onset, out through one pole at the
+    closed loop's corner, started from rest, so that the onset's response decays in the record."""
+    steps = np.random.default_rng(3).uniform(2e-6, 5e-6, size=20000)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = np.append(time[time < end], end)
+    omega, pole = 2 * np.pi * 40.0, 2 * np.pi * corner_hz
+    since = np.maximum(time - onset, 0.0)
+    vin = 0.5e-3 * np.sin(omega * since)
+    response = 1 / (1 + 1j * omega / pole)
+    steady = np.imag(response * np.exp(1j * omega * since))
+    # the homogeneous part cancels the steady part's start value at the onset
+    vod = gain * 0.5e-3 * np.where(time >= onset, steady - np.imag(response) * np.exp(-pole * since), 0.0)
+    transient(tmp_path / "gain.raw", {"time": time, "v(inp)": 0.6 + vin / 2, "v(inn)": 0.6 - vin / 2,
+                                      "v(outp)": 0.5 - vod / 2, "v(outn)": 0.5 + vod / 2})
+    return 20 * np.log10(abs(gain * response))
+
+
+def test_gain_fit_after_the_onset(tmp_path):
+    expected = gain_record(tmp_path, 100.0)
+    assert post.gain(tmp_path)["gain_db"] == pytest.approx(expected, abs=1e-3)
+    # the period that starts at the onset reads low, as the bench's did before
+    gain_record(tmp_path, 100.0, end=post.GAIN_TONE_ONSET + 25e-3)
+    onset = post.gain(tmp_path, settled=post.GAIN_TONE_ONSET)["gain_db"]
+    assert expected - onset > 0.02
+
+
+def test_gain_long_record_fits_its_last_period(tmp_path):
+    expected = gain_record(tmp_path, 100.0, end=80e-3)
+    assert post.gain(tmp_path)["gain_db"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_gain_catches_a_factor_of_two_and_a_sign(tmp_path):
+    single = gain_record(tmp_path, 100.0)
+    assert post.gain(tmp_path)["gain_db"] == pytest.approx(single, abs=1e-3)
+    gain_record(tmp_path, 200.0)
+    assert post.gain(tmp_path)["gain_db"] == pytest.approx(single + 20 * np.log10(2), abs=1e-3)
+    # outputs swapped: the inverted gain comes out negative
+    gain_record(tmp_path, -100.0)
+    assert post.gain(tmp_path)["gain_db"] == pytest.approx(-single, abs=1e-3)
+
+
+def test_gain_short_record_fails(tmp_path):
+    gain_record(tmp_path, 100.0, end=post.GAIN_TONE_ONSET + post.GAIN_SETTLE + 20e-3)
+    with pytest.raises(ValueError, match="before the tone's onset has settled"):
+        post.gain(tmp_path)
+
+
+def test_gain_truncated_raw_fails(tmp_path):
+    gain_record(tmp_path, 100.0)
+    path = tmp_path / "gain.raw"
+    data = path.read_bytes()
+    path.write_bytes(data[:len(data) - 1000])
+    with pytest.raises(RawFileError, match="truncated"):
+        post.gain(tmp_path)

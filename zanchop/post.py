@@ -21,13 +21,27 @@ def last_period(plot, frequency, names):
     return time[first:], [plot[name][first:] for name in names]
 
 
-def gain(folder, frequency=40.0):
-    """Differential gain at the tone, outn - outp over inp - inn, and the output common-mode glitch."""
+# The gain bench's tone starts at 3 ms (benches/gain.sp). The closed loop's corner, 326 to 385 Hz
+# over the corners with the choppers running (the fitted phase at 40 Hz), answers the onset with a
+# time constant of 0.41 to 0.49 ms. A fit that starts 2.5 ms after the onset, 5.1 time constants
+# at slow_cold, reads within 0.001 dB of fits that start later; the period from the onset itself
+# read 0.074 dB low at typ (docs/notes/gain-losses.md).
+GAIN_TONE_ONSET = 3e-3
+GAIN_SETTLE = 2.5e-3
+
+
+def gain(folder, frequency=40.0, settled=GAIN_TONE_ONSET + GAIN_SETTLE):
+    """Differential gain at the tone, outn - outp over inp - inn, and the output common-mode glitch,
+    over the record's last whole period, which must start once the tone's onset has settled: the
+    sign-off record ends one period after that, the long run outside CI later."""
     plot = raw.read_plot(folder / "gain.raw")
     time, (inp, inn, outp, outn) = last_period(plot, frequency, ["v(inp)", "v(inn)", "v(outp)", "v(outn)"])
+    if time[-1] - 1.0 / frequency < settled * (1 - 1e-9):
+        raise ValueError(f"the record ends at {time[-1]:.4g} s: its last period starts before the tone's "
+                         f"onset has settled ({settled:.4g} s)")
     figures = {"gain_db": sine.gain_db(time, inp - inn, outn - outp, frequency)}
 
-    # common-mode glitch at the chopper edges: peak deviation from the record's mean
+    # common-mode glitch at the chopper edges: peak deviation from the period's mean
     common = 0.5 * (outp + outn)
     figures["cm_glitch_mv"] = 1e3 * float(np.max(np.abs(common - np.mean(common))))
     return figures
