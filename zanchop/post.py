@@ -237,6 +237,88 @@ def eoffset(folder, frequency=200.0):
             "gain_db": sine.gain_db(time, inp - inn, outn - outp, frequency)}
 
 
+# Chp and Cin in feedback-capacitor units (cells/zanchop.sp)
+CHP_UNITS = 10
+CIN_UNITS = 105
+
+
+def crossing(freq, magnitude, level):
+    """First frequency where a falling magnitude crosses level, on log axes."""
+    freq = np.asarray(freq, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if freq.ndim != 1 or freq.shape != magnitude.shape or freq.size < 2:
+        raise ValueError("frequency and magnitude must be 1-D sweeps of one length")
+    below = np.nonzero(magnitude <= level)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise ValueError(f"the magnitude does not fall through {level:.4g} inside "
+                         f"{freq[0]:.4g} to {freq[-1]:.4g} Hz")
+    i = below[0] - 1
+    x = np.log([magnitude[i], magnitude[i + 1]])
+    y = np.log([freq[i], freq[i + 1]])
+    return float(np.exp(y[0] + (math.log(level) - x[0]) * (y[1] - y[0]) / (x[1] - x[0]))), i
+
+
+def servo_loop(freq, response, ratio=CHP_UNITS):
+    """The servo loop's crossover, the phase of vsd/vod there and the loop's phase margin.
+
+    The channel answers vsd with -(Chp/Cfb) vsd at its output, so the loop gain is ratio times the
+    response and crosses unity at f_hp. The phase is given in (-180, 180]; the margin takes it
+    as a lag in (-360, 0], so an inverting integrator (+90) has a margin of -90."""
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    fhp, i = crossing(freq, ratio * np.abs(response), 1.0)
+    phase = np.unwrap(np.angle(response[i:i + 2]))
+    weight = (math.log(fhp) - math.log(freq[i])) / (math.log(freq[i + 1]) - math.log(freq[i]))
+    phase_deg = math.degrees(phase[0] + weight * (phase[1] - phase[0]))
+    phase_deg = (phase_deg + 180.0) % 360.0 - 180.0
+    if phase_deg == -180.0:
+        phase_deg = 180.0
+    lag = phase_deg if phase_deg <= 0 else phase_deg - 360.0
+    return fhp, phase_deg, 180.0 + lag
+
+
+def servo_noise_uvrms(freq, density, loop_freq, response, ratio=CHP_UNITS, cin=CIN_UNITS, low=0.5, high=300.0):
+    """The servo's noise at the channel input over low..high Hz.
+
+    density is the open-loop noise of vsd (V/rtHz). Through Chp it reaches the output as
+    ratio times itself, divided by the loop's 1 + ratio * response; referred to the input by the
+    gain cin, that is ratio / cin times vsd over |1 + ratio * response|."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    loop_freq = np.asarray(loop_freq, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if freq[0] > low or freq[-1] < high or loop_freq[0] > low or loop_freq[-1] < high:
+        raise ValueError(f"the sweeps must cover {low} to {high} Hz")
+    inside = (freq > low) & (freq < high)
+    f = np.concatenate([[low], freq[inside], [high]])
+    level = np.exp(np.interp(np.log(f), np.log(freq), np.log(density)))
+    real = np.interp(np.log(f), np.log(loop_freq), response.real)
+    imag = np.interp(np.log(f), np.log(loop_freq), response.imag)
+    referred = (ratio / cin) * level / np.abs(1.0 + ratio * (real + 1j * imag))
+    return 1e6 * math.sqrt(float(np.trapezoid(referred ** 2, f)))
+
+
+def servo(folder):
+    """Servo alone: f_hp, phase and margin from its .ac, supply current and its noise at the
+    channel input over 0.5 to 300 Hz."""
+    op = raw.read_plot(folder / "servo_op.raw")
+    ac = raw.read_plot(folder / "servo_ac.raw")
+    noise = raw.read_plot(folder / "servo_noise.raw")
+    freq = ac.scale
+    vod = ac["v(outp)"] - ac["v(outn)"]
+    vsd = ac["v(vsp)"] - ac["v(vsn)"]
+    fhp, phase, margin = servo_loop(freq, vsd / vod)
+    figures = {"fhp_hz": fhp, "phase_deg": phase, "margin_deg": margin}
+    # loop gain at the sweep's lowest frequency: the share of an electrode offset left is 1 over 1 plus it
+    figures["loop_low"] = CHP_UNITS * float(np.abs(vsd[0] / vod[0]))
+    figures["vn_uvrms"] = servo_noise_uvrms(noise.scale, np.abs(noise["onoise_spectrum"]), freq, vsd / vod)
+    figures["vs_cm_v"] = float(np.real(0.5 * (op["v(vsp)"][0] + op["v(vsn)"][0])))
+    figures["vsd_mv"] = 1e3 * float(np.real(op["v(vsp)"][0] - op["v(vsn)"][0]))
+    figures["gp_v"] = float(np.real(op["v(xdut.gp)"][0]))
+    figures["i_na"] = float(np.real(op["isupply_na"][0]))
+    return figures
+
+
 def comparator(folder):
     """Comparator decisions on a slow differential ramp: the input where they first turn from 0 to 1
     (the offset, to the ramp's 1 mV step), wrong signs beyond 5 mV of input, and outputs that change
@@ -275,7 +357,7 @@ def comparator(folder):
     return {"offset_mv": 1e3 * offset, "wrong_decisions": wrong, "hold_errors": hold_errors}
 
 
-BENCHES = {"gain": gain, "band": band, "zin": zin, "channel": channel, "startup": startup, "calreset": calreset, "eoffset": eoffset, "comparator": comparator}
+BENCHES = {"gain": gain, "band": band, "zin": zin, "channel": channel, "startup": startup, "calreset": calreset, "eoffset": eoffset, "servo": servo, "comparator": comparator}
 
 
 def run(benches, module, argv=None):

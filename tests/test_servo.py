@@ -1,0 +1,103 @@
+"""Servo and electrode-offset measurement tests on known responses"""
+
+import math
+
+import numpy as np
+import pytest
+
+from zanchop import post
+from zanchop.raw import RawFileError
+from test_raw import write_raw
+
+FREQ = np.logspace(-3, 4, 141)
+
+
+def integrator(unity, sign=1.0, leak=0.0):
+    """vsd/vod of an integrator crossing unity at unity Hz, leaky below leak Hz."""
+    return sign * unity / (1j * FREQ + leak)
+
+
+@pytest.mark.parametrize("unity", [0.01, 0.02])
+def test_loop_of_an_ideal_integrator(unity):
+    fhp, phase, margin = post.servo_loop(FREQ, integrator(unity))
+    # the loop crosses where ten times the response is one: f_hp = 10 times the unity frequency
+    assert fhp == pytest.approx(10 * unity, rel=1e-3)
+    assert phase == pytest.approx(-90.0, abs=0.1)
+    assert margin == pytest.approx(90.0, abs=0.1)
+
+
+def test_inverting_integrator_has_no_margin():
+    _, phase, margin = post.servo_loop(FREQ, integrator(0.01, sign=-1.0))
+    assert phase == pytest.approx(90.0, abs=0.1)
+    assert margin == pytest.approx(-90.0, abs=0.1)
+
+
+def test_leak_leads_the_phase():
+    # a pole at f_hp / 2 leaves the loop's phase at -90 + atan(0.5) = -63.4 degrees
+    fhp, phase, _ = post.servo_loop(FREQ, 0.1 * math.sqrt(5) / (1 + 1j * FREQ / 0.05))
+    assert fhp == pytest.approx(0.1, rel=1e-2)
+    assert phase == pytest.approx(-90.0 + math.degrees(math.atan(0.5)), abs=0.5)
+
+
+def test_loop_that_never_crosses_fails():
+    with pytest.raises(ValueError, match="does not fall"):
+        post.servo_loop(FREQ, 0.01 + 0 * FREQ)
+
+
+def test_noise_of_a_white_density():
+    # far above f_hp the loop is open: white 1 uV/rtHz at vsd gives 10/105 uV/rtHz at the input
+    density = 1e-6 + 0 * FREQ
+    response = integrator(1e-5)
+    expected = (10 / 105) * 1e-6 * math.sqrt(300 - 0.5) * 1e6
+    assert post.servo_noise_uvrms(FREQ, density, FREQ, response) == pytest.approx(expected, rel=0.01)
+    assert post.servo_noise_uvrms(FREQ, 2 * density, FREQ, response) == pytest.approx(2 * expected, rel=0.01)
+
+
+def test_noise_is_shaped_by_the_loop():
+    # with f_hp inside the band the loop lowers the noise below it
+    density = 1e-6 + 0 * FREQ
+    assert post.servo_noise_uvrms(FREQ, density, FREQ, integrator(10.0)) < \
+        0.9 * post.servo_noise_uvrms(FREQ, density, FREQ, integrator(1e-5))
+
+
+def test_noise_sweep_short_of_the_band_fails():
+    short = FREQ[FREQ < 100]
+    with pytest.raises(ValueError, match="cover"):
+        post.servo_noise_uvrms(short, 1e-6 + 0 * short, FREQ, integrator(0.01))
+
+
+def servo_records(folder, sign=1.0):
+    op = [("v(vcm)", "voltage", np.array([0.48])), ("v(outp)", "voltage", np.array([0.48])),
+          ("v(outn)", "voltage", np.array([0.48])), ("v(vsp)", "voltage", np.array([0.80])),
+          ("v(vsn)", "voltage", np.array([0.79])), ("v(xdut.gp)", "voltage", np.array([0.47])),
+          ("v(xdut.gn)", "voltage", np.array([0.47])), ("isupply_na", "current", np.array([150.0]))]
+    write_raw(folder / "servo_op.raw", [("Operating Point", False, op)], binary=True)
+    vod = 1.0 + 0j * FREQ
+    ac = [("frequency", "frequency", FREQ + 0j), ("v(outp)", "voltage", 0.5 * vod),
+          ("v(outn)", "voltage", -0.5 * vod), ("v(vsp)", "voltage", 0.5 * integrator(0.02, sign)),
+          ("v(vsn)", "voltage", -0.5 * integrator(0.02, sign))]
+    write_raw(folder / "servo_ac.raw", [("AC Analysis", True, ac)], binary=True)
+    noise = [("frequency", "frequency", FREQ), ("onoise_spectrum", "voltage", 1e-6 + 0 * FREQ)]
+    write_raw(folder / "servo_noise.raw", [("Noise Spectral Density Curves", False, noise)], binary=True)
+
+
+def test_servo_bench_figures(tmp_path):
+    servo_records(tmp_path)
+    figures = post.servo(tmp_path)
+    assert figures["fhp_hz"] == pytest.approx(0.2, rel=1e-3)
+    assert figures["phase_deg"] == pytest.approx(-90.0, abs=0.1)
+    assert figures["margin_deg"] == pytest.approx(90.0, abs=0.1)
+    assert figures["vsd_mv"] == pytest.approx(10.0)
+    assert figures["i_na"] == pytest.approx(150.0)
+
+
+def test_servo_bench_catches_the_sign(tmp_path):
+    servo_records(tmp_path, sign=-1.0)
+    assert post.servo(tmp_path)["margin_deg"] < 0
+
+
+def test_servo_bench_missing_record_fails(tmp_path):
+    servo_records(tmp_path)
+    (tmp_path / "servo_ac.raw").unlink()
+    with pytest.raises(RawFileError):
+        post.servo(tmp_path)
