@@ -24,9 +24,9 @@ rref refsrc iref 97.7meg
 cref iref 0 1p
 
 * chopper clock, 7.5 ns edges through 1 kOhm
-* every time a binary fraction of a second (delay 2^-14 s, edges 2^-27 s, period 2^-11 s):
-* with decimal times the long transients stalled at the clock's rising edges
-vclk clksrc 0 pulse(0 {vdd} 61.03515625u 7.450580596923828125n 7.450580596923828125n 244.133174419403076171875u 488.28125u)
+* decimal times, period 488.281 us (2048.0004 Hz): with the period at exactly 2^-11 s ngspice stopped
+* ('Timestep too small') at the 4th, 8th, 16th, 32nd or 64th rising edge (docs/notes/reference-line-stall.md)
+vclk clksrc 0 pulse(0 {vdd} 61u 7.5n 7.5n 244.133u 488.281u)
 rclk clksrc clkch 1k
 
 * mode lines: a short reset, then run with the choppers on; code at mid scale

@@ -18,13 +18,13 @@ rref refsrc iref 97.7meg
 cref iref 0 1p
 
 * chopper clock 2.048 kHz and FSM clock 32.768 kHz, 7.5 ns edges through 1 kOhm
-* every time a binary fraction of a second (delay 2^-14 s, edges 2^-27 s, period 2^-11 s):
-* with decimal times the long transients stalled at the clock's rising edges
-vclk clksrc 0 pulse(0 {vdd} 61.03515625u 7.450580596923828125n 7.450580596923828125n 244.133174419403076171875u 488.28125u)
+* decimal times, period 488.281 us (2048.0004 Hz): with the period at exactly 2^-11 s ngspice stopped
+* ('Timestep too small') at the 4th, 8th, 16th, 32nd or 64th rising edge (docs/notes/reference-line-stall.md)
+vclk clksrc 0 pulse(0 {vdd} 61u 7.5n 7.5n 244.133u 488.281u)
 rclk clksrc clkch 1k
 * the host runs the 32.768 kHz clock for 98 cycles (3 ms), past the calibration's 56; the FSM has
 * gated it inside by then, and its edges at the input buffer had cost most of the run time
-v32k c32src 0 pulse(0 {vdd} 3.814697265625u 7.450580596923828125n 7.450580596923828125n 15.251338481903076171875u 30.517578125u 98)
+v32k c32src 0 pulse(0 {vdd} 3.8u 7.5n 7.5n 15.2513u 30.5176u 98)
 r32k c32src clk32k 1k
 
 * reset released at 40 us

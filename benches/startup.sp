@@ -17,11 +17,11 @@ rref refsrc iref 97.7meg
 cref iref 0 1p
 
 * chopper clock and FSM clock running from the start
-* every time a binary fraction of a second (delay 2^-14 s, edges 2^-27 s, period 2^-11 s):
-* with decimal times the long transients stalled at the clock's rising edges
-vclk clksrc 0 pulse(0 {vdd} 0 7.450580596923828125n 7.450580596923828125n 244.133174419403076171875u 488.28125u)
+* decimal times, period 488.281 us (2048.0004 Hz): with the period at exactly 2^-11 s ngspice stopped
+* ('Timestep too small') at the 4th, 8th, 16th, 32nd or 64th rising edge (docs/notes/reference-line-stall.md)
+vclk clksrc 0 pulse(0 {vdd} 0 7.5n 7.5n 244.133u 488.281u)
 rclk clksrc clkch 1k
-v32k c32src 0 pulse(0 {vdd} 0 7.450580596923828125n 7.450580596923828125n 15.251338481903076171875u 30.517578125u)
+v32k c32src 0 pulse(0 {vdd} 0 7.5n 7.5n 15.2513u 30.5176u)
 r32k c32src clk32k 1k
 rrst rst_n 0 1k
 
