@@ -54,3 +54,19 @@ about three times slower. So the stops are a low rate per simulated edge that an
 circuit moves, and each deck is deterministic: a bench that runs through keeps running through
 until its circuit changes. The bias lines keep their 1 pF decoupling as a design measure (the
 mirrors' gate lines take each chopper edge's kickback), not as a cure.
+
+## The stops fall on power-of-two clock edges, and the fix
+
+Read together, the stop times of the runs above and of other decks this day are rising edges of
+the 2^-11 s clock, counted from its first: 2.01416 ms (the 4th), 3.96729 ms (the 8th), 7.8735 ms
+(the 16th) and 15.686 ms (the 32nd), in decks with two different cores, several pseudo-resistor
+wirings and option sets; never at other edges. So the stop comes from the pulse source's own time
+arithmetic when its period is exactly a power of two, not from the circuit. With the delay moved by
+1 us the 8 ms scratch record ran through; with the delay at 61 us and the period still 2^-11 s the
+zin deck stopped at the 16th edge; with all times decimal (delay 61 us, edges 7.5 ns, high time
+244.133 us, period 488.281 us) and, apart, with the clock written out as explicit PWL corners, the
+zin deck at typ ran through both of its records and gave the same figures (232.47 and 232.48 MOhm,
+redesigned core, 2026-12-23).
+
+Fix: every bench clock at decimal times, the chopper clock's period 488.281 us (2048.0004 Hz) and
+the 32.768 kHz clock's 30.5176 us. The binary-fraction times of the section above are replaced.
