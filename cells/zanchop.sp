@@ -17,12 +17,12 @@ xtrim fp fn t4 t3 t2 t1 t0 itail vdd vss trimdac
 * chopper clocks
 xclk clkch chop_en cal ci1 ci1b ci2 ci2b co1 co1b co2 co2b cf1 cf1b cf2 cf2b vdd vss clkgen
 
-* input capacitors, 10.0 pF, bottom plate on the driven side
-* 105 units' worth of the 95.2 fF feedback unit: the nominal ratio of 105 puts the gain at 40.1 dB,
-* 0.42 dB above 40 to cover the loop-gain, bandwidth and chopper losses measured at typ
-* (39.68 dB with a ratio of 100, gain bench at typ); one square device of the same value in the schematic
-xcinp vgp cip cap_cmim w=81.58u l=81.58u
-xcinn vgn cin cap_cmim w=81.58u l=81.58u
+* input capacitors, 9.80 pF, bottom plate on the driven side
+* 103 units' worth of the 95.2 fF feedback unit: 0.26 dB above the nominal 100 covers this core's
+* loop-gain, bandwidth and chopper losses (about 0.15 to 0.25 dB over the corners) and centres the
+* gain near 40.1 dB at typ (docs/notes/gain-losses.md); one square device of the same value
+xcinp vgp cip cap_cmim w=80.79u l=80.79u
+xcinn vgn cin cap_cmim w=80.79u l=80.79u
 
 * feedback: CHfb straight in phase 1, Cfb one 95.2 fF unit (7.913 um square, its perimeter term included), Rfb across it
 xchfb outp outn fbp fbn cf1 cf1b cf2 cf2b vdd vss chopper

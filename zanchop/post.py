@@ -253,7 +253,7 @@ def eoffset(folder, frequency=200.0):
 
 # Chp and Cin in feedback-capacitor units (cells/zanchop.sp)
 CHP_UNITS = 10
-CIN_UNITS = 105
+CIN_UNITS = 103
 
 
 def crossing(freq, magnitude, level):

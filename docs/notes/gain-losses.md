@@ -101,3 +101,8 @@ by the same step, 103 units would give about 40.11 dB at slow_cold and 40.01 dB 
 every corner would keep at least 0.37 dB to 40.5 dB and 0.51 dB to 39.5 dB, with typ 0.03 dB from
 the centre. The change is Cin's size in cells/zanchop.sp (xcinp, xcinn at 80.79 um and their
 comment); it was not made here, and the two other corners were not run with it.
+
+## Taken into the design
+
+Cin is now 103 units (80.79 um square) in cells/zanchop.sp. The figures of the sign-off run with
+it are in the README's results.
