@@ -45,10 +45,10 @@ def test_loop_that_never_crosses_fails():
 
 
 def test_noise_of_a_white_density():
-    # far above f_hp the loop is open: white 1 uV/rtHz at vsd gives 10/105 uV/rtHz at the input
+    # far above f_hp the loop is open: white 1 uV/rtHz at vsd gives 10/103 uV/rtHz at the input
     density = 1e-6 + 0 * FREQ
     response = integrator(1e-5)
-    expected = (10 / 105) * 1e-6 * math.sqrt(300 - 0.5) * 1e6
+    expected = (10 / post.CIN_UNITS) * 1e-6 * math.sqrt(300 - 0.5) * 1e6
     assert post.servo_noise_uvrms(FREQ, density, FREQ, response) == pytest.approx(expected, rel=0.01)
     assert post.servo_noise_uvrms(FREQ, 2 * density, FREQ, response) == pytest.approx(2 * expected, rel=0.01)
 
