@@ -16,19 +16,14 @@ xppc pcas pcas vdd vdd sg13_lv_pmos w=0.5u l=8u
 * narrow long diode: its VSG exceeds the cascode's by the load's saturation margin
 
 * mid-rail reference: five equal diodes, each in its own well, so vcm = 0.4 vdd
-* 8u/0.5u: at slow_cold each diode sees only 0.22 V, deep in weak inversion, and a 1u/2u stack took
-* over 400 us to charge vcm; this one settles in about 100 us there, at about 40 nA more at typ
-xpv1 t1 t1 vdd vdd sg13_lv_pmos w=8u l=0.5u
-xpv2 t2 t2 t1 t1 sg13_lv_pmos w=8u l=0.5u
-xpv3 vcm vcm t2 t2 sg13_lv_pmos w=8u l=0.5u
-xpv4 t4 t4 vcm vcm sg13_lv_pmos w=8u l=0.5u
-xpv5 vss vss t4 t4 sg13_lv_pmos w=8u l=0.5u
-* bias-line decoupling: every chopper edge kicks the gate lines through the mirrors' gate-drain
-* capacitance, and the tail, loads and trim units would copy the kick; 1 pF a line (25.8 um square
-* MIM) against the lines' few hundred fF of gates
-xdref iref vss cap_cmim w=25.8u l=25.8u
-xdtail vdd itail cap_cmim w=25.8u l=25.8u
-xdpcas vdd pcas cap_cmim w=25.8u l=25.8u
+* 12u/0.5u: at slow_cold each diode sees only 0.22 V, deep in weak inversion, and a 1u/2u stack took
+* over 400 us to charge vcm; 8u/0.5u settled in 200.6 us there once the replica of the pseudo-resistor
+* bias drew on vcm (without the bias lines' decoupling), this one in 173 us (startup bench, slow_cold)
+xpv1 t1 t1 vdd vdd sg13_lv_pmos w=12u l=0.5u
+xpv2 t2 t2 t1 t1 sg13_lv_pmos w=12u l=0.5u
+xpv3 vcm vcm t2 t2 sg13_lv_pmos w=12u l=0.5u
+xpv4 t4 t4 vcm vcm sg13_lv_pmos w=12u l=0.5u
+xpv5 vss vss t4 t4 sg13_lv_pmos w=12u l=0.5u
 
 * gate line prg of the pseudo-resistor elements (cells/pseudores.sp), held by a replica in a loop
 * replica: 920 fingers of the elements' 0.15u/1u unit, source and well at vcm, carrying the 1.85 nA
