@@ -17,9 +17,28 @@ rref refsrc iref 97.7meg
 cref iref 0 1p
 
 * chopper clock, 7.5 ns edges through 1 kOhm
-* decimal times, period 488.281 us (2048.0004 Hz): with the period at exactly 2^-11 s ngspice stopped
-* ('Timestep too small') at the 4th, 8th, 16th, 32nd or 64th rising edge (docs/notes/reference-line-stall.md)
-vclk clksrc 0 pulse(0 {vdd} 61u 7.5n 7.5n 244.133u 488.281u)
+* explicit PWL corners (zanchop/clocks.py): ngspice's periodic PULSE source stopped runs with
+* 'Timestep too small' at edges after the time crossed a power of two (docs/notes/reference-line-stall.md)
+* clock vclk: written by python3 -m zanchop.clocks
+vclk clksrc 0 pwl(0 0 6.103515625e-05 0 6.1042606830596924e-05 {vdd} 0.00030517578125 {vdd}
++ 0.00030518323183059692 0 0.00054931640625 0 0.00054932385683059692 {vdd} 0.00079345703125 {vdd}
++ 0.00079346448183059692 0 0.00103759765625 0 0.0010376051068305969 {vdd} 0.00128173828125 {vdd}
++ 0.0012817457318305969 0 0.00152587890625 0 0.0015258863568305969 {vdd} 0.00177001953125 {vdd}
++ 0.0017700269818305969 0 0.00201416015625 0 0.0020141676068305969 {vdd} 0.00225830078125 {vdd}
++ 0.0022583082318305969 0 0.00250244140625 0 0.0025024488568305969 {vdd} 0.00274658203125 {vdd}
++ 0.0027465894818305969 0 0.00299072265625 0 0.0029907301068305969 {vdd} 0.00323486328125 {vdd}
++ 0.0032348707318305969 0 0.00347900390625 0 0.0034790113568305969 {vdd} 0.00372314453125 {vdd}
++ 0.0037231519818305969 0 0.00396728515625 0 0.0039672926068305969 {vdd} 0.00421142578125 {vdd}
++ 0.0042114332318305969 0 0.00445556640625 0 0.0044555738568305969 {vdd} 0.00469970703125 {vdd}
++ 0.0046997144818305969 0 0.00494384765625 0 0.0049438551068305969 {vdd} 0.00518798828125 {vdd}
++ 0.0051879957318305969 0 0.00543212890625 0 0.0054321363568305969 {vdd} 0.00567626953125 {vdd}
++ 0.0056762769818305969 0 0.00592041015625 0 0.0059204176068305969 {vdd} 0.00616455078125 {vdd}
++ 0.0061645582318305969 0 0.00640869140625 0 0.0064086988568305969 {vdd} 0.00665283203125 {vdd}
++ 0.0066528394818305969 0 0.00689697265625 0 0.0068969801068305969 {vdd} 0.00714111328125 {vdd}
++ 0.0071411207318305969 0 0.00738525390625 0 0.0073852613568305969 {vdd} 0.00762939453125 {vdd}
++ 0.0076294019818305969 0 0.00787353515625 0 0.0078735426068305969 {vdd} 0.00811767578125 {vdd}
++ 0.0081176832318305969 0)
+* end of clock
 rclk clksrc clkch 1k
 
 * mode lines: a short reset, then run with the choppers on; code at mid scale
