@@ -8,23 +8,35 @@ successive-approximation FSM sets. It runs from one 1.08 to 1.32 V rail with sg1
 
 ```
               all choppers at 2.048 kHz, phase 1 shown
- inp ─ CHin ─ cip ─┬─ Cin 10p ─ vgp ─┐   folded-cascode OTA,     ┌─ outp ─┬─ CHfb straight ─ Cfb ─┬─ vgp
- inn ─ CHin ─ cin ─┤             vgn ─┤   PMOS pair, CHout and    ├─ outn ─┤     Rfb across Cfb ─┘
-                   │                  │   trim DAC at the fold    │        └─ CHpf crossed ─ Cpf ─ cip, cin
-                   └──── Cpf ◄────────┘   nodes, CMFB             └─ CL 43p across the outputs
+ inp ─ CHin ─ cip ─┬─ Cin 9.8p ─ vgp ─┐  folded-cascode OTA,     ┌─ outp ─┬─ CHfb straight ─ Cfb ─┬─ vgp
+ inn ─ CHin ─ cin ─┤              vgn ─┤  PMOS pair, CHout and    ├─ outn ─┤     Rfb across Cfb ─┘
+                   │                   │  trim DAC at the fold    │        └─ CHpf crossed ─ Cpf ─ cip, cin
+                   └──── Cpf ◄─────────┘  nodes, CMFB             └─ CL 43p across the outputs
+  Rc: vgp, vgn to vcm; Rfb and Rc are one pseudo-resistor element whose gate line prg the bias
+  cell holds from a replica
   calsw: cip, cin, vgp, vgn to vcm and outp to outn during calibration
   comparator on outp, outn → cal_fsm (SystemVerilog) → trim code t4..t0, cal, orst, strobe, chop_en
   clkgen: chopper phases from clkch, forced to phase 1 while cal is high
 ```
 
-The gain is Cin/Cfb. The boost capacitor Cpf, equal to Cfb, returns through its own chopper the
-charge that the chopped Cin draws from the electrodes at every edge. At typ this raises the input
-impedance at 50 Hz from 28 MOhm (a zin run with Cpf removed, outside CI) to about 1.4 GOhm.
+The gain is Cin/Cfb, 103 units of the feedback capacitor. The boost capacitor Cpf, equal to Cfb,
+returns through its own chopper the charge that the chopped Cin draws from the electrodes at every
+edge. The core's input pair (30u/3u a side) is sized for flicker at the chopper frequency; the
+devices after the output chopper that would keep their flicker at baseband (output sources,
+boosters) sit behind choppers of their own, and the output common mode is set at vdd/2 by the
+core's own reference. The vg common-mode path Rc and the feedback resistor Rfb are one MOS
+pseudo-resistor element with its gate held from a replica, so that their resistance spreads by
+about 1.5 over the corners instead of three orders of magnitude.
+
+A DC servo cell (`cells/servo.sp`) is built and measured alone; it is not wired into the channel
+yet, so an electrode's DC offset still passes the running choppers at full gain
+(`signoff/pending`).
 
 The core (the OTA with CHin and CHout) is drawn by `layout/core.py` on the kit's PCells: the input
-pair cross-coupled in a common-centroid quad with dummies, sinks and output sources interdigitated,
-the choppers mirrored about the pair's axis. `make layout` writes it to build/, and the sign-off
-judges its DRC, LVS and the 40 Hz gain with the core extracted.
+pair cross-coupled in a common-centroid quad of 7.5u/3u units with dummies, the fold sinks over
+three interdigitated rows, output sources interdigitated, the choppers mirrored about the pair's
+axis. `make layout` writes it to build/, and the sign-off judges its DRC, LVS and the 40 Hz gain
+with the core extracted.
 
 ![core layout](docs/core-layout.png)
 
@@ -86,6 +98,7 @@ A single bench at one corner runs as `signoff sim signoff/zanchop.toml BENCH --c
 | iref | input | 100 nA bias current into the chip |
 | clkch | input | 2.048 kHz chopper clock |
 | cal, orst, chop_en, strobe, t4..t0 | input | from the calibration FSM |
+| srst | input | the servo's reset, driven with cal; the servo is not wired in yet, so it reaches no block |
 | cmp | output | comparator decision to the FSM |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
@@ -99,7 +112,7 @@ flags a code that ends at 0 or 31 on `range` and raises `done` when the channel 
 | `cells/` | one SPICE subcircuit a block; `zanchop.sp` is the top, `calfsm.sp` wraps the FSM for d_cosim |
 | `rtl/` | the calibration FSM, its clock gate and its reset test |
 | `benches/` | ngspice decks, one a bench |
-| `zanchop/` | measurements (raw-file reader, sine fit, successive approximation, worst picker) and the command benches (trim search, calibration-code check, FSM reset test, FSM flow) |
+| `zanchop/` | measurements (raw-file reader, sine fit, successive approximation, worst picker) and the command benches (trim search, calibration-code check, FSM reset test, FSM flow); `clocks.py` writes the benches' clock sources |
 | `flow/` | the FSM's stock OpenROAD flow configuration, constraints and timing script |
 | `tests/` | unit tests of the measurements; `tests/faults/` holds the planted faults' patches |
 | `layout/` | the core's layout script and the script for its picture |

@@ -13,3 +13,13 @@ The first GDS from layout/core.py passed LVS but failed the kit's KLayout DRC
   read from the cell.
 
 After both fixes: DRC 0, LVS match (80 devices, 40 nets).
+
+## The redesigned core (2026-12-23)
+
+The core redesigned for noise (90 um2 pair, 2u/16u sinks on their own gate line, chopped output
+sources and boosters, output common-mode reference) went into the same script by its device table
+and rows only: the pair as a cross-coupled quad of 7.5u/3u units over two rows with dummies, the
+eighteen sinks over three rows (three a side in each), the cmref diodes each in a well segment of
+its own. DRC and LVS passed at the first run (`signoff run signoff/core.toml --only drc,lvs`),
+137.3 x 104.5 um before and 153.7 x 134.0 um after; the planted pair fault's patch was moved to
+the new lines. The vg path left the core for the top cell, so the core lost its vcm and ifold pins.
