@@ -1,7 +1,9 @@
-# Core redesign for noise, and the biased vg path: not landed
+# Core redesign for noise, and the biased vg path: the first attempt
 
-The core part has since been rebuilt from the sizes below and is in `cells/core.sp`, with its
-output common mode at vdd/2 and 2u/8u boosters (output-common-mode.md); the biased element is not.
+Both have since been rebuilt and are in the design: the core from the sizes below in
+`cells/core.sp`, with its output common mode at vdd/2 and 2u/8u boosters (output-common-mode.md),
+and a biased element with a driven gate line (biased-element.md). The stops at chopper edges that
+this note describes came largely from the bench clocks (reference-line-stall.md).
 
 A redesign of the core for noise in both domains and a biased pseudo-resistor element for the vg
 path and Rfb were built and measured, but the whole channel with both did not run its running
