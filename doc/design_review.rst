@@ -30,8 +30,8 @@ the sign-off run named in the README's results where it comes from CI.
      - The Zin budget ignored the closed loop's phase at 50 Hz.
      - serious
      - Cpf = Cfb from the same unit; fc of at least 300 Hz at every corner.
-     - zin bench at every corner (above); row fc on the stability bench: 333 Hz at typ, 427 Hz at
-       fast_hot, not measured at slow_cold (no held operating point). Listed.
+     - zin bench at every corner (above); row fc on the stability bench at every corner, 348 Hz
+       at slow_cold the lowest (sign-off run before the last changes, 2026-12-23). Met.
    * - R3
      - A passive servo could not set a high-pass with the choppers running.
      - serious
@@ -133,21 +133,25 @@ the sign-off run named in the README's results where it comes from CI.
      - serious
      - Output sources and boosters behind choppers of their own, so that their flicker is chopped;
        a baseband sweep with per-device parts and rows noise_baseband and noise_total.
-     - Built and measured outside CI (0.17 uVrms baseband at fast_hot), not in this design: see
-       the note on the core redesign attempt. Listed (noise_domains).
+     - Output sources behind a pmos chopper and boosters ahead of CHout behind an nmos chopper, in
+       cells/core.sp. Row noise_baseband (0.5 to 300 Hz, devices after the last chopper): 0.11,
+       0.16 and 0.17 uVrms at typ, slow_cold and fast_hot; noise_total at most 2.69 uVrms (noise
+       bench, sign-off run before the last changes, 2026-12-23; final figures in the README). Met.
    * - D2
      - No high-pass corner while the choppers run: 10 mV between the electrodes saturates the
        output.
      - serious
      - A DC servo through its own chopper and Chp onto vg.
-     - Not built. The top cell has its reset line srst, driven with cal on the running benches and
-       held high on the held ones. Listed (dc_servo).
+     - The servo cell is built and measured alone (servo bench); it is not wired into the channel,
+       because its input pair's flicker gives 3.4 uVrms at the input against 0.5. Listed
+       (dc_servo).
    * - D3
      - The vg path cannot carry the gate current at slow_cold, so no held operating point.
      - serious
      - A vg path of bounded resistance from one biased element.
-     - Element built (spread 1.3 over the corners), not in this design because the running
-       transients stopped at chopper edges with it. Listed (vg_bias, biased_element).
+     - One pmos element on a gate line held from a replica (cells/pseudores.sp, cells/bias.sp); Rc
+       1.07 to 1.45 GOhm over the corners (pseudores bench). Held operating points converge at
+       every corner; row vg_bias at most 17.9 mV (fast_hot). Met.
    * - D4
      - The trim spans twice the specified range (1.0 mV step).
      - serious
@@ -158,65 +162,73 @@ the sign-off run named in the README's results where it comes from CI.
      - Arrays written with m= share one mismatch draw.
      - serious
      - Repeated instances.
-     - Trim DAC: every unit an instance. The core's arrays still use m=; listed (mismatch_arrays).
+     - Every matched array of the core and the trim DAC is repeated as instances. Fixed.
    * - D6
      - The gain has no margin for extraction (39.56 dB at fast_hot).
      - serious
      - Losses itemised and removed; 0.2 dB to each limit.
-     - Extracted core in the sign-off run (README). Losses not itemised; listed (gain_margin).
+     - Losses itemised per corner in the note on the gain losses; Cin at 103 units; the gain
+       bench fits a settled period. Rows gain and the extracted core's gain in the README's
+       results.
    * - D7
      - Runs that stop ("Timestep too small" at iref) or run long.
      - serious
-     - Clock sources at binary-fraction times and trtol=7; the 32.768 kHz clock stopped after
+     - Bench clocks as explicit PWL corners and trtol=7; the 32.768 kHz clock stopped after
        98 cycles in the channel and CMRR benches.
-     - A 250 ms gain run at typ ran to its end (40.171 dB, before the core was drawn); the channel
-       bench went from 12 to 4 min at typ with equal figures. See the notes on the reference line
-       stall and simulation time.
+     - The stops came from ngspice's periodic PULSE source after the time crossed a power of two;
+       the bench clocks are explicit PWL corners now (zanchop/clocks.py, the note on the reference
+       line stall). A stop that remains is listed with its run.
    * - D8
      - Held analyses had no valid operating point: no code gives zero, and 1 + Rfb/Rc multiplies
        the offset.
      - serious
      - Exact zero at mid code; Rc and Rfb from one biased element; held benches fail above 10 mV
        of output offset.
-     - Exact zero built (D4). Biased element and the balance check not in this design; listed
-       (biased_element, held_balance).
+     - Exact zero at mid code (D4); Rc and Rfb from one element; the noise and stability benches
+       print the held vod and fail above 10 mV (at most 1.1 mV at the three corners, sign-off run
+       before the last changes). Met.
    * - D9
      - The held estimate counts the output sources at 2 kHz, so a larger pair alone leaves it
        within 4% of the limit.
      - serious
      - Budget device by device; output sources larger at lower gm/ID.
-     - Redesign measured 2.10 uVrms at typ and 2.36 at fast_hot outside CI; not in this design.
-       Listed (noise).
+     - Pair 30u/3u a side; row noise at most 2.69 uVrms (fast_hot), held estimate, every corner.
+       Met; per-device table in the note on the two noise domains.
    * - D10
      - The servo's resistors break the baseband budget unless Cint is sized for noise.
      - serious
      - Cint about 5 pF a side near f_hp = 0.1 Hz.
-     - With the servo; listed (dc_servo).
+     - Cint 10 pF a side in the servo cell; its noise is dominated by the integrator's input pair,
+       not Rint (servo bench). Listed (dc_servo).
    * - D11
      - Nothing checks the servo's sign or its start from rest.
      - serious
      - Non-inverting integrator with its phase printed; acquisition time on the model.
-     - With the servo; listed (dc_servo).
+     - Rows servo_sign and servo_margin on the servo bench: -90.4 deg and 89.6 deg at typ; no
+       operating point at slow_cold (listed). Acquisition time waits for the model.
    * - D12
      - The CI budget rested on run times already missed.
      - serious
      - Bench times recorded in core-minutes against 240.
-     - CI run's times in the README. The channel bench is 4 min at typ; listed (channel_run_time).
+     - Run times in the note on simulation time; the whole channel sign-off took 30 min on
+       8 cores. Listed (run_time).
    * - D13
      - The output's low peak at slow_cold sits under the NMOS floor.
      - minor
      - Output common mode set above vcm.
-     - Done in the redesign (0.49 V at slow_cold), not in this design; listed with the core.
+     - Output common mode at vdd/2 from the core's own reference (note on the output common mode).
+       Fixed.
    * - D14
      - The running response falls faster than the held one (300 Hz 2.86 dB under 40 Hz at typ).
      - serious
      - Boosters ahead of their own chopper; a 300 Hz bench with the choppers running.
-     - Redesign: 1.81 dB at typ; not in this design. Listed (band_running).
+     - Band bench and row band_running: -2.02 to -2.60 dB at 300 Hz over the corners (sign-off
+       run before the last changes); the running response falls 0.05 to 0.1 dB more than the held
+       one (note on the running band edge). Met.
    * - D15
      - The input impedance figure sat at the simulator's tolerances.
      - serious
      - Two methods, charge meters behind 10 kOhm and division across 4 MOhm; the row takes the
        lower.
-     - zin bench: the four figures agree within 15% at each corner (1384, 1396 and 530 MOhm by
-       charge at typ, slow_cold and fast_hot, before the core was drawn); the sign-off run's
-       figures in the README. Fixed.
+     - zin bench: two methods, the row on the lower (232 MOhm at typ on the redesigned core,
+       zin bench 2026-12-23); the sign-off run's figures in the README. Fixed.
