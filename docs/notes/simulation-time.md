@@ -34,3 +34,25 @@ calibration's 56) and then holds it low, as a host may once calibration is done.
 bench at typ then took 4 min 7 s and gave the same figures to the last digit printed (40.1714 dB,
 code 16, 1.67413 ms; `signoff sim signoff/zanchop.toml channel --corner typ`, before and after).
 The CMRR bench, which calibrates each sample with the FSM, takes the same clock.
+
+## Bench times on the redesigned core (2026-12-23)
+
+Wall times of `signoff sim signoff/zanchop.toml BENCH --corner CORNER`, one run a core, on this
+machine with other runs beside them:
+
+| bench | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| gain (30.5 ms record) | 3 min 48 s, 4 min 7 s with PWL clocks | 4 min 9 s | 3 min 38 s |
+| band | 3 min 31 s | 3 min 35 s | 3 min 24 s |
+| zin (two records) | about 6 min | about 6 min | about 6 min |
+| channel | | 5 min 33 s | |
+| noise (three sweeps) | about 3.7 min | about 3.7 min | about 3.7 min |
+| stability | about 3 min | about 3 min | about 3 min |
+| startup | | 20 s | |
+| servo | 7 s | 7 s | 7 s |
+| power | 26 s | | |
+
+The sign-off run of the channel configuration took 1821 s (spec 1454 s, the fault's reruns 367 s)
+and the core's 236 s, on the design before its last changes. With the CMRR bench's ten samples of
+the whole channel, the trim bench's 80 searches and the channel and zin benches at three corners,
+that is about 34 minutes on 8 cores, over the 30 CI aims at (listed as run_time).
