@@ -7,56 +7,13 @@ from pathlib import Path
 import numpy as np
 
 from . import raw
+from .sine import tone_phasors
 from .post import calibration, code_at_end, last_period, run
 
 COMMON_FREQUENCY = 50.0
 # The differential tone shares the 20 ms period. The closed-loop gain there is about 0.3 dB below the
 # gain at 50 Hz, so the CMRR reads that much low.
 DIFFERENTIAL_FREQUENCY = 100.0
-
-
-def tone_phasors(t, y, frequencies):
-    """Fit offset + slope * t + one sine at each frequency, jointly, and return each tone's phasor.
-
-    A tone a * sin(2 pi f t + phase) gives a * exp(j phase). The tones are fitted together because a
-    one-tone fit with a slope term lets a large tone leak into a small one at another frequency.
-    """
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    frequencies = [float(frequency) for frequency in frequencies]
-    if t.ndim != 1 or t.shape != y.shape:
-        raise ValueError(f"time and signal must be 1-D of one length, got shapes {t.shape} and {y.shape}")
-    if not frequencies or not all(frequency > 0 and math.isfinite(frequency) for frequency in frequencies):
-        raise ValueError(f"frequencies must be positive and finite, got {frequencies}")
-    if len(set(frequencies)) != len(frequencies):
-        raise ValueError(f"frequencies must differ, got {frequencies}")
-    if t.size < 2 + 2 * len(frequencies) + 1:
-        raise ValueError(f"a fit of {len(frequencies)} tones needs more than {t.size} samples")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise ValueError("time or signal holds NaN or infinite samples")
-    if np.any(np.diff(t) < 0):
-        raise ValueError("time must not decrease")
-    span = t[-1] - t[0]
-    if span * min(frequencies) < 1:
-        raise ValueError(f"record of {span:.6g} s is shorter than one period of {min(frequencies)} Hz")
-
-    # weight each sample by its share of the record: variable steps sample the tones unevenly
-    weight = np.empty_like(t)
-    weight[1:-1] = 0.5 * (t[2:] - t[:-2])
-    weight[0] = 0.5 * (t[1] - t[0])
-    weight[-1] = 0.5 * (t[-1] - t[-2])
-    root = np.sqrt(weight)
-
-    # least squares on offset, slope and an in-phase and quadrature term a tone
-    columns = [np.ones_like(t), t - 0.5 * (t[0] + t[-1])]
-    for frequency in frequencies:
-        omega = 2 * math.pi * frequency
-        columns += [np.sin(omega * t), np.cos(omega * t)]
-    basis = np.column_stack(columns)
-    solution, _, rank, _ = np.linalg.lstsq(basis * root[:, None], y * root, rcond=None)
-    if rank < basis.shape[1]:
-        raise ValueError(f"the fit at {frequencies} Hz is singular: too few distinct samples in the record")
-    return {frequency: complex(solution[2 + 2 * k], solution[3 + 2 * k]) for k, frequency in enumerate(frequencies)}
 
 
 def period_average(t, y, period):

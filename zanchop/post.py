@@ -47,48 +47,16 @@ def gain(folder, frequency=40.0, settled=GAIN_TONE_ONSET + GAIN_SETTLE):
     return figures
 
 
-def tone_phasors(time, signal, frequencies):
-    """Fit offset + slope * t + one sine at each frequency to a record, all at once, and return
-    each tone's phasor (amplitude * exp(j phase), phase referred to t = 0). Fitting the tones
-    together keeps one from leaking into another where the record holds no whole number of
-    periods of it."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 3 + 2 * len(frequencies):
-        raise ValueError(f"time and signal must be 1-D of one length with enough samples, got "
-                         f"{time.shape} and {signal.shape}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))) or np.any(np.diff(time) < 0):
-        raise ValueError("the record holds NaN or infinite samples, or its time decreases")
-    span = time[-1] - time[0]
-    if span * min(frequencies) < 1:
-        raise ValueError(f"record of {span:.6g} s is shorter than one period of {min(frequencies)} Hz")
-
-    # weight each sample by its share of the record: variable steps sample the tones unevenly
-    weight = np.empty_like(time)
-    weight[1:-1] = 0.5 * (time[2:] - time[:-2])
-    weight[0] = 0.5 * (time[1] - time[0])
-    weight[-1] = 0.5 * (time[-1] - time[-2])
-    root = np.sqrt(weight)
-    columns = [np.ones_like(time), time - 0.5 * (time[0] + time[-1])]
-    for frequency in frequencies:
-        omega = 2 * math.pi * frequency
-        columns += [np.sin(omega * time), np.cos(omega * time)]
-    basis = np.column_stack(columns)
-    solution, _, rank, _ = np.linalg.lstsq(basis * root[:, None], signal * root, rcond=None)
-    if rank < basis.shape[1]:
-        raise ValueError(f"the fit of tones at {frequencies} Hz is singular")
-    return [complex(solution[2 + 2 * k], solution[3 + 2 * k]) for k in range(len(frequencies))]
-
-
 def band(folder, low=40.0, high=300.0):
     """Gain at the band's upper edge less the midband gain, both tones in one record with the
     choppers running, fitted over the last whole period of the lower tone."""
     plot = raw.read_plot(folder / "band.raw")
     time, (inp, inn, outp, outn) = last_period(plot, low, ["v(inp)", "v(inn)", "v(outp)", "v(outn)"])
-    inputs = tone_phasors(time, inp - inn, [low, high])
-    outputs = tone_phasors(time, outn - outp, [low, high])
+    inputs = sine.tone_phasors(time, inp - inn, [low, high])
+    outputs = sine.tone_phasors(time, outn - outp, [low, high])
     figures = {}
-    for frequency, vin, vout in zip([low, high], inputs, outputs):
+    for frequency in (low, high):
+        vin, vout = inputs[frequency], outputs[frequency]
         if vin == 0:
             raise ValueError(f"the input has no tone at {frequency} Hz")
         ratio = vout / vin
