@@ -70,3 +70,8 @@ redesigned core, 2026-12-23).
 
 Fix: every bench clock at decimal times, the chopper clock's period 488.281 us (2048.0004 Hz) and
 the 32.768 kHz clock's 30.5176 us. The binary-fraction times of the section above are replaced.
+
+With the clocks as explicit PWL corners (zanchop/clocks.py) the decks that had stopped at those
+edges ran through (channel at slow_cold, gain at typ, cmrr's samples in the sign-off run), but the
+zin deck at slow_cold still stopped, at the 13th rising edge (6.4087 ms), far from any power of
+two: a second cause remains, not found. Its record is listed where it costs a figure.
