@@ -107,8 +107,10 @@ xdut inp inn outp outn vcm iref clkch cal orst cal chop_en strobe t4 t3 t2 t1 t0
 xcmpload cmpbuf cmp vdd 0 sg13g2_buf_1
 
 .control
+* steps of at most 4 us: with 5 us the record at slow_cold stopped with 'Timestep too small' at a
+* clock edge (6.41 ms), with 4 us all three corners ran through (docs/notes/reference-line-stall.md)
 save v(inp) v(inn) v(sigp) v(sign) v(qp) v(qn)
-tran 2u 23m 0 5u uic
+tran 2u 23m 0 4u uic
 write zin.raw v(inp) v(inn) v(sigp) v(sign) v(qp) v(qn)
 
 * division: 4 MOhm electrodes drop about 5% of the tone, far above the tolerances, and still let
@@ -116,7 +118,7 @@ write zin.raw v(inp) v(inn) v(sigp) v(sign) v(qp) v(qn)
 alterparam rel=4meg
 reset
 save v(inp) v(inn) v(sigp) v(sign) v(qp) v(qn)
-tran 2u 23m 0 5u uic
+tran 2u 23m 0 4u uic
 write zin_division.raw v(inp) v(inn) v(sigp) v(sign) v(qp) v(qn)
 .endc
 .end

@@ -75,3 +75,6 @@ With the clocks as explicit PWL corners (zanchop/clocks.py) the decks that had s
 edges ran through (channel at slow_cold, gain at typ, cmrr's samples in the sign-off run), but the
 zin deck at slow_cold still stopped, at the 13th rising edge (6.4087 ms), far from any power of
 two: a second cause remains, not found. Its record is listed where it costs a figure.
+The zin deck's maximum step is now 4 us, with which all three corners ran through (245, 304 and
+412 MOhm at typ, slow_cold and fast_hot, `signoff sim signoff/zanchop.toml zin`, 2026-12-23); that
+moves the time steps, as the changes listed above did, and proves nothing for the next change.
