@@ -44,29 +44,41 @@ with the core extracted.
 
 The sign-off is `signoff run signoff/zanchop.toml` (the channel, every block as its schematic with
 estimated wire loads) and `signoff run signoff/core.toml` (the drawn core, extracted, with the
-other blocks as schematics), both run by `make test`. The figures below come from the runs named
-beside them, all on 2026-12-23; rows not met and parts not built are listed in `signoff/pending`,
-which CI prints, with their best figures.
+other blocks as schematics), both run by `make test`. The figures below are from three runs on
+2026-12-23: the clean-clone `.ci/run` of commit e85534d ("CI"), the zin bench with its 4 us step
+(`signoff sim signoff/zanchop.toml zin`, "zin run"), which came after CI's zin stopped at
+slow_cold, and `signoff run signoff/core.toml` on the commit after it ("core run", SIGNOFF PASS).
+Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
 
-| row | limit | typ | slow_cold | fast_hot | run |
+| row | limit | typ | slow_cold | fast_hot | run, netlist |
 |---|---|---|---|---|---|
-| gain, extracted core | 39.5 to 40.5 dB | 40.08 | 40.05 | stopped at 15.7 ms | `signoff run signoff/core.toml` |
-| DRC, LVS of the core | 0 errors, match | met | | | same run; the planted layout fault fails LVS |
-| zin (lower of two methods) | at least 100 MOhm | 1394 | 1355 | 539 | `signoff sim ... zin`, schematic core |
-| offset after trim, 40 samples | at most 1.5 mV | | in the CI run | | trim bench, exact zero at mid code (0.9 uV, no mismatch) |
-| startup | at most 200 us | | | | in the CI run (first cut: 15.0, 114.3, 12.3 us) |
-| rfb | at least 1000 GOhm | | | 38.4 | two-terminal stack, listed |
-| noise | at most 3 uVrms | 6.73 | | | noise bench, listed |
-| power | at most 6.5 uW | 4.05 | | | power bench |
-| function_typ, cal_time | 39.5 to 40.5 dB, 3 ms | 40.17, 1.67 ms | | | channel bench, 4 min at typ |
+| gain | 39.5 to 40.5 dB | 40.13 | 40.11 | 40.02 | CI, schematic |
+| gain, extracted core | 39.5 to 40.5 dB | 40.13 | 40.12 | 40.02 | core run, extracted core |
+| DRC, LVS of the core | 0 errors, match | met | | | core run; the planted layout fault fails LVS |
+| noise (held, around 2.048 kHz) | at most 3 uVrms | 2.36 | 2.20 | 2.71 | CI, schematic |
+| noise_baseband (0.5 to 300 Hz) | at most 1.2 uVrms | 0.12 | 0.16 | 0.17 | CI, schematic |
+| noise_total | at most 3 uVrms | 2.36 | 2.21 | 2.71 | CI, schematic |
+| zin (lower of two methods) | at least 100 MOhm | 245 | 304 | 412 | zin run, schematic |
+| offset after trim, 40 samples at 0 and 70 C | at most 1.5 mV | | 0.49 worst | | CI, schematic |
+| cal_time | at most 3 ms | 1.67 | 1.67 | 1.67 | CI, schematic |
+| function (channel with the FSM) | 39.5 to 40.5 dB | 40.11 | 40.12 | 39.98 | CI, schematic |
+| power | at most 6.5 uW | 4.25 | | | CI, schematic |
+| startup | at most 200 us | 30.1 | 173.0 | 23.0 | CI, schematic |
+| stability_dm, stability_cm | 1 dB, 20% | 0, 9.3 | 0, 16.3 | 0, 8.9 | CI, schematic |
+| fc (held) | at least 300 Hz | 410 | 355 | 437 | CI, schematic |
+| band_running (300 Hz less 40 Hz) | at least -3 dB | -2.18 | -2.53 | -1.94 | CI, schematic |
+| vg_bias | at most 30 mV | 10.2 | 5.1 | 17.9 | CI, schematic |
+| rfb | at least 1000 GOhm | 1664 | 1257 | 1466 | CI, schematic |
+| cmrr (stretch), 10 samples | at least 80 dB | 101.0 worst | | | CI, schematic |
+| servo_fhp (servo alone) | at most 0.5 Hz | 0.127 | no operating point | 0.079 | CI, listed |
 
-The zin bench measures the input impedance twice: bench charge meters integrate each electrode's
-current behind the 10 kOhm electrodes, and 4 MOhm electrodes divide the tone by about 0.5%; the
-row takes the lower. Both agree within 15% at every corner (docs/notes/zin-measurement.md).
-
-Every figure is from the schematic except the extracted core's gain. Stalls of ngspice at the
-chopper clock's edges ('Timestep too small') still stop some runs; they are described in
-docs/notes/reference-line-stall.md and listed where they cost a figure.
+CI ended in SIGNOFF FAIL on zin at slow_cold ('Timestep too small' at a clock edge) and on the
+CHpf fault, which needs zin to pass without it; the zin run with the 4 us step then ran at every
+corner. The zin bench measures the input impedance twice: charge meters integrate each
+electrode's current behind the 10 kOhm electrodes, and 4 MOhm electrodes divide the tone; the row
+takes the lower (docs/notes/zin-measurement.md). Stops of ngspice at the clock's edges came from
+its periodic PULSE source; the bench clocks are explicit PWL corners now
+(docs/notes/reference-line-stall.md).
 
 ## Using it
 
