@@ -8,6 +8,13 @@ terminal) and prg held from vcm at the replica's voltage. The replica is 384 fin
 with source and well at vcm, 2 nA and its drain near 0.1 V. It sits at vcm less 91.4 mV at typ,
 vcm less 202.8 mV at slow_cold and vcm plus 68.4 mV at fast_hot.
 
+As landed, the servo is not wired into the channel (its noise, below, breaks the baseband budget),
+and its bench takes prg from the design's bias cell (920-finger replica, cells/bias.sp) with 0.15u/28u
+elements: f_hp 0.127 Hz at typ and 0.079 Hz at fast_hot, phase -90.4 and -89.6 deg, margin 89.6 and
+90.4 deg, 3.42 and 3.91 uVrms at the input; at slow_cold its operating point does not converge
+(servo bench in the CI run, 2026-12-23; listed in signoff/pending). The servo's noise figures
+quoted below scale Chp/Cin with 105 units of Cin; the design has 103.
+
 ## Gate current of the input pair
 
 A PMOS pair of 20u/10u (200 um2 a side) drew 6 to 8 pA of gate current at typ. The strings
