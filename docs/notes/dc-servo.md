@@ -11,7 +11,7 @@ vcm less 202.8 mV at slow_cold and vcm plus 68.4 mV at fast_hot.
 As landed, the servo is not wired into the channel (its noise, below, breaks the baseband budget),
 and its bench takes prg from the design's bias cell (920-finger replica, cells/bias.sp) with 0.15u/28u
 elements: f_hp 0.127 Hz at typ and 0.079 Hz at fast_hot, phase -90.4 and -89.6 deg, margin 89.6 and
-90.4 deg, 3.42 and 3.91 uVrms at the input; at slow_cold its operating point does not converge
+90.4 deg, 3.49 and 3.99 uVrms at the input; at slow_cold its operating point does not converge
 (servo bench in the CI run, 2026-12-23; listed in signoff/pending). The servo's noise figures
 quoted below scale Chp/Cin with 105 units of Cin; the design has 103.
 
