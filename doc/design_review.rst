@@ -143,7 +143,7 @@ the sign-off run named in the README's results where it comes from CI.
      - serious
      - A DC servo through its own chopper and Chp onto vg.
      - The servo cell is built and measured alone (servo bench); it is not wired into the channel,
-       because its input pair's flicker gives 3.4 uVrms at the input against 0.5. Listed
+       because its input pair's flicker gives 3.49 uVrms at the input against 0.5 (CI run). Listed
        (dc_servo).
    * - D3
      - The vg path cannot carry the gate current at slow_cold, so no held operating point.
