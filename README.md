@@ -74,7 +74,9 @@ Rows not met and parts not built are listed in `signoff/pending`, which CI print
 
 CI ended in SIGNOFF FAIL on zin at slow_cold ('Timestep too small' at a clock edge) and on the
 CHpf fault, which needs zin to pass without it; the zin run with the 4 us step then ran at every
-corner. The zin bench measures the input impedance twice: charge meters integrate each
+corner. A second clean-clone run (commit 0bacede) ended with the channel's rows OPEN and every
+failure listed, but with the CHpf fault applied its zin run at slow_cold stopped, so that fault is
+not judged (listed). The zin bench measures the input impedance twice: charge meters integrate each
 electrode's current behind the 10 kOhm electrodes, and 4 MOhm electrodes divide the tone; the row
 takes the lower (docs/notes/zin-measurement.md). Stops of ngspice at the clock's edges came from
 its periodic PULSE source; the bench clocks are explicit PWL corners now
