@@ -102,24 +102,15 @@ def tone_phasors(t, y, frequencies):
     A tone a * sin(2 pi f t + phase) gives a * exp(j phase). The tones are fitted together because a
     one-tone fit with a slope term lets a large tone leak into a small one at another frequency.
     """
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
     frequencies = [float(frequency) for frequency in frequencies]
-    if t.ndim != 1 or t.shape != y.shape:
-        raise ValueError(f"time and signal must be 1-D of one length, got shapes {t.shape} and {y.shape}")
     if not frequencies or not all(frequency > 0 and math.isfinite(frequency) for frequency in frequencies):
         raise ValueError(f"frequencies must be positive and finite, got {frequencies}")
     if len(set(frequencies)) != len(frequencies):
         raise ValueError(f"frequencies must differ, got {frequencies}")
+    # the one-tone fit's checks of the record, against the lowest tone
+    t, y = _record(t, y, min(frequencies))
     if t.size < 2 + 2 * len(frequencies) + 1:
         raise ValueError(f"a fit of {len(frequencies)} tones needs more than {t.size} samples")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise ValueError("time or signal holds NaN or infinite samples")
-    if np.any(np.diff(t) < 0):
-        raise ValueError("time must not decrease")
-    span = t[-1] - t[0]
-    if span * min(frequencies) < 1:
-        raise ValueError(f"record of {span:.6g} s is shorter than one period of {min(frequencies)} Hz")
 
     # weight each sample by its share of the record: variable steps sample the tones unevenly
     weight = np.empty_like(t)
