@@ -77,7 +77,13 @@ def servo_records(folder, sign=1.0):
           ("v(outn)", "voltage", -0.5 * vod), ("v(vsp)", "voltage", 0.5 * integrator(0.02, sign)),
           ("v(vsn)", "voltage", -0.5 * integrator(0.02, sign))]
     write_raw(folder / "servo_ac.raw", [("AC Analysis", True, ac)], binary=True)
-    noise = [("frequency", "frequency", FREQ), ("onoise_spectrum", "voltage", 1e-6 + 0 * FREQ)]
+    # two devices: the pair's flicker, chopped, and a mirror's white noise, not
+    flicker = 1e-5 * np.sqrt(1.0 / FREQ)
+    white = 1e-7 + 0 * FREQ
+    noise = [("frequency", "frequency", FREQ), ("onoise_spectrum", "voltage", np.sqrt(flicker ** 2 + white ** 2)),
+             ("onoise_n.xdut.xnin1.nsg13_lv_nmos", "voltage", flicker),
+             ("onoise_n.xdut.xnin1.nsg13_lv_nmos_flicker", "voltage", flicker),
+             ("onoise_n.xdut.xpop.nsg13_lv_pmos", "voltage", white)]
     write_raw(folder / "servo_noise.raw", [("Noise Spectral Density Curves", False, noise)], binary=True)
 
 
@@ -101,3 +107,26 @@ def test_servo_bench_missing_record_fails(tmp_path):
     (tmp_path / "servo_ac.raw").unlink()
     with pytest.raises(RawFileError):
         post.servo(tmp_path)
+
+
+def test_chopped_devices_count_at_the_chopper_frequency():
+    flicker = 1e-6 * np.sqrt(1.0 / FREQ)
+    white = 1e-7 + 0 * FREQ
+    total = post.servo_density(FREQ, {"xnin1.nsg13_lv_nmos": flicker, "xpop.nsg13_lv_pmos": white})
+    at_fch = 1e-6 * math.sqrt(1.0 / 2048.0)
+    assert total == pytest.approx(np.sqrt(white ** 2 + at_fch ** 2), rel=1e-3)
+    # the same flicker on a device after the choppers stays at baseband
+    unchopped = post.servo_density(FREQ, {"xpon.nsg13_lv_pmos": flicker, "xpop.nsg13_lv_pmos": white})
+    assert unchopped == pytest.approx(np.sqrt(white ** 2 + flicker ** 2), rel=1e-6)
+
+
+def test_noise_sweep_short_of_the_chopper_frequency_fails():
+    short = FREQ[FREQ < 1000]
+    with pytest.raises(ValueError, match="2048"):
+        post.servo_density(short, {"xnin1.nsg13_lv_nmos": 1e-6 + 0 * short})
+
+
+def test_servo_bench_running_noise_below_held(tmp_path):
+    servo_records(tmp_path)
+    figures = post.servo(tmp_path)
+    assert figures["vn_uvrms"] < 0.5 * figures["vn_held_uvrms"]

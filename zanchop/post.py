@@ -280,12 +280,41 @@ def servo_noise_uvrms(freq, density, loop_freq, response, ratio=CHP_UNITS, cin=C
     return 1e6 * math.sqrt(float(np.trapezoid(referred ** 2, f)))
 
 
+# the servo's devices between its two choppers (input pair, tail and its line, the choppers' own
+# switches): while the choppers run their flicker sits around the chopper frequency, and what
+# reaches the baseband of vsd is their density there
+SERVO_CHOPPED = ("xnin", "xntail", "xnnb", "xpnb", "xcha.", "xchd.")
+CHOPPER_HZ = 2048.0
+
+
+def servo_density(freq, densities, chopped=SERVO_CHOPPED, fch=CHOPPER_HZ):
+    """vsd's noise density at baseband while the servo's choppers run.
+
+    densities maps each device's path below xdut to its held output density (V/rtHz) over freq.
+    A device between the choppers counts flat at its density at fch, any other as swept. Returns
+    the total density over freq."""
+    freq = np.asarray(freq, dtype=float)
+    if not freq[0] < fch < freq[-1]:
+        raise ValueError(f"the noise sweep, {freq[0]:.4g} to {freq[-1]:.4g} Hz, does not reach {fch:g} Hz")
+    power = np.zeros_like(freq)
+    for path, density in densities.items():
+        density = np.asarray(density, dtype=float)
+        if path.startswith(chopped):
+            at = float(np.exp(np.interp(math.log(fch), np.log(freq), np.log(density))))
+            power += at ** 2
+        else:
+            power += density ** 2
+    return np.sqrt(power)
+
+
 def servo(folder):
     """Servo alone: f_hp, phase and margin from its .ac, supply current and its noise at the
-    channel input over 0.5 to 300 Hz."""
+    channel input over 0.5 to 300 Hz, with its choppers running (vn_uvrms) and, for comparison,
+    with every device's noise taken at baseband as the held sweep gives it (vn_held_uvrms)."""
+    from .ac import device_densities
     op = raw.read_plot(folder / "servo_op.raw")
     ac = raw.read_plot(folder / "servo_ac.raw")
-    noise = raw.read_plot(folder / "servo_noise.raw")
+    noise = raw.read_plot(folder / "servo_noise.raw", repeated=True)
     freq = ac.scale
     vod = ac["v(outp)"] - ac["v(outn)"]
     vsd = ac["v(vsp)"] - ac["v(vsn)"]
@@ -293,7 +322,9 @@ def servo(folder):
     figures = {"fhp_hz": fhp, "phase_deg": phase, "margin_deg": margin}
     # loop gain at the sweep's lowest frequency: the share of an electrode offset left is 1 over 1 plus it
     figures["loop_low"] = CHP_UNITS * float(np.abs(vsd[0] / vod[0]))
-    figures["vn_uvrms"] = servo_noise_uvrms(noise.scale, np.abs(noise["onoise_spectrum"]), freq, vsd / vod)
+    running = servo_density(noise.scale, device_densities(noise))
+    figures["vn_uvrms"] = servo_noise_uvrms(noise.scale, running, freq, vsd / vod)
+    figures["vn_held_uvrms"] = servo_noise_uvrms(noise.scale, np.abs(noise["onoise_spectrum"]), freq, vsd / vod)
     figures["vs_cm_v"] = float(np.real(0.5 * (op["v(vsp)"][0] + op["v(vsn)"][0])))
     figures["vsd_mv"] = 1e3 * float(np.real(op["v(vsp)"][0] - op["v(vsn)"][0]))
     figures["gp_v"] = float(np.real(op["v(xdut.gp)"][0]))

@@ -8,12 +8,9 @@ terminal) and prg held from vcm at the replica's voltage. The replica is 384 fin
 with source and well at vcm, 2 nA and its drain near 0.1 V. It sits at vcm less 91.4 mV at typ,
 vcm less 202.8 mV at slow_cold and vcm plus 68.4 mV at fast_hot.
 
-As landed, the servo is not wired into the channel (its noise, below, breaks the baseband budget),
-and its bench takes prg from the design's bias cell (920-finger replica, cells/bias.sp) with 0.15u/28u
-elements: f_hp 0.127 Hz at typ and 0.079 Hz at fast_hot, phase -90.4 and -89.6 deg, margin 89.6 and
-90.4 deg, 3.49 and 3.99 uVrms at the input; at slow_cold its operating point does not converge
-(servo bench in the CI run, 2026-12-23; listed in signoff/pending). The servo's noise figures
-quoted below scale Chp/Cin with 105 units of Cin; the design has 103.
+The first design (below, up to "The servo's outputs at CHhp's edges") was an unchopped cascoded
+OTA with 0.15u/28u elements; it is replaced by a chopped design described in the last section.
+The servo is still not wired into the channel.
 
 ## Gate current of the input pair
 
@@ -77,3 +74,53 @@ at 7.87 ms at fast_hot. All of these stops are "Timestep too small" at chopper e
 
 The held operating point with the servo in the channel did not converge either. The run was the
 noise bench at typ, with the servo in reset, prg held as above and nodesets on the servo's nodes.
+
+## Second design: a chopped current-mirror OTA (2026-12-24)
+
+Three faults of the first design, found with the servo bench and scratch copies of it on
+2026-12-24:
+
+- **The bench biased the strings at the wrong level.** It drove the outputs about vcm, but the core
+  sets its output common mode at vdd/2. The strings' inputs rest at the outputs' level, 0.1 vdd
+  above the vcm that prg is referred to, where an element conducts about 30 times more: with the
+  outputs at vdd/2 the first design's f_hp was 7.0 Hz at typ, 7.2 at slow_cold and 3.8 at
+  fast_hot. Fix: the bench drives the outputs about vdd/2, and the elements are 0.15u/400u.
+- **Its output could not swing at slow_cold.** The cascodes' floor and the pmos loads' ceiling
+  left under 0.1 V either side of any one reference over the corners, where 30 mV of electrode
+  offset asks +-0.16 V a side. Fix: a current-mirror OTA. The pair drives pmos diodes through a
+  chopper, and the mirrors and the nmos sinks drive the outputs, about 0.2 V from either rail.
+  The output reference is then vcm itself.
+- **Its pair's flicker.** The held sweep counts the pair's flicker at baseband. Fix: the pair sits
+  between two choppers on CHout's phases, one at its gates and one at its drains (the diodes, the
+  low-impedance nodes). The bench holds them in phase 1, and the post-processing counts the
+  devices between them at their density at 2.048 kHz (`servo_density` in zanchop/post.py).
+
+The operating point at slow_cold still did not converge with the bias cell in the bench: source
+stepping stalled at its first step, and gmin stepping failed. It converged with prg from an
+ideal source at the replica's value, and with the bias cell once prg's nodeset sat at the
+replica's value. The bench now starts prg at that value, as a curve in vdd through the three
+corners' values. Crossing corners may need their own start.
+
+Sizing steps, servo bench at typ and fast_hot (scratch copies, 2026-12-24):
+
+| step | f_hp (typ, fast_hot) | noise at the input, choppers running (typ, fast_hot) | largest parts |
+|---|---|---|---|
+| elements 8 x 400u, pair 1u/1u, mirrors and sinks 2u/16u | 0.038, 0.010 Hz | 1.73, 2.15 uVrms | mirrors, sinks |
+| elements 4 x 160u, mirrors and sinks 2u/64u | 1.11, 0.57 Hz | 1.28, 1.61 uVrms | pair at 2 kHz, strings, reset switch |
+| elements 4 x 400u, pair 2u/2u, reset switch 0.15u/1u | 0.29, 0.14 Hz | 1.04, 1.45 uVrms | strings' last elements, reset switch |
+| as above, reset switch pmos | 0.29, 0.14 Hz | 1.10, 1.71 uVrms | reset switch |
+
+As landed (`signoff sim signoff/zanchop.toml servo --corner typ,slow_cold,fast_hot`, 2026-12-24):
+f_hp 0.291, 0.347 and 0.140 Hz; phase -97.4, -96.0 and -90.6 deg; margin 82.6, 84.0 and 89.4
+deg; noise at the input 1.04, 1.01 and 1.45 uVrms with the choppers running (3.05, 2.50 and
+6.84 uVrms as the held sweep gives it); supply current 285, 240 and 342 nA. The three servo
+rows are met at every corner.
+
+The noise still misses its 0.5 uVrms budget. At fast_hot it would take noise_total from 2.71 to
+about 3.08, over the 3.0 limit. The largest parts are the input reset switch and the strings'
+last elements. The switch's gate-overlap tunnelling, with its gate low and its ends at vdd/2, is
+a current into the TOhm inputs. The strings carry a DC current because the inputs sit 20 to 60
+mV under the outputs. That current comes from the pair's and the reset switch's gate currents,
+and its shot noise shows as the last elements' noise. The next candidates are a reset switch
+whose off-state gate sits near the inputs' level (a smaller tunnelling voltage) and a smaller
+pair with more tail current.
