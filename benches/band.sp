@@ -9,6 +9,7 @@
 .include cells/calsw.sp
 .include cells/clkgen.sp
 .include cells/comparator.sp
+.include cells/servo.sp
 
 * supply, ramped from zero in 10 us: every transient here starts from rest, not from an operating point
 * the ramps have a corner every 0.5 us: the time step stays short while the bias turns on

@@ -9,7 +9,7 @@
 * The inputs sit at the channel's output common mode (vdd/2), 0.1 vdd above the vcm that prg is
 * referred to, where an element conducts about 30 times more than at vcm: 0.15u/28u elements gave
 * f_hp near 7 Hz there. With 400u, f_hp is 0.29, 0.33 and 0.14 Hz at typ, slow_cold and fast_hot
-* (servo bench). Each pair shares its well node, so the string conducts alike both ways.
+* (servo bench, 10 pF Cint). Each pair shares its well node, so the string conducts alike both ways.
 xrp1 outp rp1 prg vdd vss pseudores l=400u
 xrp2 rp2 rp1 prg vdd vss pseudores l=400u
 xrp3 rp2 rp3 prg vdd vss pseudores l=400u
@@ -19,45 +19,69 @@ xrn2 rn2 rn1 prg vdd vss pseudores l=400u
 xrn3 rn2 rn3 prg vdd vss pseudores l=400u
 xrn4 gn rn3 prg vdd vss pseudores l=400u
 
-* integrating capacitors, 10 pF a side: Rint's noise in the band falls with Cint
+* integrating capacitors, 15 pF a side: the leakage currents at the TOhm inputs (the reset switch's
+* gate tunnelling, the strings' DC current) make noise currents that Cint integrates; with 10 pF
+* the servo gave 1.21 uVrms at the channel input at fast_hot, with 15 pF 0.98 (servo bench)
 * the outputs are crossed (vsn on the gp side), so vsp - vsn rises with outp - outn
-xcip gp vsn cap_cmim w=81.58u l=81.58u
-xcin gn vsp cap_cmim w=81.58u l=81.58u
+xcip gp vsn cap_cmim w=100u l=100u
+xcin gn vsp cap_cmim w=100u l=100u
 
 * output reservoirs, 10 pF a side: CHhp takes Chp vsd from the outputs at every chopper edge, and
 * with these the outputs give up a tenth of it
 xcrp vsp vss cap_cmim w=81.58u l=81.58u
 xcrn vsn vss cap_cmim w=81.58u l=81.58u
 
-* reset while srst is high: inputs and outputs shorted, Cint keeps only its common-mode charge
+* reset while srst is high: outputs shorted here, inputs shorted by the input chopper's four
+* switches, all on (below), so that Cint keeps only its common-mode charge. A switch of its own
+* across the inputs, one nmos 0.15u/1u with its gate low, was the largest part of the servo's noise
+* at fast_hot (0.43 uVrms at the channel input): its gate-overlap tunnelling is a current into the
+* TOhm inputs. A pmos there gave more.
 xsrinv srstb srst vdd vss sg13g2_inv_1
-* inputs: one nmos 0.15u/1u; its gate-overlap tunnelling, with the gate low and the inputs at
-* vdd/2, is a current into the TOhm inputs: the narrowest device, and the largest single part of
-* the servo's noise at fast_hot (a pmos switch there gave more)
-xsrg gp srst gn vss sg13_lv_nmos w=0.15u l=1u
 * outputs: a transmission gate, since they swing about vcm
 xsrn vsp srst vsn vss sg13_lv_nmos w=0.5u l=0.3u
 xsrp vsp srstb vsn vdd sg13_lv_pmos w=0.5u l=0.3u
+* inputs' common mode: the strings set it only over seconds (TOhm against Cint), and with the
+* inputs low the pair is off and holds its outputs low through Cint: the running channel's servo
+* sat dead with its outputs near vss (eoffset bench, typ). While srst is high the pair's gates,
+* and through the input chopper the inputs, are tied to the outputs, which the calibration shorts
+* at the core's output common mode. On the pair's side of the chopper, these switches' leakage is
+* chopped with the pair.
+xscp gap srst outp vss sg13_lv_nmos w=0.15u l=0.3u
+xscn gan srst outn vss sg13_lv_nmos w=0.15u l=0.3u
+* the input chopper's phases, both high while srst is high
+xsor1 c1s c1 srst vdd vss sg13g2_or2_1
+xsor2 c2s c2 srst vdd vss sg13g2_or2_1
 
 * nmos line, 25 nA: a quarter of the 1u/4u unit on itail (100 nA) into a 2u/8u diode
 xpnb nb itail vdd vdd sg13_lv_pmos w=1u l=16u
 xnnb nb nb vss vss sg13_lv_nmos w=2u l=8u
 
-* tail, two units of the diode: 50 nA, 25 nA a side
+* tail, four units of the diode: 100 nA, 50 nA a side; the devices after the output chopper refer
+* their noise to the input by the pair's gm, and with 50 nA the servo gave 0.90 uVrms at typ,
+* with 100 nA 0.80 (servo bench)
 xntail1 tail nb vss vss sg13_lv_nmos w=2u l=8u
 xntail2 tail nb vss vss sg13_lv_nmos w=2u l=8u
+xntail3 tail nb vss vss sg13_lv_nmos w=2u l=8u
+xntail4 tail nb vss vss sg13_lv_nmos w=2u l=8u
 
 * input chopper between the inputs and the pair's gates, straight in phase 1
-xcha gp gn gap gan c1 c1b c2 c2b vdd vss chopper
+* nmos alone, 0.15u/0.13u: the inputs sit at vdd/2, where an nmos with its gate at vdd conducts at
+* every corner, and a pmos switch's junction to its well at vdd leaks into the TOhm inputs (with the
+* chopper cell's transmission gates the servo gave 1.45 uVrms at fast_hot, with these 1.21)
+* their leakage into the inputs stays at baseband; the bench counts them as unchopped
+xcha1 gp c1s gap vss sg13_lv_nmos w=0.15u l=0.13u
+xcha2 gn c1s gan vss sg13_lv_nmos w=0.15u l=0.13u
+xcha3 gp c2s gan vss sg13_lv_nmos w=0.15u l=0.13u
+xcha4 gn c2s gap vss sg13_lv_nmos w=0.15u l=0.13u
 * input pair, nmos 2u/2u: chopped, so sized for its noise around 2.048 kHz; small, because its gate
-* current flows through the TOhm strings (the inputs sit 20 to 60 mV under the outputs)
+* current flows through the TOhm strings (the inputs sit tens of mV under the outputs)
 xnin1 dp gap tail vss sg13_lv_nmos w=2u l=2u
 xnin2 dn gan tail vss sg13_lv_nmos w=2u l=2u
 * output chopper between the pair's drains and the mirror diodes, the low-impedance nodes
 xchd dp dn ap an c1 c1b c2 c2b vdd vss chopper
 
 * pmos diodes and their 1:1 mirrors to the outputs, 2u/64u: their flicker stays at baseband;
-* at 25 nA a long device works at a low gm/ID, and 2u/16u gave 0.67 uVrms each at the channel input
+* a long device works at a low gm/ID, and 2u/16u gave 0.67 uVrms each at the channel input (25 nA)
 xpdp ap ap vdd vdd sg13_lv_pmos w=2u l=64u
 xpdn an an vdd vdd sg13_lv_pmos w=2u l=64u
 * ap carries the current of the gp side in phase 1 and drives vsp: gp up, vsp up, vsn down
@@ -82,7 +106,9 @@ xncb2 cmr vcm ctb vss sg13_lv_nmos w=1u l=4u
 * the summed output sides into a diode, mirrored into the sinks' diode: outputs high, sinks pull more
 xpcmo cmo cmo vdd vdd sg13_lv_pmos w=2u l=16u
 xpcmr cmr cmr vdd vdd sg13_lv_pmos w=2u l=16u
-xpcmm cmn cmo vdd vdd sg13_lv_pmos w=2u l=16u
-* the sinks' diode, the sinks' size: 25 nA in each sink at balance, the mirrors' current
+* two units: the summed half tails (25 nA) doubled
+xpcmm1 cmn cmo vdd vdd sg13_lv_pmos w=2u l=16u
+xpcmm2 cmn cmo vdd vdd sg13_lv_pmos w=2u l=16u
+* the sinks' diode, the sinks' size: 50 nA in each sink at balance, the mirrors' current
 xncmd cmn cmn vss vss sg13_lv_nmos w=2u l=64u
 .ends servo

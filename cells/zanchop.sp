@@ -50,6 +50,35 @@ xcpfn cin pfn cap_cmim w=7.913u l=7.913u
 xclp outp outn cap_cmim w=119.67u l=119.67u
 xcln outn outp cap_cmim w=119.67u l=119.67u
 
+* dc servo: integrates the outputs at baseband and returns vsp - vsn through CHhp and Chp onto
+* vg, so that Chp vsd cancels Cin times an electrode's DC offset (the running channel's high-pass
+* corner); reset while srst is high, which the channel's user drives with cal and held benches tie high
+* its choppers run on CHout's phases
+xservo outp outn vsp vsn srst itail vcm prg co1 co1b co2 co2b vdd vss servo
+* CHhp straight in phase 1, as CHfb: Chp vsd adds to Cfb vod
+xchhp vsp vsn hpp hpn cf1 cf1b cf2 cf2b vdd vss chopper
+* Chp, 10 feedback units a side: +-0.16 V a side of servo swing covers +-30 mV between the electrodes
+xchpp1 vgp hpp cap_cmim w=7.913u l=7.913u
+xchpp2 vgp hpp cap_cmim w=7.913u l=7.913u
+xchpp3 vgp hpp cap_cmim w=7.913u l=7.913u
+xchpp4 vgp hpp cap_cmim w=7.913u l=7.913u
+xchpp5 vgp hpp cap_cmim w=7.913u l=7.913u
+xchpp6 vgp hpp cap_cmim w=7.913u l=7.913u
+xchpp7 vgp hpp cap_cmim w=7.913u l=7.913u
+xchpp8 vgp hpp cap_cmim w=7.913u l=7.913u
+xchpp9 vgp hpp cap_cmim w=7.913u l=7.913u
+xchpp10 vgp hpp cap_cmim w=7.913u l=7.913u
+xchpn1 vgn hpn cap_cmim w=7.913u l=7.913u
+xchpn2 vgn hpn cap_cmim w=7.913u l=7.913u
+xchpn3 vgn hpn cap_cmim w=7.913u l=7.913u
+xchpn4 vgn hpn cap_cmim w=7.913u l=7.913u
+xchpn5 vgn hpn cap_cmim w=7.913u l=7.913u
+xchpn6 vgn hpn cap_cmim w=7.913u l=7.913u
+xchpn7 vgn hpn cap_cmim w=7.913u l=7.913u
+xchpn8 vgn hpn cap_cmim w=7.913u l=7.913u
+xchpn9 vgn hpn cap_cmim w=7.913u l=7.913u
+xchpn10 vgn hpn cap_cmim w=7.913u l=7.913u
+
 * calibration switches
 xcal cal orst cip cin vgp vgn outp outn vcm vdd vss calsw
 
@@ -65,6 +94,8 @@ xwfbp fbp vss cparasitic c=5f
 xwfbn fbn vss cparasitic c=5f
 xwpfp pfp vss cparasitic c=5f
 xwpfn pfn vss cparasitic c=5f
+xwhpp hpp vss cparasitic c=10f
+xwhpn hpn vss cparasitic c=10f
 xwoutp outp vss cparasitic c=150f
 xwoutn outn vss cparasitic c=150f
 .ends zanchop

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from zanchop import post
-from zanchop.raw import RawFileError
+from zanchop.raw import RawFileError, read_plot
 from test_raw import write_raw
 
 VDD = 1.2
@@ -180,3 +180,36 @@ def test_gain_truncated_raw_fails(tmp_path):
     path.write_bytes(data[:len(data) - 1000])
     with pytest.raises(RawFileError, match="truncated"):
         post.gain(tmp_path)
+
+
+def eoffset_record(tmp_path, gain, dc=0.04, vsd=-0.309):
+    """The eoffset bench's record: the gain bench's tone with a differential output DC and the
+    servo's outputs, written as eoffset.raw."""
+    expected = gain_record(tmp_path, gain)
+    plot = read_plot(tmp_path / "gain.raw")
+    time = np.real(plot.scale)
+    outp = np.real(plot["v(outp)"]) - dc / 2
+    outn = np.real(plot["v(outn)"]) + dc / 2
+    transient(tmp_path / "eoffset.raw", {"time": time, "v(inp)": np.real(plot["v(inp)"]),
+                                         "v(inn)": np.real(plot["v(inn)"]), "v(outp)": outp, "v(outn)": outn,
+                                         "v(xdut.vsp)": 0.48 + vsd / 2 + 0 * time,
+                                         "v(xdut.vsn)": 0.48 - vsd / 2 + 0 * time})
+    return expected
+
+
+def test_eoffset_figures(tmp_path):
+    expected = eoffset_record(tmp_path, 100.0)
+    figures = post.eoffset(tmp_path)
+    assert figures["gain_db"] == pytest.approx(expected, abs=1e-3)
+    assert figures["dc_out_mv"] == pytest.approx(40.0, abs=0.5)
+    assert figures["vsd_mv"] == pytest.approx(-309.0, abs=0.01)
+    # a factor of two in the gain is caught
+    eoffset_record(tmp_path, 200.0)
+    assert post.eoffset(tmp_path)["gain_db"] == pytest.approx(expected + 20 * np.log10(2), abs=1e-3)
+
+
+def test_eoffset_missing_servo_output_fails(tmp_path):
+    gain_record(tmp_path, 100.0)
+    (tmp_path / "gain.raw").rename(tmp_path / "eoffset.raw")
+    with pytest.raises(KeyError, match="xdut.vsp"):
+        post.eoffset(tmp_path)

@@ -25,7 +25,7 @@ BENCHES = {
                 ("v32k", "c32src 0", FSM, None, ("periods", 98))],
     "cmrr": [("vclk", "clksrc 0", CHOPPER, None, ("until", 26e-3)),
              ("v32k", "c32src 0", FSM, None, ("periods", 98))],
-    "eoffset": [("vclk", "clksrc 0", CHOPPER, None, ("until", 8e-3))],
+    "eoffset": [("vclk", "clksrc 0", CHOPPER, None, ("until", 30.5e-3))],
     "power": [("vclk", "clksrc 0", CHOPPER, None, ("until", 3.05e-3))],
     "startup": [("vclk", "clksrc 0", CHOPPER, 0.0, ("until", 600e-6)),
                 ("v32k", "c32src 0", FSM, 0.0, ("until", 600e-6))],

@@ -208,15 +208,21 @@ def calreset(folder):
     return {"pulses": len(rises), "phase1_delay_ns": 1e9 * max(delays)}
 
 
-def eoffset(folder, frequency=200.0):
-    """Channel with a DC electrode offset: differential output DC, the outputs' extremes, and the
-    gain of a small tone riding on the offset, over the last period of the tone."""
+def eoffset(folder, frequency=40.0, settled=GAIN_TONE_ONSET + GAIN_SETTLE):
+    """Channel with a DC offset between the electrodes, the servo started where it holds it: the
+    gain of the 40 Hz tone riding on the offset, the differential output DC, the outputs' extremes
+    and the servo's differential output, over the record's last whole period (the gain bench's)."""
     plot = raw.read_plot(folder / "eoffset.raw")
-    time, (inp, inn, outp, outn) = last_period(plot, frequency, ["v(inp)", "v(inn)", "v(outp)", "v(outn)"])
-    return {"dc_out_mv": 1e3 * float(np.mean(outn - outp)),
+    names = ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(xdut.vsp)", "v(xdut.vsn)"]
+    time, (inp, inn, outp, outn, vsp, vsn) = last_period(plot, frequency, names)
+    if time[-1] - 1.0 / frequency < settled * (1 - 1e-9):
+        raise ValueError(f"the record ends at {time[-1]:.4g} s: its last period starts before the tone's "
+                         f"onset has settled ({settled:.4g} s)")
+    return {"gain_db": sine.gain_db(time, inp - inn, outn - outp, frequency),
+            "dc_out_mv": 1e3 * float(np.mean(outn - outp)),
             "out_min_v": float(min(np.min(outp), np.min(outn))),
             "out_max_v": float(max(np.max(outp), np.max(outn))),
-            "gain_db": sine.gain_db(time, inp - inn, outn - outp, frequency)}
+            "vsd_mv": 1e3 * float(np.mean(vsp - vsn))}
 
 
 # Chp and Cin in feedback-capacitor units (cells/zanchop.sp)
@@ -280,10 +286,11 @@ def servo_noise_uvrms(freq, density, loop_freq, response, ratio=CHP_UNITS, cin=C
     return 1e6 * math.sqrt(float(np.trapezoid(referred ** 2, f)))
 
 
-# the servo's devices between its two choppers (input pair, tail and its line, the choppers' own
+# the servo's devices between its two choppers (input pair, tail and its line, the output chopper's
 # switches): while the choppers run their flicker sits around the chopper frequency, and what
-# reaches the baseband of vsd is their density there
-SERVO_CHOPPED = ("xnin", "xntail", "xnnb", "xpnb", "xcha.", "xchd.")
+# reaches the baseband of vsd is their density there. The input chopper's switches are not among
+# them: their leakage flows into the inputs, ahead of the chopping.
+SERVO_CHOPPED = ("xnin", "xntail", "xnnb", "xpnb", "xchd.")
 CHOPPER_HZ = 2048.0
 
 
