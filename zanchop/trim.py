@@ -86,7 +86,11 @@ einn inn vcm din 0 -0.5
 
 * operating points and sweeps at ngspice's default reltol of 1e-3: the project's 1e-4, there for
 * the long transients, left some sweeps without a converged operating point
-.options reltol=1e-3
+* No gmin stepping: far from balance many open-loop operating points converge only by source
+* stepping, after gmin stepping has failed, and in one sample of the extracted core gmin stepping
+* met a singular matrix on the way, a line that voids the run; source stepping alone gave the same
+* codes and offsets to six digits (note "Trim operating points without gmin stepping")
+.options reltol=1e-3 gminsteps=0
 
 * trim code, set by the search
 vt4 t4 0 0
