@@ -30,13 +30,14 @@ layout:
 layout-png: layout
 	klayout -zz -r layout/png.py
 
-# run the whole channel at typ and print its figures
-channel: setup fsm
+# run the whole channel at typ and print its figures; the channel simulates the core drawn and
+# extracted, so every signoff run below needs the layout
+channel: setup fsm layout
 	signoff sim $(CONFIG) channel --corner typ
 
 # design checks that no row judges: vcm and bias current, and the channel with electrode offset
 # (no servo in the channel yet: the offset passes at full gain, see signoff/pending)
-checks: setup
+checks: setup layout
 	signoff sim $(CONFIG) bias --corner typ,slow_cold,fast_hot
 	signoff sim $(CONFIG) eoffset --corner typ --at eoff=-2m,0,2m,10m
 
@@ -48,11 +49,11 @@ test: setup fsm layout
 	signoff run signoff/core.toml
 
 # outside CI: the gain bench's circuit for 250 ms at typ, recorded in docs/long-run.md
-long: setup
+long: setup layout
 	$(PYTHON) -m zanchop.outside long
 
 # outside CI: each block's shortest bench at the crossing corners, recorded in docs/crossings.md
-crossings: setup fsm
+crossings: setup fsm layout
 	$(PYTHON) -m zanchop.outside crossings
 
 clean:

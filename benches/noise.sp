@@ -50,13 +50,16 @@ optran 1 1 1 0 0 0
 save v(vdd) v(vcm) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn)
 + v(xdut.ci1) v(xdut.ci2) v(xdut.co1) v(xdut.co2) v(xdut.cf1) v(xdut.cf2) v(cmp)
 
-* operating point and the input pair's gate current
+* operating point and the gate currents, of which the post sums the input pair's
 * The kit's PMOS reports ige with the NMOS sign: positive leaves the gate into vg.
+* The extracted core numbers its devices and draws the pair finger by finger, so every MOS's ige is
+* written, one device a block with its full name (altshow), and the post finds the pair's devices
+* in the simulated netlist.
 * v(vdd), saved first, is the plot's scale, and write puts it first on its own.
 op
-let ig_pin1 = @n.xdut.xcore.xpin1.nsg13_lv_pmos[ige]
-let ig_pin2 = @n.xdut.xcore.xpin2.nsg13_lv_pmos[ige]
-write noise_op.raw v(vcm) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn) v(xdut.ci1) v(xdut.ci2) v(xdut.co1) v(xdut.co2) v(xdut.cf1) v(xdut.cf2) v(cmp) ig_pin1 ig_pin2
+set altshow
+show n : ige > noise_ige.txt
+write noise_op.raw v(vcm) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn) v(xdut.ci1) v(xdut.ci2) v(xdut.co1) v(xdut.co2) v(xdut.cf1) v(xdut.cf2) v(cmp)
 
 * amplifier alone, 0.5 Hz steps across 2048 -+ 300 Hz; noise saves nothing while a save list stands
 delete all

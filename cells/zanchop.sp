@@ -57,6 +57,10 @@ xcal cal orst cip cin vgp vgn outp outn vcm vdd vss calsw
 xcmp outp outn strobe cmp vdd vss comparator
 
 * estimated plate and wire loads
+* The core is simulated drawn and extracted, with its own wiring's capacitance; none of these nets
+* lies wholly inside it. cip, cin, vgp, vgn, outp and outn leave the core for Cin, Cfb, Cpf, CL, the
+* feedback choppers, the calibration switches and the comparator, and fbp, fbn, pfp, pfn never enter
+* it, so these loads, the plates of those capacitors and the runs between the blocks, all stay.
 xwcip cip vss cparasitic c=60f
 xwcin cin vss cparasitic c=60f
 xwvgp vgp vss cparasitic c=20f

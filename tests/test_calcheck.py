@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from zanchop.calcheck import (DRAW_PARAMETERS, DRAWN, channel_deck, code_error, codes, decisions, draws,
-                              kit_cells_used, kit_root, missing_kit_cells, same_draw, subcircuits, top_wiring)
+                              kit_cells_used, kit_root, missing_kit_cells, same_draw, simulated_drawn, subcircuits,
+                              top_wiring)
 from zanchop.trim import WIRING, deck_text
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -168,3 +169,24 @@ def test_decisions_take_the_code_at_the_strobe_rise_and_cmp_before_its_fall():
     # the third strobe has not fallen when the record ends: no decision
     assert [(step["code"], step["cmp"]) for step in steps] == [(16, 1), (8, 0)]
     assert steps[0]["vod"] == pytest.approx(vod[2]) and steps[1]["time"] == 7.0
+
+
+def test_drawn_devices_in_the_extracted_core():
+    from test_ac import EXTRACTED, INVERTER, SCHEMATIC
+
+    drawn = ["xbias.xnref.nsg13_lv_nmos", "xcore.xpin1.nsg13_lv_pmos", "xcore.xpin2.nsg13_lv_pmos",
+             "xcore.xpcasp.nsg13_lv_pmos"]
+    assert simulated_drawn(INVERTER + SCHEMATIC, SCHEMATIC, drawn) == drawn
+    assert simulated_drawn(INVERTER + EXTRACTED, SCHEMATIC, drawn) == \
+        ["xbias.xnref.nsg13_lv_nmos"] + [f"xcore.x{k}.nsg13_lv_pmos" for k in range(9) if k != 0] + \
+        ["xcore.x0.nsg13_lv_pmos"]
+    with pytest.raises(ValueError):
+        simulated_drawn(INVERTER + EXTRACTED, SCHEMATIC, ["xcore.xnsp1.nsg13_lv_nmos"])
+
+
+def test_drawn_devices_of_the_project_core_on_its_schematic():
+    text = (ROOT / "cells/core.sp").read_text()
+    inverter = ".subckt sg13g2_inv_1 Y A VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ends\n"
+    drawn = simulated_drawn(inverter + text, text)
+    assert set(DRAWN) <= set(drawn)
+    assert "xcore.xnsp9.nsg13_lv_nmos" in drawn and "xcore.xnsg.nsg13_lv_nmos" not in drawn

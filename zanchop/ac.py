@@ -2,17 +2,20 @@
 
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from . import post, raw
+from . import devices, post, raw
 
 CHOPPER_FREQUENCY = 2048.0
 
 # Devices whose noise the choppers leave at baseband, by instance path below the channel: the
 # cascodes and what hangs on the outputs (common-mode sense and amplifier, CL, the output reset,
 # the comparator), the switches of the output-side choppers and of CHfb and CHpf, and the servo.
-# Every other device sits ahead of the last chopper on its path and is chopped.
+# Every other device sits ahead of the last chopper on its path and is chopped. The core's paths are
+# those of its schematic (cells/core.sp): a device of the extracted core, numbered by Magic, takes
+# the kind of the schematic instances it stands for (zanchop.devices).
 UNCHOPPED = ("xcore.xncas", "xcore.xpcas", "xcore.xprs", "xcore.xcsp.", "xcore.xcsn.", "xcore.xsr",
              "xcore.xorinv.", "xcore.xpcm", "xcore.xncmd.", "xcore.xccp.", "xcore.xccn.", "xcore.xcon",
              "xcore.xcop", "xcore.xchb", "xcore.xchs", "xchfb.", "xchpf.", "xclp.", "xcln.", "xcmp.",
@@ -20,6 +23,14 @@ UNCHOPPED = ("xcore.xncas", "xcore.xpcas", "xcore.xprs", "xcore.xcsp.", "xcore.x
 BASEBAND = (0.5, 300.0)
 # the midband gain that refers the baseband output noise to the input: the gain row's frequency
 REFERENCE_FREQUENCY = 40.0
+
+# the core's schematic, by which the simulated core's devices are named, and its instance in the top cell
+CORE_SCHEMATIC = "cells/core.sp"
+CORE = "xcore"
+# the input pair's two sides, by their schematic instances
+PAIR = ("xpin1", "xpin2")
+# the operating point's gate currents: ngspice's `show n : ige` with altshow, one device a block
+GATE_CURRENTS = "noise_ige.txt"
 
 # phase 1 held: CHin, CHout and CHfb straight, CHpf crossed
 HELD_PHASE = {"v(xdut.ci1)": 1, "v(xdut.co1)": 1, "v(xdut.cf1)": 1,
@@ -218,8 +229,76 @@ def device_densities(plot):
 
 
 def unchopped(path):
-    """True for a device whose noise stays at baseband while the choppers run."""
+    """True for a device whose noise stays at baseband while the choppers run, by its schematic path."""
     return (path + ".").startswith(UNCHOPPED)
+
+
+def core_map(netlist, schematic=CORE_SCHEMATIC):
+    """The simulated core's devices with the schematic instances they stand for."""
+    return devices.CellMap(Path(netlist).read_text(), Path(schematic).read_text(), "core")
+
+
+def baseband_device(path, core):
+    """True for a device, by its path below the bench's xdut in the simulated netlist, whose noise stays
+    at baseband. A core device takes the kind of the schematic instances it stands for, which must
+    agree; a shorted dummy of the extracted core (no schematic instance) carries no noise to the output
+    and counts in neither domain."""
+    prefix = CORE + "."
+    if not path.startswith(prefix):
+        return unchopped(path)
+    names = core.schematic_names(path[len(prefix):])
+    kinds = {unchopped(prefix + name) for name in names}
+    if len(kinds) > 1:
+        raise ValueError(f"{path} stands for schematic devices of both domains: {', '.join(names)}")
+    return bool(kinds) and kinds.pop()
+
+
+def gate_currents(text):
+    """{element path below the bench's xdut: ige} from the output of ngspice's `show n : ige` with
+    altshow set: a line 'n.xdut.PATH:', then the model line, then 'ige VALUE'."""
+    found = {}
+    element = None
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) == 1 and fields[0].endswith(":"):
+            element = fields[0][:-1].lower()
+        elif fields[0].lower() == "ige":
+            if element is None or len(fields) != 2:
+                raise ValueError(f"gate current line {line.strip()!r} belongs to no device")
+            value = float(fields[1])
+            if not math.isfinite(value):
+                raise ValueError(f"{element} has a gate current of {value}")
+            _, _, path = element.partition(".")
+            if path.startswith("xdut."):
+                if path[len("xdut."):] in found:
+                    raise ValueError(f"{element} appears twice among the gate currents")
+                found[path[len("xdut."):]] = value
+            element = None
+    if not found:
+        raise ValueError("no gate current of any device below xdut was read")
+    return found
+
+
+def pair_gate_currents(currents, core, pair=PAIR):
+    """The gate current of each side of the input pair, summed over the simulated devices (the
+    extracted core's fingers) that stand for its schematic instance; each must have been read."""
+    prefix = CORE + "."
+    by_device = {}
+    for path, value in currents.items():
+        if path.startswith(prefix):
+            device = core.device(path[len(prefix):]).path
+            by_device[device] = by_device.get(device, 0.0) + value
+    sides = []
+    for name in pair:
+        parts = [device.path for device in core.simulated(name)]
+        missing = [part for part in parts if part not in by_device]
+        if missing:
+            raise ValueError(f"no gate current read for {', '.join(prefix + part for part in missing)}, "
+                             f"part of the pair's {name}")
+        sides.append(sum(by_device[part] for part in parts))
+    return sides
 
 
 def baseband_rms(plot, low=BASEBAND[0], high=BASEBAND[1], reference=REFERENCE_FREQUENCY):
@@ -282,8 +361,12 @@ def stability(folder):
     return figures
 
 
-def noise(folder):
-    """Input noise over 2048 -+ (0.5..300) Hz, without and with the electrodes, and the op's vg figures."""
+def noise(folder, netlist=None, schematic=CORE_SCHEMATIC):
+    """Input noise over 2048 -+ (0.5..300) Hz, without and with the electrodes, and the op's vg figures.
+
+    netlist is the simulated one, by default signoff's cells.spice in the folder, which names the
+    core's devices; schematic is the core's schematic, by which the devices are classed."""
+    core = core_map(folder / "cells.spice" if netlist is None else netlist, schematic)
     op = raw.read_plot(folder / "noise_op.raw")
     check_held(op)
     figures = {"vod_mv": held_vod_mv(op)}
@@ -296,7 +379,7 @@ def noise(folder):
 
     # baseband: the devices after the last chopper, input-referred, and the root sum with the held estimate
     gain, rms = baseband_rms(raw.read_plot(folder / "noise_baseband.raw", repeated=True))
-    kept = [value for path, value in rms.items() if unchopped(path)]
+    kept = [value for path, value in rms.items() if baseband_device(path, core)]
     if not kept:
         raise ValueError("no device after the last chopper found in the baseband noise plot")
     figures["vn_baseband_uvrms"] = 1e6 * math.sqrt(sum(value ** 2 for value in kept))
@@ -304,7 +387,10 @@ def noise(folder):
     figures["baseband_gain_db"] = 20 * math.log10(gain)
 
     # gate current of the pair, leaving the gates into vg, and where it puts vg
-    figures["ig_pa"] = 1e12 * 0.5 * (op_value(op, "ig_pin1") + op_value(op, "ig_pin2"))
+    path = folder / GATE_CURRENTS
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file; the deck writes the gate currents there")
+    figures["ig_pa"] = 1e12 * 0.5 * sum(pair_gate_currents(gate_currents(path.read_text()), core))
     figures["vg_vcm_mv"] = 1e3 * (op_value(op, "v(xdut.vgp)") - op_value(op, "v(vcm)"))
     return figures
 

@@ -15,7 +15,10 @@ picks a wrong code (comparator offset or sense, integration time, FSM bit order)
    FSM cell and the bench use (signoff's netlist holds those of the listed leaf cells) are taken from
    the kit whose models the signoff header names, and the compiled FSM from build/rtl (make fsm);
 3. the mismatch of the devices that set the offset (DRAWN), read from both simulations: they must
-   be equal, or the two codes belong to different samples and the bench fails.
+   be equal, or the two codes belong to different samples and the bench fails. DRAWN names the core's
+   devices as its schematic does; in the simulated netlist (the extracted core numbers its devices
+   and draws the pair finger by finger) each stands for every device that shares its signature
+   (zanchop.devices): all the fingers of the pair, all the sinks of a side, and so on.
 
 Prints code_trim, code_channel, code_error = |code_channel - code_trim|, untrimmed_mv (the trim
 search's offset at mid code, signed), cal_time_ms, and the amplifier's input offset in the trim deck
@@ -37,7 +40,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import raw, trim
+from . import devices, raw, trim
 from .post import calibration, codes, transitions
 
 TOP_CELL = "cells/zanchop.sp"
@@ -66,6 +69,8 @@ DRAWN = ["xbias.xnref.nsg13_lv_nmos",
          "xtrim.xpu4_1.nsg13_lv_pmos", "xtrim.xpu3_1.nsg13_lv_pmos", "xtrim.xpu2_1.nsg13_lv_pmos",
          "xtrim.xpu1_1.nsg13_lv_pmos", "xtrim.xpu0_1.nsg13_lv_pmos", "xtrim.xsn0.nsg13_lv_pmos"]
 DRAW_PARAMETERS = ["delvto", "factuo"]
+CORE_SCHEMATIC = "cells/core.sp"
+CORE = "xcore"
 
 SimulationError = trim.SimulationError
 
@@ -97,6 +102,24 @@ def top_wiring(top_cell, last="xtrim"):
             "* ground: each device of bias, core and trim dac takes the mismatch draw it has in the channel"]
     body = [re.sub(r"\bvss\b", "0", line) for instance in instances[:names.index(last) + 1] for line in instance]
     return "\n".join(head + body) + "\n"
+
+
+def simulated_drawn(netlist, schematic, drawn=DRAWN):
+    """The element paths in the simulated netlist for the drawn devices: a core device (xcore.NAME.ELEMENT,
+    NAME as in the core's schematic) becomes the ELEMENT of every simulated device that stands for
+    NAME; the other blocks are simulated as their schematics and keep their paths."""
+    core = devices.CellMap(netlist, schematic, "core")
+    found = []
+    for path in drawn:
+        instance, _, element = path.partition(".")
+        if instance != CORE:
+            found.append(path)
+            continue
+        name, _, element = element.rpartition(".")
+        if not name:
+            raise ValueError(f"{path} names no element below a core device")
+        found += [f"{CORE}.{device.path}.{element}" for device in core.simulated(name)]
+    return list(dict.fromkeys(found))
 
 
 def channel_deck(bench, root, header, netlist, kit_cells=None, stop=STOP, raw_name=RAW, drawn=DRAWN):
@@ -296,6 +319,9 @@ def main():
         if not (root / FSM_BUILD).is_file():
             raise SimulationError(f"{root / FSM_BUILD}: no such file; compile the FSM first (make fsm)")
 
+        # the drawn devices as the simulated netlist names them
+        drawn = simulated_drawn(netlist.read_text(), (root / CORE_SCHEMATIC).read_text())
+
         # 1. the trim search, on the channel's draw of bias, core and trim dac; its ngspice stays
         # loaded, to measure the offset at the FSM's code afterwards
         wiring = top_wiring((root / TOP_CELL).read_text())
@@ -304,7 +330,7 @@ def main():
         with open(folder / "trim.log", "w") as log:
             session = trim.Session(trim_deck, folder, log)
             code_trim, trimmed, untrimmed = trim.search(session, vdd, report)
-            names = [f"@n.{device}[{parameter}]" for device in DRAWN for parameter in DRAW_PARAMETERS]
+            names = [f"@n.{device}[{parameter}]" for device in drawn for parameter in DRAW_PARAMETERS]
             trim_draws = draws(session.run([f"print {name}" for name in names], "mismatch draws"))
             report(f"trim search: code {code_trim}, offset {trimmed * 1e3:+.4f} mV there, "
                    f"{untrimmed * 1e3:+.4f} mV at mid code")
@@ -316,11 +342,11 @@ def main():
                                     (root / FSM_CELL).read_text(), (root / TOP_CELL).read_text())
             (folder / KIT_CELLS).write_text("* kit cells that only the FSM cell and the channel bench use\n" + kit)
             deck = folder / "calcheck.sp"
-            deck.write_text(channel_deck(bench, root, header, netlist, folder / KIT_CELLS))
+            deck.write_text(channel_deck(bench, root, header, netlist, folder / KIT_CELLS, drawn=drawn))
             cal_time, code_channel, channel_draws = run_channel(deck, folder, report)
 
             # 3. one sample in both
-            problems = same_draw(trim_draws, channel_draws)
+            problems = same_draw(trim_draws, channel_draws, drawn)
             if problems:
                 raise SimulationError("the trim search and the channel hold different mismatch draws: "
                                       + "; ".join(problems[:4]))
@@ -340,7 +366,8 @@ def main():
             session.kill()
         print(f"calcheck: failed: {error}", file=sys.stderr)
         return 1
-    report(f"mismatch of {len(DRAWN)} offset-setting devices equal in both simulations")
+    report(f"mismatch of {len(drawn)} offset-setting devices ({len(DRAWN)} of the schematic and those "
+           "that share their signature) equal in both simulations")
     print(f"code_trim = {code_trim}")
     print(f"code_channel = {code_channel}")
     print(f"code_error = {distance}")

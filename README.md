@@ -36,16 +36,24 @@ The core (the OTA with CHin and CHout) is drawn by `layout/core.py` on the kit's
 pair cross-coupled in a common-centroid quad of 7.5u/3u units with dummies, the fold sinks over
 three interdigitated rows, output sources interdigitated, the choppers mirrored about the pair's
 axis. `make layout` writes it to build/, and the sign-off judges its DRC, LVS and the 40 Hz gain
-with the core extracted.
+with the core extracted. The channel configuration simulates the core drawn and extracted too, in
+every bench; the benches that name the core's devices find them in the extracted netlist by their
+schematic instance (note "The extracted core in the channel configuration").
 
 ![core layout](docs/core-layout.png)
 
 ## Results
 
-The sign-off is `signoff run signoff/zanchop.toml` (the channel, every block as its schematic with
-estimated wire loads) and `signoff run signoff/core.toml` (the drawn core, extracted, with the
-other blocks as schematics), both run by `make test`. The figures below are from three runs on
-2026-12-23: the clean-clone `.ci/run` of commit e85534d ("CI"), the zin bench with its 4 us step
+The sign-off is `signoff run signoff/zanchop.toml` (the channel: the core extracted from its
+layout, every other block as its schematic, with estimated wire and plate loads between the blocks)
+and `signoff run signoff/core.toml` (the drawn core, extracted, with the other blocks as
+schematics), both run by `make test`. The table's channel rows marked schematic come from runs
+before the channel configuration took the extracted core; that configuration's single-bench runs
+with the extracted core on 2026-12-24 (noise, stability, gain, calibration check, zin, channel,
+band and start-up at the three corners, trim at slow_cold, power at typ) met every row they judge,
+and are listed in the note "The extracted core in the channel configuration"; the CMRR bench and
+the planted fault were not run on it. The figures below are from three runs on 2026-12-23: the
+clean-clone `.ci/run` of commit e85534d ("CI"), the zin bench with its 4 us step
 (`signoff sim signoff/zanchop.toml zin`, "zin run"), which came after CI's zin stopped at
 slow_cold, and `signoff run signoff/core.toml` on the commit after it ("core run", SIGNOFF PASS).
 Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
@@ -126,7 +134,7 @@ flags a code that ends at 0 or 31 on `range` and raises `done` when the channel 
 | `cells/` | one SPICE subcircuit a block; `zanchop.sp` is the top, `calfsm.sp` wraps the FSM for d_cosim |
 | `rtl/` | the calibration FSM, its clock gate and its reset test |
 | `benches/` | ngspice decks, one a bench |
-| `zanchop/` | measurements (raw-file reader, sine fit, successive approximation, worst picker) and the command benches (trim search, calibration-code check, FSM reset test, FSM flow); `clocks.py` writes the benches' clock sources |
+| `zanchop/` | measurements (raw-file reader, sine fit, successive approximation, worst picker), the map from the extracted core's devices to its schematic's (`devices.py`) and the command benches (trim search, calibration-code check, FSM reset test, FSM flow); `clocks.py` writes the benches' clock sources |
 | `flow/` | the FSM's stock OpenROAD flow configuration, constraints and timing script |
 | `tests/` | unit tests of the measurements; `tests/faults/` holds the planted faults' patches |
 | `layout/` | the core's layout script and the script for its picture |

@@ -56,3 +56,36 @@ The sign-off run of the channel configuration took 1821 s (spec 1454 s, the faul
 and the core's 236 s, on the design before its last changes. With the CMRR bench's ten samples of
 the whole channel, the trim bench's 80 searches and the channel and zin benches at three corners,
 that is about 34 minutes on 8 cores, over the 30 CI aims at (listed as run_time).
+
+## Bench times with the core extracted (2026-12-24)
+
+The channel configuration simulates the core drawn and extracted (114 devices and 379 wiring
+capacitors against the schematic's 104 devices). Wall times of `signoff sim signoff/zanchop.toml
+BENCH --corner CORNER`, one ngspice run at a time each (`-j 1` where a bench has samples, unless
+named), up to three such runs of these beside each other and other work on the machine (load
+average 5 to 9), so a few tens of seconds either way are noise. Schematic times are from runs the
+same day (`--schematic`, or the code before the change) or, where none was made, from the table
+above.
+
+| bench | corner | schematic | extracted |
+|---|---|---|---|
+| noise | typ | 244 s before the change, 213 s after | 211 s |
+| noise | slow_cold, fast_hot | about 3.7 min (table above) | 226 s, 207 s |
+| stability | typ | 209 s before the change | 176 s |
+| stability | slow_cold, fast_hot | about 3 min (table above) | 196 s, 188 s |
+| gain | typ, slow_cold, fast_hot | 247 s, 249 s, 218 s (table above) | 230 s, 209 s, 209 s |
+| zin | typ, slow_cold, fast_hot | about 6 min each (table above) | 374 s, 347 s, 355 s |
+| channel | typ, slow_cold, fast_hot | 4 min 7 s at typ on an earlier core (whole-channel section above), 5 min 33 s at slow_cold (table above) | 339 s, 336 s, 360 s |
+| startup | typ, slow_cold, fast_hot | 20 s at slow_cold (table above) | 25 s, 19 s, 22 s |
+| power | typ | 26 s (table above) | 24 s |
+| calcheck, 2 samples side by side (default -j) | typ | 162 s before the change | 130 s |
+| calcheck, 2 samples | typ, slow_cold, fast_hot | 222 s; 227 s and 240 s with the trim deck still gmin stepping | 220 s, 203 s, 259 s; 250 s and 253 s at slow_cold and fast_hot with gmin stepping |
+| band | typ, slow_cold, fast_hot | 3 min 31 s, 3 min 35 s, 3 min 24 s (table above) | 213 s, 210 s, 207 s |
+| trim, 80 runs | slow_cold | about 2380 s before the change (24 runs in 713 s), 794 s after | 1806 s before the change (one run failed), 793 s after |
+
+The extracted core costs no time that these runs can tell from the noise; the channel bench's 339 s
+at typ against 4 min 7 s compares with a run on an earlier core, and at slow_cold, where the table
+above has a run on this core's schematic, the two match. The trim bench takes a
+third to a half of its former time since its deck leaves out gmin stepping (note "Trim operating
+points without gmin stepping"); what that takes off a whole sign-off run, where the 80 runs share 8
+cores with the other benches, was not measured.
