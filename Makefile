@@ -30,12 +30,13 @@ layout:
 layout-png: layout
 	klayout -zz -r layout/png.py
 
-# run the whole channel at typ and print its figures
-channel: setup fsm
+# run the whole channel at typ and print its figures; the channel simulates the core drawn and
+# extracted, so every signoff run below needs the layout
+channel: setup fsm layout
 	signoff sim $(CONFIG) channel --corner typ
 
 # design checks that no row judges: vcm and bias current
-checks: setup
+checks: setup layout
 	signoff sim $(CONFIG) bias --corner typ,slow_cold,fast_hot
 
 # unit tests, the design checks, then the whole sign-off run
@@ -46,11 +47,11 @@ test: setup fsm layout
 	signoff run signoff/core.toml
 
 # outside CI: the gain bench's circuit for 250 ms at typ, recorded in docs/long-run.md
-long: setup
+long: setup layout
 	$(PYTHON) -m zanchop.outside long
 
 # outside CI: each block's shortest bench at the crossing corners, recorded in docs/crossings.md
-crossings: setup fsm
+crossings: setup fsm layout
 	$(PYTHON) -m zanchop.outside crossings
 
 clean:
