@@ -12,14 +12,14 @@ CHOPPER_FREQUENCY = 2048.0
 
 # Devices whose noise the choppers leave at baseband, by instance path below the channel: the
 # cascodes and what hangs on the outputs (common-mode sense and amplifier, CL, the output reset,
-# the comparator), the switches of the output-side choppers and of CHfb and CHpf, and the servo.
+# the comparator), the switches of the output-side choppers and of CHfb, CHpf and CHhp, and the servo.
 # Every other device sits ahead of the last chopper on its path and is chopped. The core's paths are
 # those of its schematic (cells/core.sp): a device of the extracted core, numbered by Magic, takes
 # the kind of the schematic instances it stands for (zanchop.devices).
 UNCHOPPED = ("xcore.xncas", "xcore.xpcas", "xcore.xprs", "xcore.xcsp.", "xcore.xcsn.", "xcore.xsr",
              "xcore.xorinv.", "xcore.xpcm", "xcore.xncmd.", "xcore.xccp.", "xcore.xccn.", "xcore.xcon",
              "xcore.xcop", "xcore.xchb", "xcore.xchs", "xchfb.", "xchpf.", "xclp.", "xcln.", "xcmp.",
-             "xcal.xnorst.", "xcal.xporst.", "xcal.xorstinv.", "xservo.")
+             "xcal.xnorst.", "xcal.xporst.", "xcal.xorstinv.", "xservo.", "xchhp.")
 BASEBAND = (0.5, 300.0)
 # the midband gain that refers the baseband output noise to the input: the gain row's frequency
 REFERENCE_FREQUENCY = 40.0
