@@ -41,11 +41,11 @@ ckn outn kick 50f
 .nodeset v(xdut.xclk.gap1)={vdd} v(xdut.xclk.gap2)=0 v(xdut.xclk.gapslow1)=0 v(xdut.xclk.gapslow2)={vdd}
 .nodeset v(xdut.xclk.lap1)={vdd} v(xdut.xclk.lap2)=0 v(xdut.xclk.lapslow1)=0 v(xdut.xclk.lapslow2)={vdd}
 .nodeset v(cmp)=0 v(xdut.xcmp.qb)={vdd}
-.nodeset v(vcm)={0.4*vdd} v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xdut.vgp)={0.4*vdd} v(xdut.vgn)={0.4*vdd}
+.nodeset v(vcm)={0.4*vdd} v(outp)={0.5*vdd} v(outn)={0.5*vdd} v(xdut.vgp)={0.4*vdd} v(xdut.vgn)={0.4*vdd}
 .nodeset v(xdut.cip)={0.4*vdd} v(xdut.cin)={0.4*vdd}
-* the servo, in reset: its inputs at the outputs' level, its outputs at its reference vcm; prg at the
+* the servo, in reset: its outputs at its reference vcm and its inputs tied to them; prg at the
 * replica's value at the three corners' supplies (as in the servo bench)
-.nodeset v(xdut.vsp)={0.4*vdd} v(xdut.vsn)={0.4*vdd} v(xdut.xservo.gp)={0.5*vdd} v(xdut.xservo.gn)={0.5*vdd}
+.nodeset v(xdut.vsp)={0.4*vdd} v(xdut.vsn)={0.4*vdd} v(xdut.xservo.gp)={0.4*vdd} v(xdut.xservo.gn)={0.4*vdd}
 .nodeset v(xdut.prg)={0.4*vdd-0.067+1.167*(vdd-1.2)+1.875*(vdd-1.2)*(vdd-1.2)}
 * Newton crawls here for thousands of iterations: the held amplifier's DC loop runs through
 * TOhm pseudo-resistors, so the outputs are nearly undetermined at DC

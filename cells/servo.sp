@@ -40,14 +40,12 @@ xsrinv srstb srst vdd vss sg13g2_inv_1
 * outputs: a transmission gate, since they swing about vcm
 xsrn vsp srst vsn vss sg13_lv_nmos w=0.5u l=0.3u
 xsrp vsp srstb vsn vdd sg13_lv_pmos w=0.5u l=0.3u
-* inputs' common mode: the strings set it only over seconds (TOhm against Cint), and with the
-* inputs low the pair is off and holds its outputs low through Cint: the running channel's servo
-* sat dead with its outputs near vss (eoffset bench, typ). While srst is high the pair's gates,
-* and through the input chopper the inputs, are tied to the outputs, which the calibration shorts
-* at the core's output common mode. On the pair's side of the chopper, these switches' leakage is
-* chopped with the pair.
-xscp gap srst outp vss sg13_lv_nmos w=0.15u l=0.3u
-xscn gan srst outn vss sg13_lv_nmos w=0.15u l=0.3u
+* The inputs' common mode is set by the strings alone, over seconds (TOhm against Cint); until
+* then the pair may sit off and hold its outputs low through Cint (signoff/pending, dc_servo). Ties
+* of the pair's gates during reset were tried: to the channel's outputs they shorted those through
+* the input chopper in the held benches and the calibration's integration; to the servo's own
+* outputs the held operating point did not converge at typ and slow_cold; to vcm they loaded vcm
+* and the start-up at slow_cold took 398 us against 200 (docs/notes/dc-servo.md).
 * the input chopper's phases, both high while srst is high
 xsor1 c1s c1 srst vdd vss sg13g2_or2_1
 xsor2 c2s c2 srst vdd vss sg13g2_or2_1

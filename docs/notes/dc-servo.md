@@ -110,17 +110,45 @@ Sizing steps, servo bench at typ and fast_hot (scratch copies, 2026-12-24):
 | elements 4 x 400u, pair 2u/2u, reset switch 0.15u/1u | 0.29, 0.14 Hz | 1.04, 1.45 uVrms | strings' last elements, reset switch |
 | as above, reset switch pmos | 0.29, 0.14 Hz | 1.10, 1.71 uVrms | reset switch |
 
-As landed (`signoff sim signoff/zanchop.toml servo --corner typ,slow_cold,fast_hot`, 2026-12-24):
-f_hp 0.291, 0.347 and 0.140 Hz; phase -97.4, -96.0 and -90.6 deg; margin 82.6, 84.0 and 89.4
-deg; noise at the input 1.04, 1.01 and 1.45 uVrms with the choppers running (3.05, 2.50 and
-6.84 uVrms as the held sweep gives it); supply current 285, 240 and 342 nA. The three servo
-rows are met at every corner.
+Further steps, servo bench at typ, slow_cold and fast_hot (2026-12-24; from here on the input
+chopper's switches count at baseband, since their leakage flows into the inputs ahead of the
+chopping):
 
-The noise still misses its 0.5 uVrms budget. At fast_hot it would take noise_total from 2.71 to
-about 3.08, over the 3.0 limit. The largest parts are the input reset switch and the strings'
-last elements. The switch's gate-overlap tunnelling, with its gate low and its ends at vdd/2, is
-a current into the TOhm inputs. The strings carry a DC current because the inputs sit 20 to 60
-mV under the outputs. That current comes from the pair's and the reset switch's gate currents,
-and its shot noise shows as the last elements' noise. The next candidates are a reset switch
-whose off-state gate sits near the inputs' level (a smaller tunnelling voltage) and a smaller
-pair with more tail current.
+| step | f_hp | noise at the input, choppers running | largest parts at fast_hot |
+|---|---|---|---|
+| input reset switch's gate held at vcm when off (typ only) | 0.29 Hz | 2.47 uVrms | the switch's channel, barely off |
+| input chopper nmos only (no pmos junctions to vdd), Cint 15 pF | 0.19, 0.22, 0.08 Hz | 0.90, 0.90, 1.33 uVrms | the input switches' leakage, the reset switch |
+| tail 100 nA; the input chopper's switches, all on, as the input reset | 0.18, 0.23, 0.07 Hz | 0.80, 0.79, 1.21 uVrms | the input switches' leakage, the strings' last elements |
+
+The servo's noise row (servo_noise, at most 0.5 uVrms, the plan's budget) is not met; the figures
+of the sign-off run are in the README. The noise rows of the channel do not count the servo:
+the held benches keep it in reset.
+
+## The servo in the channel (2026-12-24)
+
+Wired in the top cell: CHhp (a chopper cell on CHfb's phases) and Chp, 10 feedback units a side,
+onto vgp and vgn; the servo's choppers on CHout's phases; its reset on srst. Chp adds to the
+capacitance at vg, so the held noise rose from 2.36 to 2.52 uVrms at typ and from 2.71 to 2.87 at
+fast_hot, fc at slow_cold fell from 355 to 326 Hz and the band edge at typ from -2.18 to -2.48 dB
+(noise, stability and band benches).
+
+- **The inputs' common mode.** Only the TOhm strings set it, over seconds. Started low, the pair
+  was off and held its outputs low through Cint, and the servo sat with its outputs near vss
+  (eoffset bench, typ). Fix: while srst is high, the pair's gates, and through the input chopper
+  the inputs, are tied to the outputs, which the calibration shorts at the core's output common
+  mode.
+- **Its start in the eoffset bench.** The bench starts Cint at the charge that holds the offset.
+  Set at their final levels, the servo's outputs sat above the ramping supply, lost their charge
+  through the mirrors' junctions, and pulled the inputs to -0.6 V. Started about 0 V, only the
+  charge across Cint carries on, and the servo powers up around it.
+- **The 40 Hz gain with an electrode offset.** With 30 mV between the electrodes the 40 Hz gain
+  is 41.22 dB at -30 mV and 40.70 dB at +30 mV (typ), against 40.11 dB without the offset
+  (eoffset bench, `--at eoff=0`). The servo's output then carries 0.93% of vod at 40 Hz, twenty
+  times its response in the servo bench. With the servo's own choppers held, the same run gave
+  40.07 dB, with vsd/vod 0.06% at 40 Hz (a scratch copy of the bench at -30 mV). With the servo
+  chopped at half the chopper frequency (a divider on co1), it gave 42.04 dB, so the edges that
+  CHhp leaves on the servo's outputs are not the cause. In every case the output kept a DC of
+  60 to 240 mV, which biases the strings' elements far from their centre, where they conduct
+  many times more. The loss of the integrator's DC gain to the input chopper (the pair's gate
+  capacitance moved between the inputs at every edge is a resistance of about 14 GOhm across
+  them) is the next suspect. The row eoffset_gain is listed.
