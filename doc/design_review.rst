@@ -102,11 +102,9 @@ the sign-off run named in the README's results where it comes from CI.
      - The running channel has no high-pass for an electrode's DC offset. 10 mV between the
        electrodes saturates the output and the tone is lost.
      - serious
-     - None yet. A DC servo (a pseudo-resistor integrator on the outputs, fed back through a
-       chopper and capacitors to vg) is the candidate; it is outside the specification's block
-       list and is not built.
-     - eoffset bench at typ with 10 mV: 690 mV of differential DC output, outputs 0.12 to 0.87 V,
-       200 Hz gain 28.8 dB against 37.7 dB. Open, listed.
+     - A DC servo (a chopped pseudo-resistor integrator on the outputs, fed back through CHhp and
+       Chp to vg), as D2.
+     - See D2. Open, listed (eoffset_gain).
    * - S2
      - A short reset during run could start calibration while CHout still chops, so the first
        decision is taken in the wrong phase.
@@ -142,9 +140,12 @@ the sign-off run named in the README's results where it comes from CI.
        output.
      - serious
      - A DC servo through its own chopper and Chp onto vg.
-     - The servo cell is built and measured alone (servo bench); it is not wired into the channel,
-       because its input pair's flicker gives 3.49 uVrms at the input against 0.5 (CI run). Listed
-       (dc_servo).
+     - The servo is wired into the channel (cells/servo.sp, CHhp and Chp in cells/zanchop.sp) and
+       meets servo_fhp, servo_sign and servo_margin at every corner (servo bench). Row
+       eoffset_gain (eoffset bench, +-30 mV, Cint started where it holds the offset): the 40 Hz
+       gain moves to 40.98 dB at typ and 43.50 dB at fast_hot, with 117 to 371 mV of output DC
+       left (sign-off run of 2026-12-24). Listed with three recorded attempts (eoffset_gain);
+       the note on the DC servo.
    * - D3
      - The vg path cannot carry the gate current at slow_cold, so no held operating point.
      - serious
@@ -198,14 +199,17 @@ the sign-off run named in the README's results where it comes from CI.
      - The servo's resistors break the baseband budget unless Cint is sized for noise.
      - serious
      - Cint about 5 pF a side near f_hp = 0.1 Hz.
-     - Cint 10 pF a side in the servo cell; its noise is dominated by the integrator's input pair,
-       not Rint (servo bench). Listed (dc_servo).
+     - Cint 15 pF a side; the servo's pair chopped on CHout's phases. Row servo_noise (servo
+       bench, chopped devices counted at 2.048 kHz): 0.79 to 1.28 uVrms against 0.5; the largest
+       parts are the input switches' leakage into the TOhm inputs and the strings' last elements,
+       not Rint's own noise. Listed with three recorded attempts (servo_noise).
    * - D11
      - Nothing checks the servo's sign or its start from rest.
      - serious
      - Non-inverting integrator with its phase printed; acquisition time on the model.
-     - Rows servo_sign and servo_margin on the servo bench: -90.4 deg and 89.6 deg at typ; no
-       operating point at slow_cold (listed). Acquisition time waits for the model.
+     - Rows servo_sign and servo_margin on the servo bench, met at every corner (-96.7 to -91.9
+       deg, margin 83 to 88 deg; the bench drives the outputs at the core's output common mode).
+       Acquisition time waits for the model.
    * - D12
      - The CI budget rested on run times already missed.
      - serious

@@ -28,6 +28,7 @@ RUNS = {
         ("trim", "core and trim dac, open loop", ["trim", "--corner", CROSSINGS, "--samples", "0"]),
         ("stability", "core, closed loop with the choppers held", ["stability", "--corner", CROSSINGS]),
         ("startup", "whole channel from the supply ramp", ["startup", "--corner", CROSSINGS]),
+        ("servo", "dc servo alone", ["servo", "--corner", CROSSINGS]),
     ],
     "long": [
         ("gain", "gain bench's circuit, 250 ms", ["gain", "--corner", "typ", "--at", "tstop=250m"]),

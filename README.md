@@ -15,6 +15,8 @@ successive-approximation FSM sets. It runs from one 1.08 to 1.32 V rail with sg1
   Rc: vgp, vgn to vcm; Rfb and Rc are one pseudo-resistor element whose gate line prg the bias
   cell holds from a replica
   calsw: cip, cin, vgp, vgn to vcm and outp to outn during calibration
+  servo: outp, outn → chopped integrator (pseudo-resistor strings, Cint 15p) → vsp, vsn → CHhp
+  straight → Chp (10 units) → vgp, vgn; reset by srst
   comparator on outp, outn → cal_fsm (SystemVerilog) → trim code t4..t0, cal, orst, strobe, chop_en
   clkgen: chopper phases from clkch, forced to phase 1 while cal is high
 ```
@@ -28,9 +30,14 @@ core's own reference. The vg common-mode path Rc and the feedback resistor Rfb a
 pseudo-resistor element with its gate held from a replica, so that their resistance spreads by
 about 1.5 over the corners instead of three orders of magnitude.
 
-A DC servo cell (`cells/servo.sp`) is built and measured alone; it is not wired into the channel
-yet, so an electrode's DC offset still passes the running choppers at full gain
-(`signoff/pending`).
+A DC servo (`cells/servo.sp`) integrates the outputs at baseband and returns its output through
+its own chopper CHhp and Chp onto vg, so that an electrode's DC offset is held off the output while
+the choppers run; it sets the running channel's high-pass corner (0.07 to 0.23 Hz). Its integrator
+is a current-mirror OTA whose pair sits between two choppers on CHout's phases, with biased
+pseudo-resistor strings and 15 pF of Cint a side. Its noise at the channel input (0.8 to 1.3
+uVrms) misses its 0.5 uVrms budget, and with 30 mV between the electrodes the 40 Hz gain moves by
+up to 3.4 dB; both are listed in `signoff/pending`, with the attempts made (note "DC servo: gate current at the integrator's input, and its outputs at
+CHhp's edges").
 
 The core (the OTA with CHin and CHout) is drawn by `layout/core.py` on the kit's PCells: the input
 pair cross-coupled in a common-centroid quad of 7.5u/3u units with dummies, the fold sinks over
@@ -45,58 +52,58 @@ schematic instance (note "The extracted core in the channel configuration").
 ## Results
 
 The sign-off is `signoff run signoff/zanchop.toml` (the channel: the core extracted from its
-layout, every other block as its schematic, with estimated wire and plate loads between the blocks)
-and `signoff run signoff/core.toml` (the drawn core, extracted, with the other blocks as
-schematics), both run by `make test`. The table's channel rows marked schematic come from runs
-before the channel configuration took the extracted core; that configuration's single-bench runs
-with the extracted core on 2026-12-24 (noise, stability, gain, calibration check, zin, channel,
-band and start-up at the three corners, trim at slow_cold, power at typ) met every row they judge,
-and are listed in the note "The extracted core in the channel configuration"; the CMRR bench and
-the planted fault were not run on it. The figures below are from three runs on 2026-12-23: the
-clean-clone `.ci/run` of commit e85534d ("CI"), the zin bench with its 4 us step
-(`signoff sim signoff/zanchop.toml zin`, "zin run"), which came after CI's zin stopped at
-slow_cold, and `signoff run signoff/core.toml` on the commit after it ("core run", SIGNOFF PASS).
-Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
+layout, capacitance only, every other block as its schematic, with estimated wire and plate loads
+between the blocks) and `signoff run signoff/core.toml` (the drawn core alone, extracted, with the
+other blocks as schematics), both run by `make test`. The figures below are from the clean-clone
+`.ci/run` of commit a24e06d on 2026-12-24 ("CI"; the channel's rows with the core extracted,
+although signoff's table labels them schematic, since the other blocks are). Rows not met and
+parts not built are listed in `signoff/pending`, which CI prints.
 
-| row | limit | typ | slow_cold | fast_hot | run, netlist |
+| row | limit | typ | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| gain | 39.5 to 40.5 dB | 40.13 | 40.11 | 40.02 | CI, schematic |
-| gain, extracted core | 39.5 to 40.5 dB | 40.13 | 40.12 | 40.02 | core run, extracted core |
-| DRC, LVS of the core | 0 errors, match | met | | | core run; the planted layout fault fails LVS |
-| noise (held, around 2.048 kHz) | at most 3 uVrms | 2.36 | 2.20 | 2.71 | CI, schematic |
-| noise_baseband (0.5 to 300 Hz) | at most 1.2 uVrms | 0.12 | 0.16 | 0.17 | CI, schematic |
-| noise_total | at most 3 uVrms | 2.36 | 2.21 | 2.71 | CI, schematic |
-| zin (lower of two methods) | at least 100 MOhm | 245 | 304 | 412 | zin run, schematic |
-| offset after trim, 40 samples at 0 and 70 C | at most 1.5 mV | | 0.49 worst | | CI, schematic |
-| cal_time | at most 3 ms | 1.67 | 1.67 | 1.67 | CI, schematic |
-| function (channel with the FSM) | 39.5 to 40.5 dB | 40.11 | 40.12 | 39.98 | CI, schematic |
-| power | at most 6.5 uW | 4.25 | | | CI, schematic |
-| startup | at most 200 us | 30.1 | 173.0 | 23.0 | CI, schematic |
-| stability_dm, stability_cm | 1 dB, 20% | 0, 9.3 | 0, 16.3 | 0, 8.9 | CI, schematic |
-| fc (held) | at least 300 Hz | 410 | 355 | 437 | CI, schematic |
-| band_running (300 Hz less 40 Hz) | at least -3 dB | -2.18 | -2.53 | -1.94 | CI, schematic |
-| vg_bias | at most 30 mV | 10.2 | 5.1 | 17.9 | CI, schematic |
-| rfb | at least 1000 GOhm | 1664 | 1257 | 1466 | CI, schematic |
-| cmrr (stretch), 10 samples | at least 80 dB | 101.0 worst | | | CI, schematic |
-| servo_fhp (servo alone) | at most 0.5 Hz | 0.127 | no operating point | 0.079 | CI, listed |
+| gain | 39.5 to 40.5 dB | 40.11 | 40.09 | 39.99 | CI, channel |
+| gain, drawn core alone | 39.5 to 40.5 dB | CORE_TYP | CORE_SC | CORE_FH | CI, core |
+| DRC, LVS of the core | 0 errors, match | CORE_DRC | | | CI, core; the planted layout fault fails LVS |
+| noise (held, around 2.048 kHz) | at most 3 uVrms | 2.51 | 2.36 | 2.84 | CI, channel |
+| noise_baseband (0.5 to 300 Hz) | at most 1.2 uVrms | 0.12 | 0.16 | 0.18 | CI, channel |
+| noise_total | at most 3 uVrms | 2.51 | 2.36 | 2.85 | CI, channel |
+| zin (lower of two methods) | at least 100 MOhm | 289 | 318 | 430 | CI, channel |
+| offset after trim, 40 samples at 0 and 70 C | at most 1.5 mV | | 0.40 worst | | CI, channel |
+| cal_time | at most 3 ms | 1.67 | 1.67 | 1.67 | CI, channel |
+| function (channel with the FSM) | 39.5 to 40.5 dB | 40.09 | 40.10 | 39.95 | CI, channel |
+| cal_code, 2 samples | at most 1 | 0, 0 | | | CI, channel |
+| power | at most 6.5 uW | 4.79 | | | CI, channel |
+| startup | at most 200 us | 29.3 | 123.4 | 24.1 | CI, channel |
+| stability_dm, stability_cm | 1 dB, 20% | 0, 9.7 | 0, 13.2 | 0, 8.6 | CI, channel |
+| fc (held) | at least 300 Hz | 375 | 326 | 401 | CI, channel |
+| band_running (300 Hz less 40 Hz) | at least -3 dB | -2.49 | -2.88 | -2.22 | CI, channel |
+| vg_bias | at most 30 mV | 9.6 | 4.8 | 18.9 | CI, channel |
+| rfb | at least 1000 GOhm | 1664 | 1257 | 1466 | CI, channel |
+| servo_fhp | at most 0.5 Hz | 0.183 | 0.232 | 0.075 | CI, servo bench |
+| servo_sign, servo_margin | -100 to -80 deg, at least 60 deg | -96.7, 83.3 | -94.0, 86.0 | -91.9, 88.1 | CI, servo bench |
+| servo_noise | at most 0.5 uVrms | 0.79 | 0.79 | 1.21 | CI, servo bench; listed |
+| eoffset_gain, -30 mV and +30 mV | 39.5 to 40.5 dB | 40.70, 40.44 | 40.13, 40.21 | 42.01, 43.25 | CI, channel; listed |
+| cmrr (stretch), 10 samples | at least 80 dB | 89.5 worst | | | CI, channel |
 
-CI ended in SIGNOFF FAIL on zin at slow_cold ('Timestep too small' at a clock edge) and on the
-CHpf fault, which needs zin to pass without it; the zin run with the 4 us step then ran at every
-corner. A second clean-clone run (commit 0bacede) ended with the channel's rows OPEN and every
-failure listed, but with the CHpf fault applied its zin run at slow_cold stopped, so that fault is
-not judged (listed). The zin bench measures the input impedance twice: charge meters integrate each
-electrode's current behind the 10 kOhm electrodes, and 4 MOhm electrodes divide the tone; the row
-takes the lower (docs/notes/zin-measurement.md). Stops of ngspice at the clock's edges came from
-its periodic PULSE source; the bench clocks are explicit PWL corners now
-(docs/notes/reference-line-stall.md).
+The channel's figures moved with the servo: Chp adds to the capacitance at vg, so the held noise
+rose by about 6% (2.71 to 2.84 uVrms at fast_hot), fc at slow_cold fell from 355 to 326 Hz and the
+band edge there from -2.53 to -2.88 dB (CI of e85534d against this one). The noise rows do not count
+the servo's own noise: the held benches keep it in reset, and its row stands apart. The zin bench
+measures the input impedance twice: charge meters integrate each electrode's current behind the 10
+kOhm electrodes, and 4 MOhm electrodes divide the tone; the row takes the lower (note "Input
+impedance at the simulator's tolerances"). The 250 ms long run (`make long`, docs/long-run.md) ran to its end at typ
+with 40.114 dB, on the commit before the last change to the servo (a tie of its inputs during
+reset, since removed, which acted only in the first 50 us).
 
-The crossing runs (`make crossings`, 2026-12-24) run each block's shortest bench (bias, pseudores,
-comparator, calreset, trim, stability, startup) at ff at 1.08 V and 70 C, ss at 1.32 V and 70 C, and
-typical MOS with the passives at wcs and at bcs: every bench ran through and every row they judge
-was met (the worst: rfb 1277 GOhm and fc 362 Hz at ss_1v32_hot, stability_cm 10.9% at
-tt_passives_bcs, startup 31.2 us at tt_passives_wcs). docs/crossings.md, generated by the run, holds
-every figure. The bias and trim benches print figures that no row judges there; the trim bench runs
-without mismatch, so its offset is the symmetric circuit's. The servo bench is not among them.
+The crossing runs (`make crossings`, 2026-12-24, on this design) run each block's shortest bench
+(bias, pseudores, comparator, calreset, trim, stability, startup, servo) at ff at 1.08 V and 70 C,
+ss at 1.32 V and 70 C, and typical MOS with the passives at wcs and at bcs. Every bench but the
+servo's ran through and met the rows it judges (the worst: rfb 1277 GOhm and fc 333 Hz at
+ss_1v32_hot, stability_cm 10.6% at tt_passives_bcs, startup 30.5 us at tt_passives_wcs). The servo
+bench finds no operating point at ss_1v32_hot, and its noise row misses at the other three
+(listed). docs/crossings.md, generated by the run, holds every figure. The bias and trim benches
+print figures that no row judges there; the trim bench runs without mismatch, so its offset is the
+symmetric circuit's.
 
 ## Using it
 
@@ -128,7 +135,7 @@ A single bench at one corner runs as `signoff sim signoff/zanchop.toml BENCH --c
 | iref | input | 100 nA bias current into the chip |
 | clkch | input | 2.048 kHz chopper clock |
 | cal, orst, chop_en, strobe, t4..t0 | input | from the calibration FSM |
-| srst | input | the servo's reset, driven with cal; the servo is not wired in yet, so it reaches no block |
+| srst | input | the servo's reset, driven with cal (held benches hold it high) |
 | cmp | output | comparator decision to the FSM |
 | vdd, vss | supply | 1.08 to 1.32 V |
 

@@ -134,9 +134,14 @@ fast_hot, fc at slow_cold fell from 355 to 326 Hz and the band edge at typ from 
 
 - **The inputs' common mode.** Only the TOhm strings set it, over seconds. Started low, the pair
   was off and held its outputs low through Cint, and the servo sat with its outputs near vss
-  (eoffset bench, typ). Fix: while srst is high, the pair's gates, and through the input chopper
-  the inputs, are tied to the outputs, which the calibration shorts at the core's output common
-  mode.
+  (eoffset bench, typ, with Cint's charge set at the wrong levels). Three ties of the pair's gates
+  during reset were tried, and each broke a met row, so none is in the design (listed, dc_servo):
+  to the channel's outputs, they shorted those through the input chopper while the held benches
+  and the calibration's integration ran (held gain 9.6 dB, cal_code 7 to 11 in a sign-off run);
+  to the servo's own outputs, the held operating point did not converge at typ and slow_cold
+  (stability bench); to vcm, they loaded vcm and the start-up at slow_cold took 398 us against
+  200 (startup bench). In the channel benches the servo starts from reset with its inputs where
+  the supply ramp leaves them; nothing at 40 Hz depends on it.
 - **Its start in the eoffset bench.** The bench starts Cint at the charge that holds the offset.
   Set at their final levels, the servo's outputs sat above the ramping supply, lost their charge
   through the mirrors' junctions, and pulled the inputs to -0.6 V. Started about 0 V, only the
