@@ -56,14 +56,16 @@ layout, capacitance only, every other block as its schematic, with estimated wir
 between the blocks) and `signoff run signoff/core.toml` (the drawn core alone, extracted, with the
 other blocks as schematics), both run by `make test`. The figures below are from the clean-clone
 `.ci/run` of commit a24e06d on 2026-12-24 ("CI"; the channel's rows with the core extracted,
-although signoff's table labels them schematic, since the other blocks are). Rows not met and
+although signoff's table labels them schematic, since the other blocks are); the clean-clone run of
+1149b8d gave the same channel figures, ended the channel's sign-off in SIGNOFF OPEN, and then
+the core's sign-off lost its slow_cold gain run to a 'Timestep too small' stop (listed). Rows not met and
 parts not built are listed in `signoff/pending`, which CI prints.
 
 | row | limit | typ | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
 | gain | 39.5 to 40.5 dB | 40.11 | 40.09 | 39.99 | CI, channel |
-| gain, drawn core alone | 39.5 to 40.5 dB | CORE_TYP | CORE_SC | CORE_FH | CI, core |
-| DRC, LVS of the core | 0 errors, match | CORE_DRC | | | CI, core; the planted layout fault fails LVS |
+| gain, drawn core alone | 39.5 to 40.5 dB | 40.11 | stopped (listed) | 39.99 | CI of 1149b8d, core |
+| DRC, LVS of the core | 0 errors, match | met | | | CI of 1149b8d, core; the planted layout fault fails LVS |
 | noise (held, around 2.048 kHz) | at most 3 uVrms | 2.51 | 2.36 | 2.84 | CI, channel |
 | noise_baseband (0.5 to 300 Hz) | at most 1.2 uVrms | 0.12 | 0.16 | 0.18 | CI, channel |
 | noise_total | at most 3 uVrms | 2.51 | 2.36 | 2.85 | CI, channel |

@@ -89,3 +89,12 @@ above has a run on this core's schematic, the two match. The trim bench takes a
 third to a half of its former time since its deck leaves out gmin stepping (note "Trim operating
 points without gmin stepping"); what that takes off a whole sign-off run, where the 80 runs share 8
 cores with the other benches, was not measured.
+
+## With the servo in the channel (2026-12-24)
+
+The clean-clone CI run of commit a24e06d, with the crossing runs on two cores beside it: the
+channel configuration's spec took 2357 s and its fault's reruns 497 s. The eoffset bench adds six
+30.5 ms transients of the whole channel (two offsets at three corners), about 5 to 7 minutes each
+with other runs beside them; the servo bench takes seconds a corner. The crossing runs took about
+35 minutes on two cores (docs/crossings.md gives each bench's time), and the 250 ms long run 2769 s
+on one core with other runs beside it (docs/long-run.md).
