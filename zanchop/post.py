@@ -30,15 +30,20 @@ GAIN_TONE_ONSET = 3e-3
 GAIN_SETTLE = 2.5e-3
 
 
+def check_settled(time, frequency, settled):
+    """Fail when the record's last whole period starts before the tone's onset has settled."""
+    if time[-1] - 1.0 / frequency < settled * (1 - 1e-9):
+        raise ValueError(f"the record ends at {time[-1]:.4g} s: its last period starts before the tone's "
+                         f"onset has settled ({settled:.4g} s)")
+
+
 def gain(folder, frequency=40.0, settled=GAIN_TONE_ONSET + GAIN_SETTLE):
     """Differential gain at the tone, outn - outp over inp - inn, and the output common-mode glitch,
     over the record's last whole period, which must start once the tone's onset has settled: the
     sign-off record ends one period after that, the long run outside CI later."""
     plot = raw.read_plot(folder / "gain.raw")
     time, (inp, inn, outp, outn) = last_period(plot, frequency, ["v(inp)", "v(inn)", "v(outp)", "v(outn)"])
-    if time[-1] - 1.0 / frequency < settled * (1 - 1e-9):
-        raise ValueError(f"the record ends at {time[-1]:.4g} s: its last period starts before the tone's "
-                         f"onset has settled ({settled:.4g} s)")
+    check_settled(time, frequency, settled)
     figures = {"gain_db": sine.gain_db(time, inp - inn, outn - outp, frequency)}
 
     # common-mode glitch at the chopper edges: peak deviation from the period's mean
@@ -215,9 +220,7 @@ def eoffset(folder, frequency=40.0, settled=GAIN_TONE_ONSET + GAIN_SETTLE):
     plot = raw.read_plot(folder / "eoffset.raw")
     names = ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(xdut.vsp)", "v(xdut.vsn)"]
     time, (inp, inn, outp, outn, vsp, vsn) = last_period(plot, frequency, names)
-    if time[-1] - 1.0 / frequency < settled * (1 - 1e-9):
-        raise ValueError(f"the record ends at {time[-1]:.4g} s: its last period starts before the tone's "
-                         f"onset has settled ({settled:.4g} s)")
+    check_settled(time, frequency, settled)
     return {"gain_db": sine.gain_db(time, inp - inn, outn - outp, frequency),
             "dc_out_mv": 1e3 * float(np.mean(outn - outp)),
             "out_min_v": float(min(np.min(outp), np.min(outn))),
