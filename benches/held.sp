@@ -1,0 +1,72 @@
+* zanchop closed loop with the choppers held: operating point, differential and input response,
+* input noise density at the chopper frequency; the model's band, input admittance and noise
+* (python3 -m zanchop.model runs this deck; no row reads it directly)
+.include cells/zanchop.sp
+
+* supply and reference
+vsup vdd 0 {vdd}
+iref vdd iref 100n
+
+* mode lines held still: clkch, chop_en and cal low keep every chopper in phase 1; code at mid scale
+rclk clkch 0 1k
+rcal cal 0 1k
+rorst orst 0 1k
+* servo held in reset: with CHhp held, Chp closes no DC loop and its integrator would rail
+rsrst srst vdd 1k
+ren chop_en 0 1k
+rstrobe strobe 0 1k
+rt4 t4 vdd 1k
+rt3 t3 0 1k
+rt2 t2 0 1k
+rt1 t1 0 1k
+rt0 t0 0 1k
+
+* electrodes, 10 kOhm each, body to vcm; differential source for the ac and noise runs
+* noiseless: the model's noise density is the amplifier's own
+rbody vcm body 10k noisy=0
+vsign sign body 0
+vsig sigp sign dc 0 ac 1
+relp sigp inp 10k noisy=0
+reln sign inn 10k noisy=0
+
+xdut inp inn outp outn vcm iref clkch cal orst srst chop_en strobe t4 t3 t2 t1 t0 cmp vdd 0 zanchop
+xcmpload cmpbuf cmp vdd 0 sg13g2_buf_1
+
+* operating point: latches and the phase generator's loops set to their held state, as in the
+* stability and noise benches
+.nodeset v(xdut.xclk.xensync.net5)=0 v(xdut.xclk.xensync.net2)={vdd}
+.nodeset v(xdut.xclk.gap1)={vdd} v(xdut.xclk.gap2)=0 v(xdut.xclk.gapslow1)=0 v(xdut.xclk.gapslow2)={vdd}
+.nodeset v(xdut.xclk.lap1)={vdd} v(xdut.xclk.lap2)=0 v(xdut.xclk.lapslow1)=0 v(xdut.xclk.lapslow2)={vdd}
+.nodeset v(cmp)=0 v(xdut.xcmp.qb)={vdd}
+.nodeset v(vcm)={0.4*vdd} v(outp)={0.5*vdd} v(outn)={0.5*vdd} v(xdut.vgp)={0.4*vdd} v(xdut.vgn)={0.4*vdd}
+.nodeset v(xdut.cip)={0.4*vdd} v(xdut.cin)={0.4*vdd}
+.nodeset v(xdut.vsp)={0.4*vdd} v(xdut.vsn)={0.4*vdd} v(xdut.xservo.gp)={0.4*vdd} v(xdut.xservo.gn)={0.4*vdd}
+.nodeset v(xdut.prg)={0.4*vdd-0.067+1.167*(vdd-1.2)+1.875*(vdd-1.2)*(vdd-1.2)}
+* Newton crawls here for thousands of iterations: the held amplifier's DC loop runs through
+* TOhm pseudo-resistors, so the outputs are nearly undetermined at DC
+.options itl1=30000
+* operating points converge at ngspice's default reltol of 1e-3
+.options reltol=1e-3
+
+.control
+* stop on a failed operating point rather than fall back to a transient one
+optran 1 1 1 0 0 0
+save v(vdd) v(vcm) v(outp) v(outn) v(sigp) v(sign) v(inp) v(inn)
++ v(xdut.ci1) v(xdut.ci2) v(xdut.co1) v(xdut.co2) v(xdut.cf1) v(xdut.cf2) v(cmp)
+
+* operating point: v(vdd), saved first, is the plot's scale
+op
+write held_op.raw v(vcm) v(outp) v(outn) v(xdut.ci1) v(xdut.ci2) v(xdut.co1) v(xdut.co2) v(xdut.cf1) v(xdut.cf2) v(cmp)
+
+* differential response and the current through the electrodes
+ac dec 20 1 100k
+write held_ac.raw v(outp) v(outn) v(sigp) v(sign) v(inp) v(inn)
+
+* input-referred noise density about the chopper frequency, where the choppers put the amplifier's
+* flicker away; noise saves nothing while a save list stands
+delete all
+noise v(outn,outp) vsig lin 21 1948 2148
+setplot noise1
+write held_noise.raw inoise_spectrum onoise_spectrum
+.endc
+.end

@@ -1,0 +1,142 @@
+"""Model bench: the fits that give the model's parameters and figures, on signals with known answers"""
+
+import math
+
+import numpy as np
+import pytest
+
+from zanchop import model
+
+
+def test_band_fit_finds_gain_and_corners():
+    freq = np.geomspace(0.5, 50e3, 200)
+    response = 100 * model.band_pass(freq, 20.0, 330.0)
+    gain, low, high, residual = model.fit_band(freq, response)
+    assert gain == pytest.approx(100, rel=2e-3)
+    assert low == pytest.approx(20, rel=0.02)
+    assert high == pytest.approx(330, rel=0.02)
+    assert residual < 1e-2
+
+
+def test_band_fit_tells_a_factor_of_two_and_the_sign():
+    freq = np.geomspace(0.5, 50e3, 200)
+    gain, *_ = model.fit_band(freq, 50 * model.band_pass(freq, 20.0, 330.0))
+    assert gain == pytest.approx(50, rel=2e-3)
+    gain, *_ = model.fit_band(freq, -100 * model.band_pass(freq, 20.0, 330.0))
+    assert gain == pytest.approx(-100, rel=2e-3)
+
+
+def test_band_fit_fails_on_a_garbled_response():
+    freq = np.geomspace(0.5, 50e3, 200)
+    response = 100 * model.band_pass(freq, 20.0, 330.0)
+    response[50] = np.nan
+    with pytest.raises(ValueError):
+        model.fit_band(freq, response)
+    with pytest.raises(ValueError):
+        model.fit_band(np.geomspace(1e5, 1e6, 50), response[:50])
+
+
+def test_boost_and_zin():
+    z0, k0 = model.boost(10e-12, 0.1e-12, 100.0, fch=2048.0)
+    assert z0 == pytest.approx(1 / (2 * 2048 * 10.1e-12))
+    assert k0 == pytest.approx(10 / 10.1)
+    # the model's |Zin| at low frequency is Z0 / (1 - K0), and Z0 sqrt(1 + (fc/f)^2) for K0 = 1
+    assert model.zin(1e6, 0.9, 330.0, 1e-3) == pytest.approx(1e7, rel=1e-6)
+    assert model.zin(1e6, 1.0, 330.0, 50.0) == pytest.approx(1e6 * math.hypot(1, 330 / 50), rel=1e-9)
+
+
+def test_capacitor_deck_takes_the_top_cells_lines():
+    top = ".subckt zanchop a b\nxcinp vgp cip cap_cmim w=80u l=80u\nxcpfp cip pfp cap_cmim w=7u l=7u\n.ends\n"
+    deck = model.capacitor_deck(top, "h.spice")
+    assert "xcinp c0 0 cap_cmim w=80u l=80u" in deck
+    assert "xcpfp c1 0 cap_cmim w=7u l=7u" in deck
+    with pytest.raises(ValueError):
+        model.capacitor_deck(top.replace("xcpfp", "xcpfq"), "h.spice")
+
+
+def test_integration_rate():
+    freq = np.geomspace(10, 100e3, 100)
+    kint = 2.4e5
+    vod = kint / (2j * math.pi * freq)
+    assert model.integration_rate(freq, vod) == pytest.approx(kint, rel=1e-3)
+    # a flat response is no integrator
+    with pytest.raises(ValueError):
+        model.integration_rate(freq, np.full(freq.shape, 100.0 + 0j))
+
+
+def test_soft_limit_fit_recovers_its_parameters():
+    u = np.linspace(-3, 3, 301)
+    y = model.soft_limit(u, 0.75, 6.0)
+    swing, sharpness, residual = model.fit_soft_limit(u, y)
+    assert swing == pytest.approx(0.75, rel=0.01)
+    assert sharpness == pytest.approx(6.0, rel=0.05)
+
+
+def test_closed_loop_transfer():
+    # an open loop vod = 0.8 tanh(1000 (vid - 1 mV)): the closed loop's u = y + G (vid - 1 mV)
+    vid = np.linspace(-40e-3, 40e-3, 401)
+    vod = 0.8 * np.tanh(1000 * (vid - 1e-3))
+    u, y = model.closed_loop_transfer(vid, vod, 100.0, 1e-3)
+    assert np.all(np.abs(y) < 0.98 * 0.8)
+    assert u == pytest.approx(y + 100 * (np.arctanh(y / 0.8) / 1000), abs=1e-9)
+    with pytest.raises(ValueError):
+        model.closed_loop_transfer(vid, np.abs(vod), 100.0, 0.0)
+
+
+def test_tone_figures_gain_and_thd():
+    time = np.arange(0, 0.1, 1e-5)
+    source = 0.5e-3 * np.sin(2 * math.pi * 40 * time)
+    # inverting, gain 100, 1% of third harmonic
+    vout = -100 * source + 0.01 * 0.05 * np.sin(3 * 2 * math.pi * 40 * time)
+    gain_db, thd = model.tone_figures(time, vout, 0.5e-3)
+    assert gain_db == pytest.approx(40.0, abs=1e-6)
+    assert thd == pytest.approx(1.0, rel=1e-3)
+    gain_db, _ = model.tone_figures(time, -50 * source, 0.5e-3)
+    assert gain_db == pytest.approx(20 * math.log10(50), abs=1e-6)
+    # not inverting: the signed gain is negative
+    gain_db, _ = model.tone_figures(time, 100 * source, 0.5e-3)
+    assert gain_db < 0
+    with pytest.raises(ValueError):
+        model.tone_figures(time[:1000], vout[:1000], 0.5e-3)
+
+
+def test_acquisition_time():
+    time = np.linspace(0, 10, 1001)
+    vout = 3.0 * np.exp(-time / 1.0)
+    assert model.acquisition_time(time, vout, 0.03) == pytest.approx(math.log(100), abs=0.011)
+    with pytest.raises(ValueError):
+        model.acquisition_time(time, vout, 1e-6)   # still outside at the end
+    with pytest.raises(ValueError):
+        model.acquisition_time(time, vout, 10.0)   # never outside
+
+
+def test_read_record(tmp_path):
+    path = tmp_path / "r.txt"
+    path.write_text("# time_s vout_v iin_a\n" + "".join(f"{k * 1e-6:.9e} {k * 1e-3:.9e} 0\n" for k in range(20)))
+    time, vout = model.read_record(path)
+    assert time.size == 20 and vout[-1] == pytest.approx(0.019)
+    path.write_text("# time_s vout_v iin_a\n" + "".join(f"{k * 1e-6:.9e} {k * 1e-3:.9e}\n" for k in range(20)))
+    with pytest.raises(ValueError):
+        model.read_record(path)
+    path.write_text("# time_s vout_v iin_a\n1e-6 0 0\n")
+    with pytest.raises(ValueError):
+        model.read_record(path)
+
+
+def test_parameter_file_names_every_source():
+    values = {key: 1.0 for _, key, _, _ in model.PARAMETERS}
+    text = model.parameter_file(values, "typ")
+    assert text.count("localparam real") == len(model.PARAMETERS)
+    values["g"] = float("nan")
+    with pytest.raises(ValueError):
+        model.parameter_file(values, "typ")
+
+
+def test_bench_deck_drops_listed_leaves(tmp_path):
+    text = "* title\n.include cells/zanchop.sp\n.include cells/core.sp\n.control\ntran 1u 1m\n.endc\n.end\n"
+    deck = model.bench_deck(text, tmp_path, "h.spice", "n.spice")
+    assert f".include {tmp_path / 'cells/zanchop.sp'}" in deck
+    assert ".include cells/core.sp" not in deck
+    assert "set num_threads=1" in deck
+    with pytest.raises(ValueError):
+        model.bench_deck("* t\n.include cells/other.sp\n", tmp_path, "h", "n")

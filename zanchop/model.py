@@ -1,0 +1,561 @@
+"""Model bench: the channel model's parameters from block simulations at one corner, the model's
+figures, and the transistors' own 40 Hz gain to compare
+
+At the corner signoff gives, through its header and netlist (the leaves as signoff lists them, the
+core drawn and extracted), this bench simulates:
+
+- benches/held.sp, the closed loop with the choppers held: the differential response, fitted as a
+  band pass G (s/wl) / ((1 + s/wl)(1 + s/wc)), gives the midband gain G and the high corner FC (the
+  low corner is the held pseudo-resistors', which the running channel does not have); the input
+  the input-referred noise density at the chopper frequency gives EN;
+- the top cell's own Cin and Cpf instance lines in a deck of their own (.ac at 1 kHz): their
+  capacitances at the corner give the chopped input's resistance Z0 = 1 / (2 fch Cin_eff), with
+  Cin_eff = Cin + Cpf a side, and the boost's share K0 = Cpf G / Cin_eff (the plan's Boost
+  equations); the switches' and wiring's capacitance at cip and cin is not counted, so Z0 errs high;
+- benches/servo.sp, the servo alone: its high-pass corner FHP (zanchop.post.servo);
+- the trim deck of zanchop.trim (core, trim DAC and bias, open loop): the offset at mid code (VOS)
+  and the trim step (codes 16 and 17), the integration rate KINT = |vod / vid| 2 pi f from an .ac at
+  1 kHz, and the open-loop transfer over +-40 mV, from which the closed loop's static transfer
+  u = y + G (vid(y) - vid(0)) is fitted with the model's soft limit (VSW, NSW);
+- benches/cmpoffset.sp, the comparator on a fine ramp: its threshold VCMP;
+- benches/gain.sp, the transistors' 40 Hz transient (beside the others, in a process of its own):
+  the gain to compare with (zanchop.post.gain) and the output ripple at the chopper frequency.
+
+It then writes the parameters (model_params.svh), compiles model/zanchop.sv with model/tb_model.sv
+in Icarus and runs the model three times: 1 mVpp at 40 Hz (the gain), 5 mVpp at 40 Hz (the THD,
+harmonics 2 to 5), and 30 mV of DC between the electrodes from the end of calibration, the servo
+starting from rest (the acquisition time, until outp - outn stays within ACQUIRED of zero).
+
+Prints gain_db (the model's), tran_gain_db (the transistors'), gain_err_db (the magnitude of the
+difference), thd_pct, acquisition_s, zin_mohm (the model's |Zin| at 50 Hz) and each parameter.
+Run as `python3 -m zanchop.model` by signoff, from the project's root, with $SIGNOFF_DIR,
+$SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_VDD set; exits non-zero when any simulation, fit or
+model run fails.
+"""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import calcheck, post, raw, sine, trim
+
+SimulationError = trim.SimulationError
+
+TOP_CELL = "cells/zanchop.sp"
+GAIN_BENCH = "benches/gain.sp"
+HELD_BENCH = "benches/held.sp"
+SERVO_BENCH = "benches/servo.sp"
+COMPARATOR_BENCH = "benches/cmpoffset.sp"
+MODEL = "model/zanchop.sv"
+MODEL_BENCH = "model/tb_model.sv"
+KIT_CELLS = "kitcells.spice"
+# the leaves signoff lists for this bench: its netlist defines them, so the decks' own copies go
+LEAVES = ("core", "bias", "trimdac", "pseudores", "chopper", "calsw", "clkgen", "comparator", "servo")
+
+CHOPPER_HZ = 2048.0
+TONE_HZ = 40.0
+ZIN_HZ = 50.0
+ELECTRODE_OHM = 10e3
+MID_CODE = trim.MID_CODE
+# the band-pass fit's frequency span
+BAND_SPAN = (1.0, 20e3)
+# the top cell's input and boost capacitors, one side each (the other side's are their equals)
+INPUT_CAPACITOR = "xcinp"
+BOOST_CAPACITOR = "xcpfp"
+CAPACITANCE_HZ = 1e3
+# the open-loop .ac frequency of the integration rate, and the span over which |vod / vid| f must
+# stay within 10% (a pure integration)
+KINT_HZ = 1e3
+KINT_SPAN = (300.0, 3e3)
+
+# model runs: time step and record for the tones; a longer step for the acquisition
+TSTEP = 1e-6
+TONE_STOP = 0.1
+FIT_PERIODS = 2
+GAIN_AMPLITUDE = 0.5e-3
+THD_AMPLITUDE = 2.5e-3
+HARMONICS = 5
+ACQUISITION_TSTEP = 20e-6
+ACQUISITION_STOP = 30.0
+ACQUISITION_OFFSET = 30e-3
+# settled when outp - outn stays within 1% of the offset's output at full gain (G x 30 mV)
+ACQUIRED_SHARE = 0.01
+
+
+def environment(name):
+    return trim.environment(name)
+
+
+def bench_deck(text, root, header, netlist, kit_cells=None, leaves=LEAVES):
+    """A bench deck with the signoff header and netlist (and the kit cells it lacks): the listed
+    leaves' schematics dropped, the top cell from root, and one ngspice thread."""
+    lines = text.splitlines()
+    if not lines:
+        raise ValueError("the bench deck is empty")
+    out = [lines[0], f".include {header}", f".include {netlist}"] + ([f".include {kit_cells}"] if kit_cells else [])
+    for line in lines[1:]:
+        fields = line.split()
+        word = fields[0].lower() if fields else ""
+        if word == ".include":
+            path = fields[1] if len(fields) > 1 else ""
+            if path == TOP_CELL:
+                out.append(f".include {Path(root) / path}")
+            elif path.startswith("cells/") and Path(path).stem in leaves:
+                out.append(f"* {path}: in the signoff netlist")
+            else:
+                raise ValueError(f"the deck includes {path!r}, which is neither the top cell nor a listed leaf")
+        elif word == ".control":
+            out += [line, "set num_threads=1"]
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def start(deck, folder):
+    """Start ngspice on a deck in its own folder; its output goes to run.log there."""
+    folder.mkdir(parents=True, exist_ok=True)
+    log = open(folder / "run.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, text=True,
+                               stdout=log, stderr=subprocess.STDOUT)
+    return process, log
+
+
+def finish(process, log, folder, what):
+    code = process.wait()
+    log.close()
+    text = (folder / "run.log").read_text()
+    bad = trim.failures(text)
+    if code != 0 or bad:
+        raise SimulationError(f"{what}: ngspice exited with {code}"
+                              f"{': ' + ' | '.join(bad[:3]) if bad else ''}; see {folder / 'run.log'}")
+
+
+def simulate(text, root, header, netlist, kit_cells, folder, what):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "run.sp"
+    deck.write_text(bench_deck(text, root, header, netlist, kit_cells))
+    process, log = start(deck, folder)
+    finish(process, log, folder, what)
+
+
+# ---- fits -----------------------------------------------------------------------------------------
+
+def _span(freq, low, high, what):
+    freq = np.real(np.asarray(freq))
+    inside = (freq >= low) & (freq <= high)
+    if np.count_nonzero(inside) < 10:
+        raise ValueError(f"{what}: fewer than 10 points between {low} and {high} Hz")
+    return inside
+
+
+def band_pass(freq, low, high):
+    s = 1j * np.asarray(freq, dtype=float)
+    return (s / low) / (1 + s / low) / (1 + s / high)
+
+
+def fit_band(freq, response, span=BAND_SPAN):
+    """G, the low and the high corner of response ~ G (s/wl) / ((1 + s/wl)(1 + s/wh)), least squares
+    on the complex response; G is returned signed by its real part's sign."""
+    inside = _span(freq, *span, "band fit")
+    f = np.real(np.asarray(freq))[inside]
+    h = np.asarray(response)[inside]
+    if not np.all(np.isfinite(h)):
+        raise ValueError("band fit: the response holds NaN or infinite points")
+
+    def best(lows, highs):
+        found = None
+        for low in lows:
+            for high in highs:
+                shape = band_pass(f, low, high)
+                scale = np.vdot(shape, h) / np.vdot(shape, shape)
+                error = float(np.sum(np.abs(h - scale * shape) ** 2))
+                if found is None or error < found[0]:
+                    found = (error, scale, low, high)
+        return found
+
+    error, scale, low, high = best(np.geomspace(0.01, 100, 81), np.geomspace(30, 30e3, 121))
+    for width in (1.2, 1.03):
+        error, scale, low, high = best(np.geomspace(low / width, low * width, 25),
+                                       np.geomspace(high / width, high * width, 25))
+    residual = math.sqrt(error / float(np.sum(np.abs(h) ** 2)))
+    gain = abs(scale) if scale.real >= 0 else -abs(scale)
+    return gain, low, high, residual
+
+
+def instance_line(top_cell, name):
+    """The one instance line of the top cell named name (no continuation lines)."""
+    found = [line.strip() for line in top_cell.splitlines() if line.split() and line.split()[0].lower() == name]
+    if len(found) != 1:
+        raise ValueError(f"expected one instance {name} in the top cell, found {len(found)}")
+    return found[0]
+
+
+def capacitor_deck(top_cell, header, names=(INPUT_CAPACITOR, BOOST_CAPACITOR), frequency=CAPACITANCE_HZ):
+    """A deck that measures each named capacitor of the top cell alone: its instance line as the
+    top cell has it, between a 1 V ac source and ground."""
+    lines = ["* zanchop model: the top cell's input and boost capacitors at the corner", f".include {header}"]
+    for k, name in enumerate(names):
+        fields = instance_line(top_cell, name).split()
+        if len(fields) < 4:
+            raise ValueError(f"instance {name} has no two nodes and a model")
+        lines += [f"vc{k} c{k} 0 dc 0 ac 1", " ".join([fields[0], f"c{k}", "0"] + fields[3:])]
+    saves = " ".join(f"i(vc{k})" for k in range(len(names)))
+    lines += [".control", "set num_threads=1", f"ac lin 1 {frequency:g} {frequency:g}",
+              f"write capacitors.raw {saves}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def capacitances(plot, count, frequency=CAPACITANCE_HZ):
+    """Each source's capacitance, |Im(I)| / (2 pi f) at 1 V."""
+    found = []
+    for k in range(count):
+        current = np.asarray(plot[f"i(vc{k})"])
+        if current.size != 1 or not np.isfinite(current[0]):
+            raise ValueError(f"i(vc{k}) holds {current.size} points or is not finite")
+        value = abs(float(np.imag(current[0]))) / (2 * math.pi * frequency)
+        if not value > 0:
+            raise ValueError(f"capacitor {k} measures {value} F")
+        found.append(value)
+    return found
+
+
+def boost(cin, cpf, gain, fch=None):
+    """Z0 and K0 of the chopped, boosted input: Z0 = 1 / (2 fch Cin_eff), K0 = Cpf G / Cin_eff."""
+    fch = CHOPPER_HZ if fch is None else fch
+    effective = cin + cpf
+    return 1 / (2 * fch * effective), cpf * abs(gain) / effective
+
+
+def zin(z0, k0, corner, frequency=ZIN_HZ):
+    """|Zin| of the model's input at a frequency."""
+    return abs(z0 / (1 - k0 / (1 + 1j * frequency / corner)))
+
+
+def density_at(freq, density, frequency):
+    freq = np.real(np.asarray(freq))
+    density = np.abs(np.asarray(density))
+    if not freq[0] <= frequency <= freq[-1]:
+        raise ValueError(f"the noise sweep spans {freq[0]:.6g} to {freq[-1]:.6g} Hz, not {frequency} Hz")
+    return float(np.interp(frequency, freq, density))
+
+
+def integration_rate(freq, vod, span=KINT_SPAN, frequency=KINT_HZ):
+    """KINT = |vod / vid| 2 pi f at frequency, vid of 1 V; fails where |vod| f varies by over 10%
+    across span (not an integrator there)."""
+    inside = _span(freq, *span, "integration rate")
+    f = np.real(np.asarray(freq))
+    rate = np.abs(np.asarray(vod)) * 2 * math.pi * f
+    spread = rate[inside].max() / rate[inside].min()
+    if spread > 1.1:
+        raise ValueError(f"|vod| f varies by a factor {spread:.3g} over {span[0]} to {span[1]} Hz: "
+                         "the open loop does not integrate there")
+    return float(np.interp(frequency, f, rate))
+
+
+def soft_limit(u, swing, sharpness):
+    return u / (1 + (np.abs(u) / swing) ** sharpness) ** (1 / sharpness)
+
+
+def closed_loop_transfer(vid, vod, gain, vid_zero):
+    """The closed loop's static transfer from the open loop's: the ideal output u = G vin and the
+    output y, u = y + G (vid - vid_zero), over the sweep's monotonic stretch inside 98% of its ends."""
+    vid = np.asarray(vid, dtype=float)
+    vod = np.asarray(vod, dtype=float)
+    if vid.shape != vod.shape or vid.size < 20:
+        raise ValueError("the open-loop sweep needs 20 or more points of vid and vod")
+    if not (np.all(np.isfinite(vid)) and np.all(np.isfinite(vod))):
+        raise ValueError("the open-loop sweep holds NaN or infinite points")
+    low, high = vod.min(), vod.max()
+    if not (low < 0 < high):
+        raise ValueError(f"the open-loop output spans {low:.4g} to {high:.4g} V and does not cross zero")
+    keep = (vod > 0.98 * low) & (vod < 0.98 * high)
+    if np.any(np.diff(vod[keep]) <= 0):
+        raise ValueError("the open-loop output is not monotonic inside its swing")
+    y = vod[keep]
+    return y + abs(gain) * (vid[keep] - vid_zero), y
+
+
+def fit_soft_limit(u, y):
+    """VSW and NSW of y = u / (1 + |u / VSW|^NSW)^(1/NSW), least squares over a grid."""
+    u = np.asarray(u, dtype=float)
+    y = np.asarray(y, dtype=float)
+    found = None
+    peak = float(np.max(np.abs(y)))
+    for swing in np.linspace(0.8 * peak, 1.6 * peak, 161):
+        for sharpness in np.geomspace(1, 40, 121):
+            error = float(np.sum((y - soft_limit(u, swing, sharpness)) ** 2))
+            if found is None or error < found[0]:
+                found = (error, swing, sharpness)
+    error, swing, sharpness = found
+    return swing, sharpness, math.sqrt(error / y.size)
+
+
+def ripple_amplitude(time, vod, tone=TONE_HZ, chopper=CHOPPER_HZ):
+    """Amplitude of vod's component at the chopper frequency, fitted jointly with the tone."""
+    phasors = sine.tone_phasors(time, vod, [tone, chopper])
+    return abs(phasors[chopper])
+
+
+def tone_figures(time, vout, amplitude, frequency=TONE_HZ, harmonics=HARMONICS, periods=FIT_PERIODS):
+    """The gain (dB, signed: -vout against the source, the channel inverting) and the THD (%, the
+    harmonics 2..harmonics over the fundamental) over the record's last whole periods."""
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    start = time[-1] - periods / frequency
+    if start < time[0]:
+        raise ValueError(f"the model's record is shorter than {periods} periods at {frequency} Hz")
+    keep = time >= start - 1e-12
+    phasors = sine.tone_phasors(time[keep], -vout[keep], [frequency * k for k in range(1, harmonics + 1)])
+    fundamental = phasors[frequency]
+    if abs(fundamental) == 0:
+        raise ValueError("the model's output has no component at the tone")
+    source = amplitude  # the source is amplitude * sin(2 pi f t): phasor amplitude, phase 0
+    ratio = fundamental / source
+    gain_db = 20 * math.log10(abs(ratio))
+    if ratio.real < 0:
+        gain_db = -gain_db
+    distortion = math.sqrt(sum(abs(phasors[frequency * k]) ** 2 for k in range(2, harmonics + 1)))
+    return gain_db, 100 * distortion / abs(fundamental)
+
+
+def acquisition_time(time, vout, band):
+    """The last time outp - outn is outside +-band; fails when the record ends outside it or holds
+    no sample outside it (then the run shows no acquisition)."""
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if time.size < 10 or time.shape != vout.shape or not np.all(np.isfinite(vout)):
+        raise ValueError("the acquisition record is empty, ragged or holds NaN")
+    outside = np.abs(vout) > band
+    if outside[-1]:
+        raise ValueError(f"outp - outn is still {vout[-1]:.4g} V at {time[-1]:.4g} s, outside +-{band:.4g} V")
+    if not outside.any():
+        raise ValueError("outp - outn never leaves the band: the offset did not reach the output")
+    return float(time[np.nonzero(outside)[0][-1] + 1])
+
+
+def read_record(path):
+    """The model bench's "time vout iin" text record."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if line.startswith("#") or not line.strip():
+                continue
+            fields = line.split()
+            if len(fields) != 3:
+                raise ValueError(f"{path}:{number}: expected 3 fields, got {len(fields)}")
+            rows.append([float(field) for field in fields])
+    if len(rows) < 10:
+        raise ValueError(f"{path}: {len(rows)} samples")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: time does not rise")
+    return data[:, 0], data[:, 1]
+
+
+# ---- the parameters -------------------------------------------------------------------------------
+
+# name, value key, unit comment, source
+PARAMETERS = [
+    ("P_G", "g", "", "midband gain: held .ac (benches/held.sp), band-pass fit"),
+    ("P_FC", "fc_hz", "Hz", "high corner: the same fit"),
+    ("P_FHP", "fhp_hz", "Hz", "servo's corner: the servo's .ac (benches/servo.sp)"),
+    ("P_Z0", "z0_ohm", "Ohm", "1 / (2 fch (Cin + Cpf)): the top cell's capacitors, .ac"),
+    ("P_K0", "k0", "", "Cpf G / (Cin + Cpf): the same, and G"),
+    ("P_RS", "rs_ohm", "Ohm", "two 10 kOhm electrodes, as the benches put them"),
+    ("P_EN", "en_v", "V/rtHz", "input noise density at 2.048 kHz: held .noise (benches/held.sp)"),
+    ("P_VOS", "vos_v", "V", "offset at mid code: trim deck .dc (zanchop.trim)"),
+    ("P_STEP", "step_v", "V", "trim step: trim deck .dc at codes 16 and 17"),
+    ("P_KINT", "kint", "1/s", "integration rate: trim deck .ac at 1 kHz"),
+    ("P_VCMP", "vcmp_v", "V", "comparator threshold: fine ramp (benches/cmpoffset.sp)"),
+    ("P_VSW", "vsw_v", "V", "soft limit: trim deck .dc over +-40 mV, closed-loop transfer fitted"),
+    ("P_NSW", "nsw", "", "soft limit's sharpness: the same fit"),
+    ("P_RIPPLE", "ripple_v", "V", "ripple at 2.048 kHz: the transistors' 40 Hz transient (benches/gain.sp)"),
+    ("P_FCH", "fch_hz", "Hz", "chopper frequency"),
+]
+
+
+def parameter_file(values, corner):
+    lines = [f"// zanchop model parameters at {corner}: written by python3 -m zanchop.model, do not edit",
+             "// each from a block simulation at this corner, named beside it"]
+    for name, key, unit, source in PARAMETERS:
+        value = values[key]
+        if not math.isfinite(value):
+            raise ValueError(f"parameter {name} is {value}")
+        lines.append(f"localparam real {name} = {value:.9e};  // {unit + ', ' if unit else ''}{source}")
+    return "\n".join(lines) + "\n"
+
+
+def compile_model(root, folder, name, tstep, decimate):
+    binary = folder / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-I", str(folder), f"-Ptb_model.TSTEP={tstep!r}",
+               f"-Ptb_model.DECIMATE={decimate}", "-o", str(binary),
+               str(root / MODEL), str(root / MODEL_BENCH)]
+    result = subprocess.run(command, cwd=folder, text=True, capture_output=True)
+    if result.returncode != 0 or result.stderr.strip():
+        raise SimulationError(f"iverilog: {result.stderr.strip() or result.stdout.strip()}")
+    return binary
+
+
+def run_model(binary, folder, name, dc, amplitude, frequency, stop):
+    record = folder / f"{name}.txt"
+    record.unlink(missing_ok=True)
+    result = subprocess.run(["vvp", "-n", str(binary), f"+dc={dc!r}", f"+amp={amplitude!r}",
+                             f"+freq={frequency!r}", f"+tstop={stop!r}", f"+out={record.name}"],
+                            cwd=folder, text=True, capture_output=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "steps" not in result.stdout:
+        raise SimulationError(f"model run {name}: vvp exited with {result.returncode}; see {name}.log")
+    return read_record(record)
+
+
+def main():
+    def report(text):
+        print(text, flush=True)
+
+    background = None
+    session = None
+    try:
+        root = Path.cwd()
+        folder = Path(environment("SIGNOFF_DIR"))
+        header = Path(environment("SIGNOFF_HEADER"))
+        netlist = Path(environment("SIGNOFF_NETLIST"))
+        vdd = float(environment("SIGNOFF_VDD"))
+        for path in (header, netlist, *(root / name for name in (TOP_CELL, GAIN_BENCH, HELD_BENCH, SERVO_BENCH,
+                                                                  COMPARATOR_BENCH, MODEL, MODEL_BENCH))):
+            if not path.is_file():
+                raise SimulationError(f"{path}: no such file")
+        corner = header.read_text().splitlines()[0].lstrip("* ").strip()
+        values = {"rs_ohm": 2 * ELECTRODE_OHM, "fch_hz": CHOPPER_HZ}
+
+        # the kit's standard cells that the benches use and the netlist lacks (the comparator's load)
+        benches = [(root / name).read_text() for name in (GAIN_BENCH, HELD_BENCH, SERVO_BENCH, COMPARATOR_BENCH)]
+        library = calcheck.kit_root(header.read_text()) / calcheck.STANDARD_CELLS
+        kit_cells = folder / KIT_CELLS
+        kit_cells.write_text("* kit cells that only the benches use\n"
+                             + calcheck.missing_kit_cells(library.read_text(), netlist.read_text(),
+                                                          *benches, (root / TOP_CELL).read_text()))
+
+        # the transistors' 40 Hz transient, the longest run, in its own process beside the others
+        tran = folder / "tran"
+        tran.mkdir(exist_ok=True)
+        (tran / "run.sp").write_text(bench_deck(benches[0], root, header, netlist, kit_cells))
+        background = start(tran / "run.sp", tran)
+
+        # held closed loop: band, input admittance, noise density
+        held = folder / "held"
+        simulate((root / HELD_BENCH).read_text(), root, header, netlist, kit_cells, held, "held closed loop")
+        op = raw.read_plot(held / "held_op.raw")
+        from .ac import check_held, held_vod_mv
+        check_held(op)
+        vod_mv = held_vod_mv(op)
+        ac = raw.read_plot(held / "held_ac.raw")
+        freq = np.real(ac.scale)
+        source = ac["v(sigp)"] - ac["v(sign)"]
+        gain, low, high, residual = fit_band(freq, (ac["v(outn)"] - ac["v(outp)"]) / source)
+        if not gain > 0:
+            raise ValueError(f"the held closed loop's midband gain fits as {gain:.4g}: not inverting outp - outn")
+        values.update(g=gain, fc_hz=high)
+        report(f"held: vod {vod_mv:+.3f} mV at the operating point; band fit G {gain:.5g} "
+               f"({20 * math.log10(gain):.4f} dB), low corner {low:.4g} Hz, FC {high:.5g} Hz, residual {residual:.2e}")
+        capacitors = folder / "capacitors"
+        capacitors.mkdir(exist_ok=True)
+        (capacitors / "run.sp").write_text(capacitor_deck((root / TOP_CELL).read_text(), header))
+        finish(*start(capacitors / "run.sp", capacitors), capacitors, "capacitors")
+        cin, cpf = capacitances(raw.read_plot(capacitors / "capacitors.raw"), 2)
+        values["z0_ohm"], values["k0"] = boost(cin, cpf, gain)
+        report(f"capacitors: Cin {cin * 1e12:.5g} pF, Cpf {cpf * 1e15:.5g} fF a side; Z0 "
+               f"{values['z0_ohm'] * 1e-6:.4g} MOhm, K0 {values['k0']:.4g}")
+        noise = raw.read_plot(held / "held_noise.raw")
+        values["en_v"] = density_at(noise.scale, noise["inoise_spectrum"], CHOPPER_HZ)
+
+        # servo alone
+        servo = folder / "servo"
+        simulate((root / SERVO_BENCH).read_text(), root, header, netlist, kit_cells, servo, "servo")
+        values["fhp_hz"] = post.servo(servo)["fhp_hz"]
+
+        # comparator threshold
+        comparator = folder / "comparator"
+        simulate((root / COMPARATOR_BENCH).read_text(), root, header, netlist, kit_cells, comparator, "comparator")
+        values["vcmp_v"] = 1e-3 * post.comparator(comparator)["offset_mv"]
+
+        # open loop: offset, trim step, integration rate, static transfer
+        loop = folder / "trim"
+        loop.mkdir(exist_ok=True)
+        deck = loop / "trim.sp"
+        text = trim.deck_text(header, netlist)
+        if text.count("vid din 0 0\n") != 1:
+            raise ValueError("the trim deck's vid source is not where this bench expects it")
+        deck.write_text(text.replace("vid din 0 0\n", "vid din 0 0 ac 1\n"))
+        with open(loop / "trim.log", "w") as log:
+            session = trim.Session(deck, loop, log)
+            measure = trim.Trim(session, vdd, report)
+            mid = measure.offset(MID_CODE)
+            above = measure.offset(MID_CODE + 1)
+            vid, vod = measure.sweep(MID_CODE, *trim.COARSE, "transfer")
+            plot, vod_ac = session.analysis(MID_CODE, vdd, "ac dec 20 10 100k", "open_ac", "open-loop .ac")
+            session.close()
+        session = None
+        values.update(vos_v=-mid, step_v=mid - above, kint=integration_rate(plot.scale, vod_ac))
+        u, y = closed_loop_transfer(vid, vod, values["g"], mid)
+        values["vsw_v"], values["nsw"], residual = fit_soft_limit(u, y)
+        report(f"open loop: soft limit VSW {values['vsw_v']:.4g} V, NSW {values['nsw']:.3g}, "
+               f"residual {residual * 1e3:.3g} mV rms over {y.size} points")
+
+        # the transistors' transient
+        process, log = background
+        background = None
+        finish(process, log, tran, "transistors' 40 Hz transient")
+        tran_gain = post.gain(tran)["gain_db"]
+        plot = raw.read_plot(tran / "gain.raw")
+        time, (outp, outn) = post.last_period(plot, TONE_HZ, ["v(outp)", "v(outn)"])
+        values["ripple_v"] = ripple_amplitude(time, outp - outn)
+
+        # the model
+        modelled = folder / "model"
+        modelled.mkdir(exist_ok=True)
+        (modelled / "model_params.svh").write_text(parameter_file(values, corner))
+        binary = compile_model(root, modelled, "tone", TSTEP, 10)
+        time, vout = run_model(binary, modelled, "gain", 0.0, GAIN_AMPLITUDE, TONE_HZ, TONE_STOP)
+        gain_db, _ = tone_figures(time, vout, GAIN_AMPLITUDE)
+        time, vout = run_model(binary, modelled, "thd", 0.0, THD_AMPLITUDE, TONE_HZ, TONE_STOP)
+        _, thd = tone_figures(time, vout, THD_AMPLITUDE)
+        binary = compile_model(root, modelled, "slow", ACQUISITION_TSTEP, 50)
+        time, vout = run_model(binary, modelled, "acquisition", ACQUISITION_OFFSET, 0.0, TONE_HZ, ACQUISITION_STOP)
+        acquisition = acquisition_time(time, vout, ACQUIRED_SHARE * values["g"] * ACQUISITION_OFFSET)
+    except (SimulationError, OSError, ValueError, KeyError, raw.RawFileError) as error:
+        if session is not None:
+            session.kill()
+        if background is not None:
+            background[0].kill()
+            background[0].wait()
+            background[1].close()
+        print(f"model: failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"gain_db = {gain_db:.6g}")
+    print(f"tran_gain_db = {tran_gain:.6g}")
+    print(f"gain_err_db = {abs(gain_db - tran_gain):.6g}")
+    print(f"thd_pct = {thd:.6g}")
+    print(f"acquisition_s = {acquisition:.6g}")
+    print(f"zin_mohm = {zin(values['z0_ohm'], values['k0'], values['fc_hz']) * 1e-6:.6g}")
+    print(f"g_db = {20 * math.log10(values['g']):.6g}")
+    print(f"fc_hz = {values['fc_hz']:.6g}")
+    print(f"fhp_hz = {values['fhp_hz']:.6g}")
+    print(f"z0_mohm = {values['z0_ohm'] * 1e-6:.6g}")
+    print(f"k0 = {values['k0']:.6g}")
+    print(f"en_nv = {values['en_v'] * 1e9:.6g}")
+    print(f"vos_mv = {values['vos_v'] * 1e3:.6g}")
+    print(f"step_mv = {values['step_v'] * 1e3:.6g}")
+    print(f"kint = {values['kint']:.6g}")
+    print(f"vcmp_mv = {values['vcmp_v'] * 1e3:.6g}")
+    print(f"vsw_v = {values['vsw_v']:.6g}")
+    print(f"nsw = {values['nsw']:.6g}")
+    print(f"ripple_mv = {values['ripple_v'] * 1e3:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
