@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/zanchop.toml
 FSM = build/rtl/cal_fsm.vvp
 
-.PHONY: all setup fsm layout layout-png channel checks test long crossings clean
+.PHONY: all setup fsm layout layout-png channel checks test plots long crossings clean
 
 all: channel
 
@@ -45,6 +45,12 @@ test: setup fsm layout
 	$(MAKE) checks
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
+
+# the datasheet's plots in docs/plots/ from a finished `signoff run $(CONFIG)` (make test runs it);
+# the core's picture in docs/ is made by make layout-png
+RUN = build/signoff/zanchop
+plots: setup
+	$(PYTHON) -m zanchop.plots $(RUN)
 
 # outside CI: the gain bench's circuit for 250 ms at typ, recorded in docs/long-run.md
 long: setup layout

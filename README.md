@@ -121,6 +121,7 @@ make from Debian and checks that the rest (KLayout, Magic and Netgen too) is on 
 | `make` | compiles the FSM and runs the whole channel at typ: calibration from reset, then the 40 Hz gain |
 | `make layout` | draws the core into build/layout/core.gds (`make layout-png` renews the picture in docs/) |
 | `make test` | draws the core, runs the unit tests, the design checks that no row judges (`make checks`), then `signoff run` on `signoff/zanchop.toml` and `signoff/core.toml` over every corner |
+| `make plots` | draws the datasheet's plots into docs/plots/ from the run `make test` leaves in build/signoff/zanchop |
 | `make long` | outside CI: the gain bench's circuit for 250 ms at typ, recorded in docs/long-run.md |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, recorded in docs/crossings.md |
 | `.ci/run` | installs what the build uses and runs `make test` |
