@@ -1,6 +1,6 @@
 * zanchop comparator threshold: decisions on a fine differential ramp at the outputs' common mode
 * (python3 -m zanchop.model runs this deck for the model's comparator threshold; no row reads it)
-* The ramp crosses -3 to +3 mV over 60 strobes of 1 us, 0.1 mV a strobe. The time step is held at
+* The ramp crosses -1.5 to +1.5 mV over 30 strobes of 1 us, 0.1 mV a strobe. The time step is held at
 * 100 ps: the latch regenerates in about a nanosecond (as in the comparator bench).
 
 vsup vdd 0 {vdd}
@@ -8,7 +8,7 @@ vsup vdd 0 {vdd}
 vcm cm 0 {0.5*vdd}
 
 * differential ramp about the common mode, through the channel's output resistance and CL
-vramp ramp 0 pwl(0 -3m 60u 3m)
+vramp ramp 0 pwl(0 -1.5m 30u 1.5m)
 ep inp_s cm ramp 0 0.5
 en inn_s cm ramp 0 -0.5
 rinp inp_s inp 10k
@@ -25,7 +25,7 @@ xload qb q vdd 0 sg13g2_buf_1
 
 .control
 save v(inp) v(inn) v(strobe) v(q)
-tran 1n 60.2u 0 100p uic
+tran 1n 30.2u 0 100p uic
 write comparator.raw v(inp) v(inn) v(strobe) v(q)
 .endc
 .end

@@ -79,6 +79,10 @@ def test_closed_loop_transfer():
     u, y = model.closed_loop_transfer(vid, vod, 100.0, 1e-3)
     assert np.all(np.abs(y) < 0.98 * 0.8)
     assert u == pytest.approx(y + 100 * (np.arctanh(y / 0.8) / 1000), abs=1e-9)
+    # an inverting open loop: u = y - G (vid - vid0)
+    u, y = model.closed_loop_transfer(vid, -vod, 100.0, 1e-3)
+    assert u == pytest.approx(y - 100 * (np.arctanh(-y / 0.8) / 1000), abs=1e-9)
+    assert np.all(np.abs(u) >= np.abs(y))
     with pytest.raises(ValueError):
         model.closed_loop_transfer(vid, np.abs(vod), 100.0, 0.0)
 

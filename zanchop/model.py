@@ -18,8 +18,11 @@ core drawn and extracted), this bench simulates:
   1 kHz, and the open-loop transfer over +-40 mV, from which the closed loop's static transfer
   u = y + G (vid(y) - vid(0)) is fitted with the model's soft limit (VSW, NSW);
 - benches/cmpoffset.sp, the comparator on a fine ramp: its threshold VCMP;
-- benches/gain.sp, the transistors' 40 Hz transient (beside the others, in a process of its own):
-  the gain to compare with (zanchop.post.gain) and the output ripple at the chopper frequency.
+- benches/gain.sp, the transistors' 40 Hz transient: the gain to compare with (zanchop.post.gain)
+  and the output ripple at the chopper frequency.
+
+Every run is its own ngspice process with one thread; they start together, the open loop's session
+runs meanwhile, and each result is read as its run ends.
 
 It then writes the parameters (model_params.svh), compiles model/zanchop.sv with model/tb_model.sv
 in Icarus and runs the model three times: 1 mVpp at 40 Hz (the gain), 5 mVpp at 40 Hz (the THD,
@@ -36,11 +39,13 @@ model run fails.
 import math
 import subprocess
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
 
 from . import calcheck, post, raw, sine, trim
+from .ac import check_held, held_vod_mv
 
 SimulationError = trim.SimulationError
 
@@ -66,6 +71,8 @@ BAND_SPAN = (1.0, 20e3)
 INPUT_CAPACITOR = "xcinp"
 BOOST_CAPACITOR = "xcpfp"
 CAPACITANCE_HZ = 1e3
+# the top cell's output load capacitors, added to the trim deck for the calibration's integration
+LOAD_CAPACITORS = ("xclp", "xcln")
 # the open-loop .ac frequency of the integration rate, and the span over which |vod / vid| f must
 # stay within 10% (a pure integration)
 KINT_HZ = 1e3
@@ -260,8 +267,11 @@ def soft_limit(u, swing, sharpness):
 
 
 def closed_loop_transfer(vid, vod, gain, vid_zero):
-    """The closed loop's static transfer from the open loop's: the ideal output u = G vin and the
-    output y, u = y + G (vid - vid_zero), over the sweep's monotonic stretch inside 98% of its ends."""
+    """The closed loop's static transfer from the open loop's, over the sweep's monotonic stretch
+    inside 98% of its ends: the output y = vod and the ideal output u that the closed loop asks for.
+    With Cin's share of the OTA's input taken as one, vid - vid_zero = vin + y / G for an inverting
+    open loop (vod falls as vid rises), so u = -G vin = y - G (vid - vid_zero); a rising open loop
+    gives u = y + G (vid - vid_zero)."""
     vid = np.asarray(vid, dtype=float)
     vod = np.asarray(vod, dtype=float)
     if vid.shape != vod.shape or vid.size < 20:
@@ -272,10 +282,11 @@ def closed_loop_transfer(vid, vod, gain, vid_zero):
     if not (low < 0 < high):
         raise ValueError(f"the open-loop output spans {low:.4g} to {high:.4g} V and does not cross zero")
     keep = (vod > 0.98 * low) & (vod < 0.98 * high)
-    if np.any(np.diff(vod[keep]) <= 0):
+    slope = np.sign(np.diff(vod[keep]))
+    if slope.size < 10 or not (np.all(slope > 0) or np.all(slope < 0)):
         raise ValueError("the open-loop output is not monotonic inside its swing")
     y = vod[keep]
-    return y + abs(gain) * (vid[keep] - vid_zero), y
+    return y + slope[0] * abs(gain) * (vid[keep] - vid_zero), y
 
 
 def fit_soft_limit(u, y):
@@ -412,8 +423,10 @@ def run_model(binary, folder, name, dc, amplitude, frequency, stop):
 
 
 def main():
+    begun = clock.monotonic()
+
     def report(text):
-        print(text, flush=True)
+        print(f"[{clock.monotonic() - begun:6.0f} s] {text}", flush=True)
 
     background = None
     session = None
@@ -438,54 +451,27 @@ def main():
                              + calcheck.missing_kit_cells(library.read_text(), netlist.read_text(),
                                                           *benches, (root / TOP_CELL).read_text()))
 
-        # the transistors' 40 Hz transient, the longest run, in its own process beside the others
-        tran = folder / "tran"
-        tran.mkdir(exist_ok=True)
-        (tran / "run.sp").write_text(bench_deck(benches[0], root, header, netlist, kit_cells))
-        background = start(tran / "run.sp", tran)
-
-        # held closed loop: band, input admittance, noise density
-        held = folder / "held"
-        simulate((root / HELD_BENCH).read_text(), root, header, netlist, kit_cells, held, "held closed loop")
-        op = raw.read_plot(held / "held_op.raw")
-        from .ac import check_held, held_vod_mv
-        check_held(op)
-        vod_mv = held_vod_mv(op)
-        ac = raw.read_plot(held / "held_ac.raw")
-        freq = np.real(ac.scale)
-        source = ac["v(sigp)"] - ac["v(sign)"]
-        gain, low, high, residual = fit_band(freq, (ac["v(outn)"] - ac["v(outp)"]) / source)
-        if not gain > 0:
-            raise ValueError(f"the held closed loop's midband gain fits as {gain:.4g}: not inverting outp - outn")
-        values.update(g=gain, fc_hz=high)
-        report(f"held: vod {vod_mv:+.3f} mV at the operating point; band fit G {gain:.5g} "
-               f"({20 * math.log10(gain):.4f} dB), low corner {low:.4g} Hz, FC {high:.5g} Hz, residual {residual:.2e}")
-        capacitors = folder / "capacitors"
-        capacitors.mkdir(exist_ok=True)
-        (capacitors / "run.sp").write_text(capacitor_deck((root / TOP_CELL).read_text(), header))
-        finish(*start(capacitors / "run.sp", capacitors), capacitors, "capacitors")
-        cin, cpf = capacitances(raw.read_plot(capacitors / "capacitors.raw"), 2)
-        values["z0_ohm"], values["k0"] = boost(cin, cpf, gain)
-        report(f"capacitors: Cin {cin * 1e12:.5g} pF, Cpf {cpf * 1e15:.5g} fF a side; Z0 "
-               f"{values['z0_ohm'] * 1e-6:.4g} MOhm, K0 {values['k0']:.4g}")
-        noise = raw.read_plot(held / "held_noise.raw")
-        values["en_v"] = density_at(noise.scale, noise["inoise_spectrum"], CHOPPER_HZ)
-
-        # servo alone
-        servo = folder / "servo"
-        simulate((root / SERVO_BENCH).read_text(), root, header, netlist, kit_cells, servo, "servo")
-        values["fhp_hz"] = post.servo(servo)["fhp_hz"]
-
-        # comparator threshold
-        comparator = folder / "comparator"
-        simulate((root / COMPARATOR_BENCH).read_text(), root, header, netlist, kit_cells, comparator, "comparator")
-        values["vcmp_v"] = 1e-3 * post.comparator(comparator)["offset_mv"]
+        # every ngspice run but the open loop's starts at once, each in its folder and process; the
+        # open loop's session runs meanwhile, then each result is read as its run ends
+        runs = {}
+        for name, text in (("tran", benches[0]), ("held", benches[1]), ("servo", benches[2]),
+                           ("comparator", benches[3])):
+            (folder / name).mkdir(exist_ok=True)
+            (folder / name / "run.sp").write_text(bench_deck(text, root, header, netlist, kit_cells))
+        top_cell = (root / TOP_CELL).read_text()
+        (folder / "capacitors").mkdir(exist_ok=True)
+        (folder / "capacitors" / "run.sp").write_text(capacitor_deck(top_cell, header))
+        for name in ("tran", "held", "servo", "comparator", "capacitors"):
+            runs[name] = start(folder / name / "run.sp", folder / name)
+        background = runs
 
         # open loop: offset, trim step, integration rate, static transfer
         loop = folder / "trim"
         loop.mkdir(exist_ok=True)
         deck = loop / "trim.sp"
-        text = trim.deck_text(header, netlist)
+        loads = [instance_line(top_cell, name) for name in LOAD_CAPACITORS]
+        text = trim.deck_text(header, netlist, trim.WIRING + "* the top cell's load capacitors CL, which the "
+                              "calibration integrates on\n" + "\n".join(loads) + "\n")
         if text.count("vid din 0 0\n") != 1:
             raise ValueError("the trim deck's vid source is not where this bench expects it")
         deck.write_text(text.replace("vid din 0 0\n", "vid din 0 0 ac 1\n"))
@@ -498,20 +484,58 @@ def main():
             plot, vod_ac = session.analysis(MID_CODE, vdd, "ac dec 20 10 100k", "open_ac", "open-loop .ac")
             session.close()
         session = None
-        values.update(vos_v=-mid, step_v=mid - above, kint=integration_rate(plot.scale, vod_ac))
-        u, y = closed_loop_transfer(vid, vod, values["g"], mid)
+        # the open loop inverts (vod falls as vid rises), so with the gates at rest, as while the
+        # calibration integrates, vod moves with the sign of the crossing vid: the model's offset
+        values.update(vos_v=mid, step_v=above - mid, kint=integration_rate(plot.scale, vod_ac))
+        # held closed loop: band and noise density
+        held = folder / "held"
+        finish(*runs.pop("held"), held, "held closed loop")
+        op = raw.read_plot(held / "held_op.raw")
+        check_held(op)
+        vod_mv = held_vod_mv(op)
+        ac = raw.read_plot(held / "held_ac.raw")
+        freq = np.real(ac.scale)
+        source = ac["v(sigp)"] - ac["v(sign)"]
+        gain, low, high, residual = fit_band(freq, (ac["v(outn)"] - ac["v(outp)"]) / source)
+        if not gain > 0:
+            raise ValueError(f"the held closed loop's midband gain fits as {gain:.4g}: not inverting outp - outn")
+        values.update(g=gain, fc_hz=high)
+        report(f"held: vod {vod_mv:+.3f} mV at the operating point; band fit G {gain:.5g} "
+               f"({20 * math.log10(gain):.4f} dB), low corner {low:.4g} Hz, FC {high:.5g} Hz, residual {residual:.2e}")
+        u, y = closed_loop_transfer(vid, vod, gain, mid)
         values["vsw_v"], values["nsw"], residual = fit_soft_limit(u, y)
         report(f"open loop: soft limit VSW {values['vsw_v']:.4g} V, NSW {values['nsw']:.3g}, "
                f"residual {residual * 1e3:.3g} mV rms over {y.size} points")
+        noise = raw.read_plot(held / "held_noise.raw")
+        values["en_v"] = density_at(noise.scale, noise["inoise_spectrum"], CHOPPER_HZ)
+        report(f"held: input noise {values['en_v'] * 1e9:.4g} nV/rtHz at {CHOPPER_HZ:g} Hz")
+
+        # the input and boost capacitors: the chopped input's Z0 and the boost's K0
+        finish(*runs.pop("capacitors"), folder / "capacitors", "capacitors")
+        cin, cpf = capacitances(raw.read_plot(folder / "capacitors" / "capacitors.raw"), 2)
+        values["z0_ohm"], values["k0"] = boost(cin, cpf, gain)
+        report(f"capacitors: Cin {cin * 1e12:.5g} pF, Cpf {cpf * 1e15:.5g} fF a side; Z0 "
+               f"{values['z0_ohm'] * 1e-6:.4g} MOhm, K0 {values['k0']:.4g}")
+
+        # servo alone
+        finish(*runs.pop("servo"), folder / "servo", "servo")
+        values["fhp_hz"] = post.servo(folder / "servo")["fhp_hz"]
+        report(f"servo: f_hp {values['fhp_hz']:.4g} Hz")
+
+        # comparator threshold
+        finish(*runs.pop("comparator"), folder / "comparator", "comparator")
+        values["vcmp_v"] = 1e-3 * post.comparator(folder / "comparator")["offset_mv"]
+        report(f"comparator: threshold {values['vcmp_v'] * 1e3:+.3g} mV")
 
         # the transistors' transient
-        process, log = background
+        tran = folder / "tran"
+        finish(*runs.pop("tran"), tran, "transistors' 40 Hz transient")
         background = None
-        finish(process, log, tran, "transistors' 40 Hz transient")
         tran_gain = post.gain(tran)["gain_db"]
         plot = raw.read_plot(tran / "gain.raw")
         time, (outp, outn) = post.last_period(plot, TONE_HZ, ["v(outp)", "v(outn)"])
         values["ripple_v"] = ripple_amplitude(time, outp - outn)
+        report(f"transistors: 40 Hz gain {tran_gain:.4f} dB, ripple {values['ripple_v'] * 1e3:.4g} mV at {CHOPPER_HZ:g} Hz")
 
         # the model
         modelled = folder / "model"
@@ -525,13 +549,14 @@ def main():
         binary = compile_model(root, modelled, "slow", ACQUISITION_TSTEP, 50)
         time, vout = run_model(binary, modelled, "acquisition", ACQUISITION_OFFSET, 0.0, TONE_HZ, ACQUISITION_STOP)
         acquisition = acquisition_time(time, vout, ACQUIRED_SHARE * values["g"] * ACQUISITION_OFFSET)
+        report(f"model: gain {gain_db:.4f} dB, THD {thd:.3g}%, acquisition {acquisition:.3g} s")
     except (SimulationError, OSError, ValueError, KeyError, raw.RawFileError) as error:
         if session is not None:
             session.kill()
-        if background is not None:
-            background[0].kill()
-            background[0].wait()
-            background[1].close()
+        for process, log in (background or {}).values():
+            process.kill()
+            process.wait()
+            log.close()
         print(f"model: failed: {error}", file=sys.stderr)
         return 1
 
