@@ -65,6 +65,7 @@ module zanchop_model #(
     real    vhp;         // V, servo's correction at the output
     real    vint;        // V, outp - outn while calibrating
     real    voff;        // V, offset at the present code
+    real    vos_now;     // V, the OTA's input offset at mid code: VOS, unless a bench writes another
     real    u, y;
     integer seed;
 
@@ -90,13 +91,14 @@ module zanchop_model #(
 
     initial begin
         seed = SEED;
+        vos_now = VOS;
         now = 0.0; vpin = 0.0; lp_in = 0.0; lp_amp = 0.0; vhp = 0.0; vint = 0.0;
         vout = 0.0; iin = 0.0; cmp = 1'b0;
     end
 
     always #(TSTEP * 1.0e9) begin
         now  = now + TSTEP;
-        voff = VOS + STEP * ($itor(t) - 16.0);
+        voff = vos_now + STEP * ($itor(t) - 16.0);
         if (cal) begin
             // CHin open: no input current; the outputs integrate the offset unless held in reset
             iin  = 0.0;
