@@ -86,6 +86,7 @@ parts not built are listed in `signoff/pending`, which CI prints.
 | servo_noise | at most 0.5 uVrms | 0.79 | 0.79 | 1.21 | CI, servo bench; listed |
 | eoffset_gain, -30 mV and +30 mV | 39.5 to 40.5 dB | 40.70, 40.44 | 40.13, 40.21 | 42.01, 43.25 | CI, channel; listed |
 | cmrr (stretch), 10 samples | at least 80 dB | 89.5 worst | | | CI, channel |
+| fsm_bench (cocotb, FSM against the model) | 0 failed checks | 8 of 243 calibrations | | | signoff sim fsm_bench, 2026-12-24; listed |
 
 The channel's figures moved with the servo: Chp adds to the capacitance at vg, so the held noise
 rose by about 6% (2.71 to 2.84 uVrms at fast_hot), fc at slow_cold fell from 355 to 326 Hz and the
@@ -149,9 +150,9 @@ flags a code that ends at 0 or 31 on `range` and raises `done` when the channel 
 | path | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `zanchop.sp` is the top, `calfsm.sp` wraps the FSM for d_cosim |
-| `rtl/` | the calibration FSM, its clock gate and its reset test |
+| `rtl/` | the calibration FSM, its clock gate, its reset test and its cocotb bench against the model (`rtl/test/fsm_model_tb.sv`, `rtl/test/fsm_model_test.py`) |
 | `benches/` | ngspice decks, one a bench |
-| `zanchop/` | measurements (raw-file reader, sine fit, successive approximation, worst picker), the map from the extracted core's devices to its schematic's (`devices.py`) and the command benches (trim search, calibration-code check, FSM reset test, FSM flow); `clocks.py` writes the benches' clock sources |
+| `zanchop/` | measurements (raw-file reader, sine fit, successive approximation, worst picker), the map from the extracted core's devices to its schematic's (`devices.py`) and the command benches (trim search, calibration-code check, FSM reset test, FSM cocotb bench, FSM flow); `clocks.py` writes the benches' clock sources |
 | `flow/` | the FSM's stock OpenROAD flow configuration, constraints and timing script |
 | `tests/` | unit tests of the measurements; `tests/faults/` holds the planted faults' patches |
 | `layout/` | the core's layout script and the script for its picture |
