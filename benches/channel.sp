@@ -85,8 +85,9 @@ vclk clksrc 0 pwl(0 0 6.103515625e-05 0 6.1042606830596924e-05 {vdd} 0.000305175
 + 0.029113776981830597 0)
 * end of clock
 rclk clksrc clkch 1k
-* the host runs the 32.768 kHz clock for 98 cycles (3 ms), past the calibration's 56; the FSM has
-* gated it inside by then, and its edges at the input buffer had cost most of the run time
+* the host runs the 32.768 kHz clock for 98 cycles (3 ms), past the calibration's 56 (66 when its
+* search ends at code 0); the FSM has gated it inside by then, and its edges at the input buffer had
+* cost most of the run time
 * clock v32k: written by python3 -m zanchop.clocks
 v32k c32src 0 pwl(0 0 3.814697265625e-06 0 3.8221478462219238e-06 {vdd} 1.9073486328125e-05 {vdd}
 + 1.9080936908721924e-05 0 3.4332275390625e-05 0 3.4339725971221924e-05 {vdd}

@@ -33,6 +33,7 @@ module cal_fsm (
     logic [4:0] trial, trial_next;
     logic [4:0] code, code_next;
     logic [2:0] count, count_next;
+    logic       over, over_next;
 
     logic       cal_reg, orst_reg, strobe_reg, run_reg, range_reg;
 
@@ -61,11 +62,13 @@ module cal_fsm (
         trial_next = trial;
         code_next  = code;
         count_next = count;
+        over_next  = over;
         case (mode)
             MODE_RESET: begin
                 mode_next  = MODE_SET;
                 trial_next = 5'b10000;
                 code_next  = 5'b10000;
+                over_next  = 1'b0;
             end
             MODE_SET: begin
                 mode_next  = MODE_INTEGRATE;
@@ -77,15 +80,26 @@ module cal_fsm (
                     mode_next = MODE_DECIDE;
             end
             MODE_DECIDE: begin
-                // cmp high: code too high, drop the trial bit
-                if (cmp)
-                    code_next = code & ~trial;
-                trial_next = trial >> 1;
-                if (trial == 5'b00001) begin
+                if (trial == 5'b00000) begin
+                    // the decision at code 0: cmp high, code 0 still too high, the offset lies
+                    // beyond the trim range
+                    over_next = cmp;
                     mode_next = MODE_FINISH;
                 end else begin
-                    mode_next = MODE_SET;
-                    code_next = code_next | (trial >> 1);
+                    // cmp high: code too high, drop the trial bit
+                    if (cmp)
+                        code_next = code & ~trial;
+                    trial_next = trial >> 1;
+                    if (trial != 5'b00001) begin
+                        mode_next = MODE_SET;
+                        code_next = code_next | (trial >> 1);
+                    end else if (code_next == 5'd0) begin
+                        // The search never tests code 0 itself: one more set, integrate and decide
+                        // round there, with trial 0, before the range flag is set.
+                        mode_next = MODE_SET;
+                    end else begin
+                        mode_next = MODE_FINISH;
+                    end
                 end
             end
             MODE_FINISH: mode_next = MODE_SETTLE;
@@ -102,11 +116,13 @@ module cal_fsm (
             trial <= 5'b00000;
             code  <= 5'b00000;
             count <= 3'd0;
+            over  <= 1'b0;
         end else begin
             mode  <= mode_next;
             trial <= trial_next;
             code  <= code_next;
             count <= count_next;
+            over  <= over_next;
         end
     end
 
@@ -124,8 +140,10 @@ module cal_fsm (
             orst_reg   <= mode_next == MODE_RESET || mode_next == MODE_SET || mode_next == MODE_FINISH;
             strobe_reg <= mode_next == MODE_DECIDE;
             run_reg    <= mode_next == MODE_RUN;
+            // out of range: every trial kept (code 31), or code 0 still too high at its own decision
+            // (over is set only there)
             range_reg  <= (mode_next == MODE_SETTLE || mode_next == MODE_RUN)
-                          && (code_next == 5'd0 || code_next == 5'd31);
+                          && (code_next == 5'd31 || over);
         end
     end
 

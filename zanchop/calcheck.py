@@ -48,7 +48,8 @@ CHANNEL_BENCH = "benches/channel.sp"
 FSM_CELL = "cells/calfsm.sp"
 FSM_BUILD = "build/rtl/cal_fsm.vvp"
 
-# the FSM is done about 55 cycles of 32.768 kHz (1.7 ms) after the reset release at 40 us
+# the FSM is done about 55 cycles of 32.768 kHz (1.7 ms) after the reset release at 40 us, 65 (2.0 ms)
+# when its search ends at code 0 and it decides once more there
 STOP = 3e-3
 # the code must hold for this long after done, read on every sample
 HOLD = 0.1e-3

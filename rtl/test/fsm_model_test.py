@@ -11,9 +11,12 @@ each of its checks that fails counts one failure:
                     chop_en, done, range low; t 0 (the FSM's reset branch)
   known outputs     no X or Z on an output at any sample
   finishes          done within MAX_CYCLES clk32k cycles of reset release
-  cycles            the same clk32k count from release to done as the first calibration, and
-                    within 3 ms (the specification's calibration time)
-  decisions         five comparator strobes, one a bit
+  cycles            from release to done, the first calibration's clk32k count for a search that
+                    ends above code 0, and exactly ROUND_CYCLES more (one set, integrate and decide
+                    round) for one that ends at code 0; within 3 ms (the specification's
+                    calibration time) either way
+  decisions         five comparator strobes, one a bit, when the search ends above code 0; six when
+                    it ends at code 0, the sixth with t at 0 (the decision at code 0 itself)
   cal falls         cal high through the search, falling once, one cycle before done (the
                     architecture's Modes table: run one clk32k cycle after cal falls)
   chop_en           chop_en equal to done at every sample
@@ -22,7 +25,9 @@ each of its checks that fails counts one failure:
                     each decision drops a bit when the integrated output ends above it, so a right
                     search ends there, and one step below where rounding would pick the code above
   range             set beyond the trim range, clear where the ideal code is 1 to 30
-  range is end code range set exactly when the code ends at 0 or 31 (the architecture's Modes section)
+  range at the ends range set exactly when the code ends at 31 (every trial kept), or at 0 with the
+                    model's offset there above the comparator's threshold (the decision at code 0
+                    reads it too high); clear at every other code
   done once         done changes once from release to the end of the hold, and stays high
   outputs steady    no output changes over HOLD_CYCLES cycles after done
   clock gated       the FSM's gated clock (fsm.clk) has no edge and sits low over the same cycles
@@ -45,12 +50,13 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, Timer
 
 PERIOD_PS = 30517578          # 32.768 kHz, to the picosecond
-MAX_CYCLES = 200              # bound on one calibration, in clk32k cycles (one takes about 55)
+MAX_CYCLES = 200              # bound on one calibration, in clk32k cycles (one takes 55, or 65 when it ends at code 0)
+ROUND_CYCLES = 10             # one set, integrate and decide round: 1 + 8 + 1 clk32k cycles
 HOLD_CYCLES = 64              # cycles watched after done
 CAL_TIME_LIMIT_S = 3.0e-3     # the specification's calibration time
 BITS = 5
 OUTPUTS = ("cal", "orst", "chop_en", "strobe", "t", "done", "range")
-JUDGED = ("code", "SAR result", "range", "range is end code")   # checks on the final code and flag
+JUDGED = ("code", "SAR result", "range", "range at the ends")   # checks on the final code and flag
 RESET_VALUES = {"cal": 1, "orst": 1, "chop_en": 0, "strobe": 0, "t": 0, "done": 0, "range": 0}
 
 # Offsets away from the code boundaries, in mV: far beyond the range, inside it at uneven places.
@@ -59,17 +65,21 @@ SPREAD_MV = (-12.0, -10.37, -9.2, -8.63, -8.1, -7.9, -7.81, -7.69, -7.6, -6.13, 
              9.3, 10.7, 12.0)
 NEAR_MV = 0.02                # distance from a boundary, either side
 # (start offset mV, where the reset falls, its delay after the sample ps, its width ps, offset for the restart mV)
-# where: a clk32k cycle count after release, "strobe 3" (the sample where the third strobe is high),
-# or "cal low" (the sample where cal has fallen and done not yet risen).
+# where: a clk32k cycle count after release, "strobe N" (the sample where the Nth strobe is high),
+# or "cal low" (the sample where cal has fallen and done not yet risen). "strobe 6", cycle 60 at
+# +8.6 mV and the last "cal low" cut a search that ends at code 0 in or after its decision at code 0.
 MID_RESETS = (
     (3.3, 2, 2_000_000, 1_000_000, 3.3),
     (-5.2, 9, 16_000_000, 3 * PERIOD_PS, -5.2),
     (6.1, 27, 25_000_000, 1_000_000, -2.45),
     (7.3, "strobe 3", 1_000, 1_000_000, 7.3),
+    (7.6, "strobe 6", 1_000, 1_000_000, 7.6),
+    (8.6, 60, 2_000_000, 1_000_000, 8.6),
     (-7.9, 40, 2_000_000, 2 * PERIOD_PS, 7.9),
     (0.3, 51, 16_000_000, 1_000_000, 11.0),
     (-1.1, "cal low", 5_000_000, 1_000_000, -1.1),
     (9.0, "cal low", 20_000_000, 4 * PERIOD_PS, -9.0),
+    (8.6, "cal low", 3_000_000, 1_000_000, 7.6),
 )
 # resets during run: (offset before mV, offset after mV, delay ps, width ps)
 RUN_RESETS = (
@@ -145,6 +155,7 @@ class Case:
         self.offset = offset
         self.failed = {}
         self.result = "no result"
+        self.cycles = None
 
     def fail(self, check, detail):
         self.failed.setdefault(check, detail)
@@ -221,10 +232,13 @@ class Bench:
         strobes0 = self.counters["strobe"].rises
         done0 = self.counters["done"].changes
         cal_fell = None
+        decided = []          # t at each sample with strobe high
         for cycle in range(1, MAX_CYCLES + 1):
             out = await self.sample()
             if None in out.values():
                 case.fail("known outputs", f"cycle {cycle}: {out}")
+            if out["strobe"] == 1:
+                decided.append(out["t"])
             if out["chop_en"] != out["done"]:
                 case.fail("chop_en", f"cycle {cycle}: chop_en {out['chop_en']}, done {out['done']}")
             if out["cal"] == 0 and cal_fell is None:
@@ -238,16 +252,24 @@ class Bench:
             if out["done"] == 1:
                 if cal_fell != cycle - 1:
                     case.fail("cal falls", f"cal fell at cycle {cal_fell}, done rose at {cycle}")
+                # a search that ends at code 0 makes one more decision, at code 0 itself
+                extra = 1 if out["t"] == 0 else 0
                 strobes = self.counters["strobe"].rises - strobes0
-                if strobes != BITS:
-                    case.fail("decisions", f"{strobes} strobes")
+                if strobes != BITS + extra:
+                    case.fail("decisions", f"{strobes} strobes, the search ending at t {out['t']}")
+                elif extra and decided[BITS:] != [0]:
+                    case.fail("decisions", f"t at the strobes {decided}: the last decision not at code 0")
                 if self.counters["done"].changes - done0 != 1:
                     case.fail("done once", f"done changed {self.counters['done'].changes - done0} times")
                 if self.ref_cycles is None:
-                    self.ref_cycles = cycle
-                if cycle != self.ref_cycles or cycle * PERIOD_PS * 1e-12 > CAL_TIME_LIMIT_S:
-                    case.fail("cycles", f"{cycle} cycles from release to done, the first calibration took "
-                                        f"{self.ref_cycles}; limit {CAL_TIME_LIMIT_S * 1e3:g} ms")
+                    self.ref_cycles = cycle - extra * ROUND_CYCLES
+                expected = self.ref_cycles + extra * ROUND_CYCLES
+                case.cycles = cycle
+                if cycle != expected or cycle * PERIOD_PS * 1e-12 > CAL_TIME_LIMIT_S:
+                    case.fail("cycles", f"{cycle} cycles from release to done at t {out['t']}, expected {expected} "
+                                        f"(the first calibration's count {self.ref_cycles} for a search ending "
+                                        f"above code 0, {ROUND_CYCLES} more at code 0); limit "
+                                        f"{CAL_TIME_LIMIT_S * 1e3:g} ms")
                 return cycle
         if stop is not None:
             case.fail("reset during the search", f"its point never came in {MAX_CYCLES} cycles")
@@ -270,10 +292,10 @@ class Bench:
         else:
             if abs(code - ideal) > 1:
                 case.fail("code", f"t {code}, ideal {ideal}")
-            # At ideal codes 0 and 31 the offset lies within half a step of the range's end: the SAR
-            # may stop on the end code (flag set, as the FSM flags a code that ends at 0 or 31) or one
-            # step inside it (flag clear), and either leaves the offset nulled within one step, so
-            # either flag is accepted there.
+            # At ideal codes 0 and 31 the offset lies within half a step of the range's end, where
+            # the flag depends on which side of the end code's null the offset lies (at 0 the
+            # decision there, at 31 every trial kept); "range at the ends" judges that exactly, so
+            # either flag is accepted here.
             if 1 <= ideal <= 30 and flag != 0:
                 case.fail("range", f"range 1 at t {code}; the ideal code {ideal} lies inside the range")
         low_ok = code == 0 or model_offset(case.offset, self.step, code) <= 0.0
@@ -281,13 +303,18 @@ class Bench:
         if not (low_ok and high_ok):
             case.fail("SAR result", f"t {code}: offset {model_offset(case.offset, self.step, code) * 1e3:+.4f} mV "
                                     f"there, {model_offset(case.offset, self.step, code + 1) * 1e3:+.4f} mV at t + 1")
-        if flag != (1 if code in (0, 31) else 0):
-            case.fail("range is end code", f"range {flag} at t {code}")
+        # beyond the range: code 31 with every trial kept (its offset not above the threshold), or
+        # code 0 whose own decision still reads it too high (its offset above the threshold)
+        beyond = code == 31 or (code == 0 and model_offset(case.offset, self.step, 0) > 0.0)
+        if flag != (1 if beyond else 0):
+            case.fail("range at the ends", f"range {flag} at t {code}, offset "
+                                           f"{model_offset(case.offset, self.step, code) * 1e3:+.4f} mV there")
 
     async def after_done(self, case):
         """Judge the code and range, then watch HOLD_CYCLES cycles for any change."""
         out = self.outputs()
-        case.result = f"t {out['t']}, range {out['range']}, ideal {ideal_code(case.offset, self.step)}"
+        case.result = (f"t {out['t']}, range {out['range']}, ideal {ideal_code(case.offset, self.step)}, "
+                       f"{case.cycles} cycles")
         self.judge_code(case, out)
         if out["cal"] != 0:
             case.fail("cal falls", "cal high at done")
@@ -334,8 +361,9 @@ class Bench:
         await self.reset_pulse(case, d, w, new_offset=offset)
         if isinstance(where, int):
             stop = lambda out, cycle, strobes: cycle == where
-        elif where == "strobe 3":
-            stop = lambda out, cycle, strobes: out["strobe"] == 1 and strobes == 3
+        elif where.startswith("strobe "):
+            nth = int(where.split()[1])
+            stop = lambda out, cycle, strobes: out["strobe"] == 1 and strobes == nth
         else:
             stop = lambda out, cycle, strobes: out["cal"] == 0 and out["done"] == 0
         cut = await self.search(case, stop=stop)

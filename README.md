@@ -143,7 +143,8 @@ A single bench at one corner runs as `signoff sim signoff/zanchop.toml BENCH --c
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 The FSM (`rtl/cal_fsm.sv`) takes rst_n, clk32k and cmp and drives the mode lines and the code. It
-flags a code that ends at 0 or 31 on `range` and raises `done` when the channel runs.
+flags on `range` a search that keeps every trial (code 31), or that ends at code 0 and still reads
+too high in one more decision at code 0, and raises `done` when the channel runs.
 
 ## Files
 
