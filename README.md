@@ -86,7 +86,7 @@ parts not built are listed in `signoff/pending`, which CI prints.
 | servo_noise | at most 0.5 uVrms | 0.79 | 0.79 | 1.21 | CI, servo bench; listed |
 | eoffset_gain, -30 mV and +30 mV | 39.5 to 40.5 dB | 40.70, 40.44 | 40.13, 40.21 | 42.01, 43.25 | CI, channel; listed |
 | cmrr (stretch), 10 samples | at least 80 dB | 89.5 worst | | | CI, channel |
-| fsm_bench (cocotb, FSM against the model) | 0 failed checks | 8 of 243 calibrations | | | signoff sim fsm_bench, 2026-12-24; listed |
+| fsm_bench (cocotb, FSM against the model) | 0 failed checks | 0 of 246 calibrations | | | signoff sim fsm_bench, 2026-12-24 |
 
 The channel's figures moved with the servo: Chp adds to the capacitance at vg, so the held noise
 rose by about 6% (2.71 to 2.84 uVrms at fast_hot), fc at slow_cold fell from 355 to 326 Hz and the

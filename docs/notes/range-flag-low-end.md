@@ -11,7 +11,7 @@ floor(16 - offset / STEP), where the nearest code rounds. Between +7.5 and +7.75
 0 to +0.25 mV, so its bit is dropped, and code 0 leaves -0.25 to -0.5 mV. The search never tests
 code 0 itself (its five trials are the codes with bit 4, 3, 2, 1 or 0 set), so ending there says
 only that code 1 reads too high, not that code 0 does; yet the FSM flagged every code that ended at
-0 or 31, and so reported an offset out of range that code 0 nulls with the opposite sign.
+0 or 31, and so reported out of range an offset that code 1 nulls within a quarter step.
 
 Fix (rtl/cal_fsm.sv): when the fifth decision leaves code 0, the FSM makes one more decision at
 code 0: a further set, integrate (8 cycles) and decide round with the trial register at 0, the
@@ -47,10 +47,15 @@ Runs with the fix (2026-12-24, each at typ, logic without corners):
   clear; from +8.02 mV up `range` is set.
 - `signoff sim signoff/zanchop.toml fsm_reset --corner typ`: 165 points, 0 unknown outputs (met),
   1.2 s.
-- `signoff sim signoff/zanchop.toml fsm_flow --corner typ`: FLOW_RESULT
+- `signoff sim signoff/zanchop.toml fsm_flow --corner typ` (the stock OpenROAD flow, timed at the
+  slow and fast corners with a 5% derate): setup slack 15258 ns, hold slack 0.118 ns, 0 routing
+  violations (all three rows met), 150 s; synthesis gives 2266 um2 of cells.
 - `make fsm` and `iverilog -g2012 -Wall -s cal_fsm` on rtl/cal_fsm.sv and rtl/clock_gate.sv compile
   without a warning; the channel bench, which runs the compiled FSM in d_cosim, was not run.
 - The planted fault tests/faults/sar_keeps_rejected_bit.patch, rediffed against this FSM, applied
-  to a copy of the commit makes fsm_bench fail: FAULT_RESULT
+  to a copy of the commit makes fsm_bench fail: 246 cases, 158 failures (122 SAR result, 20 range,
+  16 code), 11.2 s.
 
-Status: closed.
+Status: closed. The architecture's Modes section still states that the FSM flags a code that ends
+at 0 or 31 and gives 5 x 10 + 6 cycles for every calibration; it is to be brought to the decision at
+code 0 and its 66 cycles.
