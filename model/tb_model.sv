@@ -23,7 +23,7 @@ module tb_model;
 
     zanchop_model #(
         .TSTEP(TSTEP), .G(P_G), .FC(P_FC), .FHP(P_FHP), .Z0(P_Z0), .K0(P_K0), .RS(P_RS), .EN(P_EN),
-        .VOS(P_VOS), .STEP(P_STEP), .KINT(P_KINT), .VCMP(P_VCMP), .VSW(P_VSW), .NSW(P_NSW),
+        .VOS(P_VOS), .STEP(P_STEP), .KINT(P_KINT), .VCMP(P_VCMP), .VSW(P_VSW), .NSW(P_NSW), .TAIL(P_TAIL),
         .RIPPLE(P_RIPPLE), .FCH(P_FCH), .SEED(SEED)
     ) dut (
         .vsd(vsd), .cal(1'b0), .orst(1'b0), .srst(1'b0), .strobe(1'b0), .t(5'd16),

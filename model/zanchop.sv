@@ -8,7 +8,8 @@
 //   amplifier   u    = -G * LP_FC(vpin + vn) - vhp          closed-loop band: gain G, high corner FC;
 //                                                          outp - outn inverts the input
 //   servo       dvhp/dt = 2 pi FHP * y                      high-pass corner FHP; vhp = 0 while srst
-//   swing       y    = u / (1 + |u / VSW|^NSW)^(1 / NSW)    soft limit fitted to the transistors
+//   swing       l    = u / (1 + |u / VSW|^NSW)^(1 / NSW)    soft limit fitted to the transistors,
+//               y    = l + TAIL * (u - l)                   past its knee still following a share TAIL
 //   ripple      vout = y + RIPPLE * sin(2 pi FCH t)         while the choppers run (cal low)
 //
 // Calibration (cal high): CHin is open, so the pins draw no current and the amplifier sees only its
@@ -38,6 +39,7 @@ module zanchop_model #(
     parameter real    VCMP   = 0.0,      // V, comparator threshold on outp - outn: comparator ramp
     parameter real    VSW    = 0.8,      // V, output swing of the soft limit: open-loop .dc, closed-loop transfer fitted
     parameter real    NSW    = 4.0,      // sharpness of the soft limit: the same fit
+    parameter real    TAIL   = 0.0,      // share of the ideal output followed past the knee: the same fit
     parameter real    RIPPLE = 0.0,      // V, output ripple at the chopper frequency: the transistors' 40 Hz transient
     parameter real    FCH    = 2048.0,   // Hz, chopper frequency: the 32.768 kHz clock divided by 16
     parameter integer SEED   = 1         // the noise generator's seed
@@ -82,7 +84,9 @@ module zanchop_model #(
     endfunction
 
     function automatic real limit(input real x);
-        return x / ((1.0 + ((magnitude(x) / VSW) ** NSW)) ** (1.0 / NSW));
+        real knee;
+        knee = x / ((1.0 + ((magnitude(x) / VSW) ** NSW)) ** (1.0 / NSW));
+        return knee + TAIL * (x - knee);
     endfunction
 
     function automatic real clamp(input real x);

@@ -67,9 +67,31 @@ def test_integration_rate():
 def test_soft_limit_fit_recovers_its_parameters():
     u = np.linspace(-3, 3, 301)
     y = model.soft_limit(u, 0.75, 6.0)
-    swing, sharpness, residual = model.fit_soft_limit(u, y)
+    swing, sharpness, tail, residual = model.fit_soft_limit(u, y, 1.0)
     assert swing == pytest.approx(0.75, rel=0.01)
     assert sharpness == pytest.approx(6.0, rel=0.05)
+    assert tail == pytest.approx(0.0, abs=0.01)
+    # a knee at 0.3 V and a tail that follows a fifth of the ideal output past it
+    y = model.soft_limit(u, 0.3, 12.0, 0.2)
+    swing, sharpness, tail, residual = model.fit_soft_limit(u, y, 1.0)
+    assert swing == pytest.approx(0.3, rel=0.02)
+    assert tail == pytest.approx(0.2, rel=0.05)
+    assert residual < 2e-3
+    # a transfer that does not reach the fit's span fails
+    with pytest.raises(ValueError):
+        model.fit_soft_limit(u[100:200], y[100:200], 1.0)
+
+
+def test_swing_fit_widens_its_span_to_the_knee():
+    u = np.linspace(-3, 3, 601)
+    y = model.soft_limit(u, 1.2, 12.0, 0.05)
+    swing, sharpness, tail, residual, span = model.fit_swing(u, y)
+    assert span == 1.5 and swing == pytest.approx(1.2, rel=0.02)
+    y = model.soft_limit(u, 0.3, 12.0, 0.2)
+    assert model.fit_swing(u, y)[4] == 1.0
+    # a transfer with no knee within 2 V fails
+    with pytest.raises(ValueError):
+        model.fit_swing(u, 0.999 * u)
 
 
 def test_closed_loop_transfer():

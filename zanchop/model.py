@@ -15,8 +15,9 @@ core drawn and extracted), this bench simulates:
 - benches/servo.sp, the servo alone: its high-pass corner FHP (zanchop.post.servo);
 - the trim deck of zanchop.trim (core, trim DAC and bias, open loop): the offset at mid code (VOS)
   and the trim step (codes 16 and 17), the integration rate KINT = |vod / vid| 2 pi f from an .ac at
-  1 kHz, and the open-loop transfer over +-40 mV, from which the closed loop's static transfer
-  u = y + G (vid(y) - vid(0)) is fitted with the model's soft limit (VSW, NSW);
+  1 kHz, and the open-loop transfer over +-15 mV, from which the closed loop's static transfer
+  (ideal output u against output y) is fitted with the model's soft limit (VSW, NSW, TAIL) for |u|
+  up to the narrowest of 1, 1.5 and 2 V that holds its knee;
 - benches/cmpoffset.sp, the comparator on a fine ramp: its threshold VCMP;
 - benches/gain.sp, the transistors' 40 Hz transient: the gain to compare with (zanchop.post.gain)
   and the output ripple at the chopper frequency.
@@ -76,6 +77,15 @@ LOAD_CAPACITORS = ("xclp", "xcln")
 # the open-loop .ac frequency of the integration rate, and the span over which |vod / vid| f must
 # stay within 10% (a pure integration)
 KINT_HZ = 1e3
+# the open-loop transfer for the soft limit: +-15 mV in 10 uV steps reaches an ideal output u of
+# about +-2.5 V. The fit takes |u| up to the narrowest of SOFT_LIMIT_SPANS that holds its knee:
+# 1 V, four times the output of the 5 mVpp THD tone, holds it at typ and slow_cold (near 0.3 V
+# there, where the open loop's gain falls past +-0.3 V); at fast_hot it lies near 1 V
+TRANSFER_SWEEP = (-15e-3, 15e-3, 10e-6)
+SOFT_LIMIT_SPANS = (1.0, 1.5, 2.0)
+# and, about the crossing, +-0.4 mV in 1 uV steps: the open loop's gain of about 90 dB crosses the
+# linear stretch within a few tens of microvolts
+TRANSFER_NEAR = (0.4e-3, 1e-6)
 KINT_SPAN = (300.0, 3e3)
 
 # model runs: time step and record for the tones; a longer step for the acquisition
@@ -262,8 +272,31 @@ def integration_rate(freq, vod, span=KINT_SPAN, frequency=KINT_HZ):
     return float(np.interp(frequency, f, rate))
 
 
-def soft_limit(u, swing, sharpness):
-    return u / (1 + (np.abs(u) / swing) ** sharpness) ** (1 / sharpness)
+def soft_limit(u, swing, sharpness, tail=0.0):
+    """The model's output swing: l = u / (1 + |u / VSW|^NSW)^(1/NSW), then y = l + TAIL (u - l), the
+    output still following a share TAIL of the ideal past the knee."""
+    u = np.asarray(u, dtype=float)
+    knee = u / (1 + (np.abs(u) / swing) ** sharpness) ** (1 / sharpness)
+    return knee + tail * (u - knee)
+
+
+def fit_swing(u, y, spans=SOFT_LIMIT_SPANS):
+    """The soft limit fitted over the narrowest span whose fit puts the knee VSW inside it."""
+    reasons = []
+    for span in spans:
+        if not (np.min(u) <= -span and np.max(u) >= span):
+            reasons.append(f"the transfer spans {np.min(u):.3g} to {np.max(u):.3g} V, not +-{span:g} V")
+            break
+        try:
+            swing, sharpness, tail, residual = fit_soft_limit(u, y, span)
+        except ValueError as error:
+            # a knee beyond the span leaves the fit at the edge of its grid
+            reasons.append(f"+-{span:g} V: {error}")
+            continue
+        if swing < span:
+            return swing, sharpness, tail, residual, span
+        reasons.append(f"+-{span:g} V: knee at {swing:.3g} V, outside")
+    raise ValueError("no span holds the soft limit's knee: " + "; ".join(reasons))
 
 
 def closed_loop_transfer(vid, vod, gain, vid_zero):
@@ -282,26 +315,49 @@ def closed_loop_transfer(vid, vod, gain, vid_zero):
     if not (low < 0 < high):
         raise ValueError(f"the open-loop output spans {low:.4g} to {high:.4g} V and does not cross zero")
     keep = (vod > 0.98 * low) & (vod < 0.98 * high)
-    slope = np.sign(np.diff(vod[keep]))
-    if slope.size < 10 or not (np.all(slope > 0) or np.all(slope < 0)):
-        raise ValueError("the open-loop output is not monotonic inside its swing")
+    if np.count_nonzero(keep) < 10:
+        raise ValueError("fewer than 10 points of the open-loop sweep inside its swing")
     y = vod[keep]
-    return y + slope[0] * abs(gain) * (vid[keep] - vid_zero), y
+    # the direction from end to end; steps against it are the operating points' tolerance (about
+    # a millivolt where the gain is low) and must stay under 1% of the swing
+    slope = 1.0 if y[-1] > y[0] else -1.0
+    back = float(np.max(-slope * np.diff(y), initial=0.0))
+    if back > 0.01 * (high - low):
+        raise ValueError(f"the open-loop output steps back by {back * 1e3:.3g} mV: not monotonic inside its swing")
+    return y + slope * abs(gain) * (vid[keep] - vid_zero), y
 
 
-def fit_soft_limit(u, y):
-    """VSW and NSW of y = u / (1 + |u / VSW|^NSW)^(1/NSW), least squares over a grid."""
+def fit_soft_limit(u, y, span):
+    """VSW and NSW of y = u / (1 + |u / VSW|^NSW)^(1/NSW), least squares over a grid, on y taken at
+    201 even steps of u over +-span; fails where the points do not span it (or hold under 20
+    points inside) or the best fit lies at the grid's edge."""
     u = np.asarray(u, dtype=float)
     y = np.asarray(y, dtype=float)
+    order = np.argsort(u)
+    u, y = u[order], y[order]
+    if not (u[0] <= -span and u[-1] >= span) or np.count_nonzero(np.abs(u) <= span) < 20:
+        raise ValueError(f"the transfer spans {u[0]:.3g} to {u[-1]:.3g} V of ideal output with "
+                         f"{np.count_nonzero(np.abs(u) <= span)} points inside +-{span} V")
+    # on an even grid of u, so that the sweep's dense stretches weigh no more than the rest
+    grid = np.linspace(-span, span, 201)
+    u, y = grid, np.interp(grid, u, y)
+    swings = np.linspace(0.1, 3.0, 291)
+    sharpnesses = np.geomspace(1, 40, 121)
     found = None
-    peak = float(np.max(np.abs(y)))
-    for swing in np.linspace(0.8 * peak, 1.6 * peak, 161):
-        for sharpness in np.geomspace(1, 40, 121):
-            error = float(np.sum((y - soft_limit(u, swing, sharpness)) ** 2))
+    for swing in swings:
+        for sharpness in sharpnesses:
+            knee = soft_limit(u, swing, sharpness)
+            # the tail's share by linear least squares, within 0 to 1
+            past = u - knee
+            power = float(np.dot(past, past))
+            tail = min(max(float(np.dot(y - knee, past)) / power, 0.0), 1.0) if power > 0 else 0.0
+            error = float(np.sum((y - knee - tail * past) ** 2))
             if found is None or error < found[0]:
-                found = (error, swing, sharpness)
-    error, swing, sharpness = found
-    return swing, sharpness, math.sqrt(error / y.size)
+                found = (error, swing, sharpness, tail)
+    error, swing, sharpness, tail = found
+    if swing in (swings[0], swings[-1]) or sharpness in (sharpnesses[0], sharpnesses[-1]):
+        raise ValueError(f"the soft limit fits best at the edge of its grid (VSW {swing:.3g} V, NSW {sharpness:.3g})")
+    return swing, sharpness, tail, math.sqrt(error / y.size)
 
 
 def ripple_amplitude(time, vod, tone=TONE_HZ, chopper=CHOPPER_HZ):
@@ -381,8 +437,9 @@ PARAMETERS = [
     ("P_STEP", "step_v", "V", "trim step: trim deck .dc at codes 16 and 17"),
     ("P_KINT", "kint", "1/s", "integration rate: trim deck .ac at 1 kHz"),
     ("P_VCMP", "vcmp_v", "V", "comparator threshold: fine ramp (benches/cmpoffset.sp)"),
-    ("P_VSW", "vsw_v", "V", "soft limit: trim deck .dc over +-40 mV, closed-loop transfer fitted"),
+    ("P_VSW", "vsw_v", "V", "soft limit: trim deck .dc over +-15 mV, closed-loop transfer fitted"),
     ("P_NSW", "nsw", "", "soft limit's sharpness: the same fit"),
+    ("P_TAIL", "tail", "", "share of the ideal output still followed past the knee: the same fit"),
     ("P_RIPPLE", "ripple_v", "V", "ripple at 2.048 kHz: the transistors' 40 Hz transient (benches/gain.sp)"),
     ("P_FCH", "fch_hz", "Hz", "chopper frequency"),
 ]
@@ -480,7 +537,11 @@ def main():
             measure = trim.Trim(session, vdd, report)
             mid = measure.offset(MID_CODE)
             above = measure.offset(MID_CODE + 1)
-            vid, vod = measure.sweep(MID_CODE, *trim.COARSE, "transfer")
+            vid, vod = measure.sweep(MID_CODE, *TRANSFER_SWEEP, "transfer")
+            near, vod_near = measure.sweep(MID_CODE, mid - TRANSFER_NEAR[0], mid + TRANSFER_NEAR[0],
+                                           TRANSFER_NEAR[1], "transfer_near")
+            order = np.argsort(np.concatenate([vid, near]), kind="stable")
+            vid, vod = np.concatenate([vid, near])[order], np.concatenate([vod, vod_near])[order]
             plot, vod_ac = session.analysis(MID_CODE, vdd, "ac dec 20 10 100k", "open_ac", "open-loop .ac")
             session.close()
         session = None
@@ -503,9 +564,9 @@ def main():
         report(f"held: vod {vod_mv:+.3f} mV at the operating point; band fit G {gain:.5g} "
                f"({20 * math.log10(gain):.4f} dB), low corner {low:.4g} Hz, FC {high:.5g} Hz, residual {residual:.2e}")
         u, y = closed_loop_transfer(vid, vod, gain, mid)
-        values["vsw_v"], values["nsw"], residual = fit_soft_limit(u, y)
+        values["vsw_v"], values["nsw"], values["tail"], residual, span = fit_swing(u, y)
         report(f"open loop: soft limit VSW {values['vsw_v']:.4g} V, NSW {values['nsw']:.3g}, "
-               f"residual {residual * 1e3:.3g} mV rms over {y.size} points")
+               f"tail {values['tail']:.3g}, residual {residual * 1e3:.3g} mV rms over |u| up to {span:g} V")
         noise = raw.read_plot(held / "held_noise.raw")
         values["en_v"] = density_at(noise.scale, noise["inoise_spectrum"], CHOPPER_HZ)
         report(f"held: input noise {values['en_v'] * 1e9:.4g} nV/rtHz at {CHOPPER_HZ:g} Hz")
@@ -578,6 +639,7 @@ def main():
     print(f"vcmp_mv = {values['vcmp_v'] * 1e3:.6g}")
     print(f"vsw_v = {values['vsw_v']:.6g}")
     print(f"nsw = {values['nsw']:.6g}")
+    print(f"tail = {values['tail']:.6g}")
     print(f"ripple_mv = {values['ripple_v'] * 1e3:.6g}")
     return 0
 
