@@ -39,12 +39,13 @@ channel: setup fsm layout
 checks: setup layout
 	signoff sim $(CONFIG) bias --corner typ,slow_cold,fast_hot
 
-# unit tests, the design checks, then the whole sign-off run
+# unit tests, the design checks, the whole sign-off run, then the datasheet's plots from it
 test: setup fsm layout
 	$(PYTHON) -m pytest -q
 	$(MAKE) checks
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
+	$(MAKE) plots
 
 # the datasheet's plots in docs/plots/ from a finished `signoff run $(CONFIG)` (make test runs it);
 # the core's picture in docs/ is made by make layout-png

@@ -49,6 +49,17 @@ schematic instance (note "The extracted core in the channel configuration").
 
 ![core layout](docs/core-layout.png)
 
+A real-number model of the channel (`model/zanchop.sv`, SystemVerilog, one fixed time step) reads
+like its equations: the closed-loop band, the servo's high-pass corner, the boosted input
+impedance drawn through the electrodes, the amplifier's offset and the trim step, the calibration's
+integration and comparator, the output swing as a soft limit, the chopper ripple and a seeded input
+noise. The model bench (`python3 -m zanchop.model`) takes every parameter from block simulations at
+the corner it runs at (held .ac and .noise of the closed loop, the servo's .ac, the trim deck's
+operating points, sweeps and .ac, the comparator on a fine ramp, the top cell's capacitors), runs
+the model, and runs its own 40 Hz transient of the transistors to compare with. The FSM's cocotb
+bench (`rtl/test/fsm_model_test.py`) runs the FSM against the model's calibration part in Icarus.
+The datasheet is docs/datasheet.md.
+
 ## Results
 
 The sign-off is `signoff run signoff/zanchop.toml` (the channel: the core extracted from its
@@ -121,7 +132,7 @@ make from Debian and checks that the rest (KLayout, Magic and Netgen too) is on 
 |---|---|
 | `make` | compiles the FSM and runs the whole channel at typ: calibration from reset, then the 40 Hz gain |
 | `make layout` | draws the core into build/layout/core.gds (`make layout-png` renews the picture in docs/) |
-| `make test` | draws the core, runs the unit tests, the design checks that no row judges (`make checks`), then `signoff run` on `signoff/zanchop.toml` and `signoff/core.toml` over every corner |
+| `make test` | draws the core, runs the unit tests, the design checks that no row judges (`make checks`), then `signoff run` on `signoff/zanchop.toml` and `signoff/core.toml` over every corner, then `make plots` |
 | `make plots` | draws the datasheet's plots into docs/plots/ from the run `make test` leaves in build/signoff/zanchop |
 | `make long` | outside CI: the gain bench's circuit for 250 ms at typ, recorded in docs/long-run.md |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, recorded in docs/crossings.md |
@@ -153,8 +164,9 @@ too high in one more decision at code 0, and raises `done` when the channel runs
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `zanchop.sp` is the top, `calfsm.sp` wraps the FSM for d_cosim |
 | `rtl/` | the calibration FSM, its clock gate, its reset test and its cocotb bench against the model (`rtl/test/fsm_model_tb.sv`, `rtl/test/fsm_model_test.py`) |
-| `benches/` | ngspice decks, one a bench |
-| `zanchop/` | measurements (raw-file reader, sine fit, successive approximation, worst picker), the map from the extracted core's devices to its schematic's (`devices.py`) and the command benches (trim search, calibration-code check, FSM reset test, FSM cocotb bench, FSM flow); `clocks.py` writes the benches' clock sources |
+| `benches/` | ngspice decks, one a bench (held.sp and cmpoffset.sp serve the model bench) |
+| `model/` | the channel's real-number model and its tone bench |
+| `zanchop/` | measurements (raw-file reader, sine fit, successive approximation, worst picker), the map from the extracted core's devices to its schematic's (`devices.py`) and the command benches (trim search, calibration-code check, model, FSM reset test, FSM cocotb bench, FSM flow); `plots.py` draws the datasheet's curves; `clocks.py` writes the benches' clock sources |
 | `flow/` | the FSM's stock OpenROAD flow configuration, constraints and timing script |
 | `tests/` | unit tests of the measurements; `tests/faults/` holds the planted faults' patches |
 | `layout/` | the core's layout script and the script for its picture |
