@@ -4,7 +4,8 @@ Design review
 The plan for zanchop was reviewed before any circuit was drawn, by working concrete failing cases
 through it. The table keeps each finding, the fix taken into the design, and the bench or test
 that shows it handled now. A second review of the plan and the specification added the cases
-S1 to S3, and a review of the first cut with its revised plan added D1 to D15. Figures are from
+S1 to S3, a review of the first cut with its revised plan added D1 to D15, and the model and the
+FSM's bench against it added M1 to M3. Figures are from
 the schematic unless they name the extracted core. A figure names the bench and corner that made it, and
 the sign-off run named in the README's results where it comes from CI.
 
@@ -209,7 +210,8 @@ the sign-off run named in the README's results where it comes from CI.
      - Non-inverting integrator with its phase printed; acquisition time on the model.
      - Rows servo_sign and servo_margin on the servo bench, met at every corner (-96.7 to -91.9
        deg, margin 83 to 88 deg; the bench drives the outputs at the core's output common mode).
-       Acquisition time waits for the model.
+       Acquisition time on the model: 5.1, 4.7 and 11.3 s at typ, slow_cold and fast_hot (model
+       bench, signoff sim, 2026-12-24).
    * - D12
      - The CI budget rested on run times already missed.
      - serious
@@ -236,3 +238,28 @@ the sign-off run named in the README's results where it comes from CI.
        lower.
      - zin bench: two methods, the row on the lower (232 MOhm at typ on the redesigned core,
        zin bench 2026-12-23); the sign-off run's figures in the README. Fixed.
+   * - M1
+     - The search truncates: it keeps the highest code whose offset does not exceed the
+       comparator's threshold, so with +7.5 to +7.75 mV of offset (0.5 mV step) it ends at code 0
+       and flags the offset out of range, though code 0 leaves under half a step.
+     - minor
+     - When the search ends at code 0 the FSM decides once more at code 0 and flags only if it
+       still reads too high (ten cycles more, 1.98 ms in all).
+     - fsm_bench (cocotb against the model): 8 failed checks before, 0 of 246 after (signoff sim,
+       2026-12-24). Fixed.
+   * - M2
+     - The model's gain taken as the held .ac's at 40 Hz is 1.3 dB under the running channel's:
+       with the choppers held, the feedback element sets a low corner near 25 Hz.
+     - serious
+     - G and FC from a band-pass fit of the held response; the low corner is dropped, the servo's
+       corner is the model's high-pass.
+     - Row model_gain: 0.21, 0.11 and 0.07 dB at typ, slow_cold and fast_hot (model bench,
+       signoff sim, 2026-12-24). Met.
+   * - M3
+     - The plan's Boost equations with the drawn capacitors and the measured gain give K0 of
+       1.002 at typ and a model |Zin| at 50 Hz of 137 to 192 MOhm, where the transistors give 289
+       to 430 MOhm.
+     - minor
+     - None yet: the model's Zin only loads the electrodes (20 kOhm against over 100 MOhm), so
+       its gain and THD do not depend on it.
+     - Listed (model_zin).
