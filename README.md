@@ -58,13 +58,16 @@ other blocks as schematics), both run by `make test`. The figures below are from
 `.ci/run` of commit a24e06d on 2026-12-24 ("CI"; the channel's rows with the core extracted,
 although signoff's table labels them schematic, since the other blocks are); the clean-clone run of
 1149b8d gave the same channel figures, ended the channel's sign-off in SIGNOFF OPEN, and then
-the core's sign-off lost its slow_cold gain run to a 'Timestep too small' stop (listed). Rows not met and
+the core's sign-off lost its slow_cold gain run to a 'Timestep too small' stop. The gain bench now
+controls ngspice's steps at its digital edges, and the core's gain ran at all three corners in
+`signoff sim` (note "Stops at digital edges: a NaN after long steps across a threshold"); no CI run
+has included it yet. Rows not met and
 parts not built are listed in `signoff/pending`, which CI prints.
 
 | row | limit | typ | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
 | gain | 39.5 to 40.5 dB | 40.11 | 40.09 | 39.99 | CI, channel |
-| gain, drawn core alone | 39.5 to 40.5 dB | 40.11 | stopped (listed) | 39.99 | CI of 1149b8d, core |
+| gain, drawn core alone | 39.5 to 40.5 dB | 40.11 | 40.09 | 39.99 | `signoff sim signoff/core.toml gain`, 2026-12-24, core (CI of 1149b8d stopped at slow_cold) |
 | DRC, LVS of the core | 0 errors, match | met | | | CI of 1149b8d, core; the planted layout fault fails LVS |
 | noise (held, around 2.048 kHz) | at most 3 uVrms | 2.51 | 2.36 | 2.84 | CI, channel |
 | noise_baseband (0.5 to 300 Hz) | at most 1.2 uVrms | 0.12 | 0.16 | 0.18 | CI, channel |

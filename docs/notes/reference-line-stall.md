@@ -78,3 +78,12 @@ two: a second cause remains, not found. Its record is listed where it costs a fi
 The zin deck's maximum step is now 4 us, with which all three corners ran through (245, 304 and
 412 MOhm at typ, slow_cold and fast_hot, `signoff sim signoff/zanchop.toml zin`, 2026-12-23); that
 moves the time steps, as the changes listed above did, and proves nothing for the next change.
+
+## Later: a NaN behind the stop (2026-12-24)
+
+The gain run's stop at chop_en, after the servo joined the top cell, was traced to its cause. On a long
+step across a gate's threshold, Newton's iterate reached NaN in the transistor model, and ngspice
+started every shorter retry from that NaN, down to its least step. ngspice named iref only because it
+is the first node of the matrix. The benches' stops at clock edges recorded above may have had the
+same cause, but they were not rechecked. Note "Stops at digital edges: a NaN after long steps across a
+threshold" has the cause and the gain bench's fix.
