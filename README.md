@@ -66,20 +66,21 @@ The sign-off is `signoff run signoff/zanchop.toml` (the channel: the core extrac
 layout, capacitance only, every other block as its schematic, with estimated wire and plate loads
 between the blocks) and `signoff run signoff/core.toml` (the drawn core alone, extracted, with the
 other blocks as schematics), both run by `make test`. The figures below are from the clean-clone
-`.ci/run` of commit a24e06d on 2026-12-24 ("CI"; the channel's rows with the core extracted,
-although signoff's table labels them schematic, since the other blocks are); the clean-clone run of
-1149b8d gave the same channel figures, ended the channel's sign-off in SIGNOFF OPEN, and then
-the core's sign-off lost its slow_cold gain run to a 'Timestep too small' stop. The gain bench now
-controls ngspice's steps at its digital edges, and the core's gain ran at all three corners in
-`signoff sim` (note "Stops at digital edges: a NaN after long steps across a threshold"); no CI run
-has included it yet. Rows not met and
-parts not built are listed in `signoff/pending`, which CI prints.
+`.ci/run` of commit cbb3cc8 on 2026-12-24 ("CI", 55 minutes on 8 cores; the channel's rows with
+the core extracted, although signoff's table labels them schematic, since the other blocks are).
+The channel's sign-off ended SIGNOFF OPEN (31 of 33 rows met, both misses listed; all four of its
+faults caught), the core's SIGNOFF PASS. Rows not met are listed in `signoff/pending`, which CI
+prints. The datasheet (docs/datasheet.md) gives the figures as a user reads them, with the curves.
 
 | row | limit | typ | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
 | gain | 39.5 to 40.5 dB | 40.11 | 40.09 | 39.99 | CI, channel |
-| gain, drawn core alone | 39.5 to 40.5 dB | 40.11 | 40.09 | 39.99 | `signoff sim signoff/core.toml gain`, 2026-12-24, core (CI of 1149b8d stopped at slow_cold) |
-| DRC, LVS of the core | 0 errors, match | met | | | CI of 1149b8d, core; the planted layout fault fails LVS |
+| gain, drawn core alone | 39.5 to 40.5 dB | 40.11 | 40.09 | 39.99 | CI, core |
+| model_gain (model less transistors, 40 Hz) | at most 0.3 dB | 0.21 | 0.11 | 0.07 | CI, model bench |
+| model_band (the model's 40 Hz gain) | 39.5 to 40.5 dB | 40.32 | 39.98 | 39.92 | CI, model bench |
+| thd (stretch, model, 5 mVpp) | at most 1% | 0.10 | 0.31 | 0.11 | CI, model bench |
+| servo acquisition, 30 mV (model) | none | 5.1 s | 4.7 s | 11.3 s | CI, model bench |
+| DRC, LVS of the core | 0 errors, match | met | | | CI, core; the planted layout fault fails LVS |
 | noise (held, around 2.048 kHz) | at most 3 uVrms | 2.51 | 2.36 | 2.84 | CI, channel |
 | noise_baseband (0.5 to 300 Hz) | at most 1.2 uVrms | 0.12 | 0.16 | 0.18 | CI, channel |
 | noise_total | at most 3 uVrms | 2.51 | 2.36 | 2.85 | CI, channel |
@@ -100,7 +101,7 @@ parts not built are listed in `signoff/pending`, which CI prints.
 | servo_noise | at most 0.5 uVrms | 0.79 | 0.79 | 1.21 | CI, servo bench; listed |
 | eoffset_gain, -30 mV and +30 mV | 39.5 to 40.5 dB | 40.70, 40.44 | 40.13, 40.21 | 42.01, 43.25 | CI, channel; listed |
 | cmrr (stretch), 10 samples | at least 80 dB | 89.5 worst | | | CI, channel |
-| fsm_bench (cocotb, FSM against the model) | 0 failed checks | 0 of 246 calibrations | | | signoff sim fsm_bench, 2026-12-24 |
+| fsm_bench (cocotb, FSM against the model) | 0 failed checks | 0 of 246 calibrations | | | CI |
 
 The channel's figures moved with the servo: Chp adds to the capacitance at vg, so the held noise
 rose by about 6% (2.71 to 2.84 uVrms at fast_hot), fc at slow_cold fell from 355 to 326 Hz and the
@@ -110,7 +111,8 @@ measures the input impedance twice: charge meters integrate each electrode's cur
 kOhm electrodes, and 4 MOhm electrodes divide the tone; the row takes the lower (note "Input
 impedance at the simulator's tolerances"). The 250 ms long run (`make long`, docs/long-run.md) ran to its end at typ
 with 40.114 dB, on the commit before the last change to the servo (a tie of its inputs during
-reset, since removed, which acted only in the first 50 us).
+reset, since removed, which acted only in the first 50 us) and before the gain bench's edges were
+written in pieces (its first 30.6 ms; not rerun since).
 
 The crossing runs (`make crossings`, 2026-12-24, on this design) run each block's shortest bench
 (bias, pseudores, comparator, calreset, trim, stability, startup, servo) at ff at 1.08 V and 70 C,

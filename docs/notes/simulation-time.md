@@ -98,3 +98,17 @@ channel configuration's spec took 2357 s and its fault's reruns 497 s. The eoffs
 with other runs beside them; the servo bench takes seconds a corner. The crossing runs took about
 35 minutes on two cores (docs/crossings.md gives each bench's time), and the 250 ms long run 2769 s
 on one core with other runs beside it (docs/long-run.md).
+
+## With the model bench and four faults (2026-12-24)
+
+The clean-clone CI run of commit cbb3cc8 took 55 minutes on 8 cores: the channel configuration's
+spec 2023 s, its four faults' reruns 891 s (CHpf straight reruns zin, Cfb at twice its unit reruns
+gain and the model bench, the SAR fault the cocotb bench, each at three corners where it has
+them), the core's sign-off about 6 minutes with its three gain runs. Summed over each bench's run
+folders (first command file to last written file) the channel's spec holds about 260 core-minutes:
+cmrr 65, eoffset 33, channel 26, zin 25, model 23, gain 16, noise 16, band 14, trim 13,
+stability 12, comparator 7, calcheck 4, the rest under 2 each. The model bench runs five ngspice
+processes at once a corner (the transistors' 40 Hz transient, the held closed loop, the servo, the
+comparator, the capacitors) beside its open-loop session, so its folders' wall time undercounts it:
+`signoff sim signoff/zanchop.toml model --corner typ,slow_cold,fast_hot` took 7 min 21 s of wall
+time and 38.6 minutes of user CPU (2026-12-24). The cocotb bench takes about 10 s.
