@@ -6,8 +6,8 @@ core drawn and extracted), this bench simulates:
 
 - benches/held.sp, the closed loop with the choppers held: the differential response, fitted as a
   band pass G (s/wl) / ((1 + s/wl)(1 + s/wc)), gives the midband gain G and the high corner FC (the
-  low corner is the held pseudo-resistors', which the running channel does not have); the input
-  the input-referred noise density at the chopper frequency gives EN;
+  low corner is the held pseudo-resistors', which the running channel does not have); the
+  input-referred noise density at the chopper frequency gives EN;
 - the top cell's own Cin and Cpf instance lines in a deck of their own (.ac at 1 kHz): their
   capacitances at the corner give the chopped input's resistance Z0 = 1 / (2 fch Cin_eff), with
   Cin_eff = Cin + Cpf a side, and the boost's share K0 = Cpf G / Cin_eff (the plan's Boost
@@ -100,10 +100,6 @@ ACQUISITION_STOP = 30.0
 ACQUISITION_OFFSET = 30e-3
 # settled when outp - outn stays within 1% of the offset's output at full gain (G x 30 mV)
 ACQUIRED_SHARE = 0.01
-
-
-def environment(name):
-    return trim.environment(name)
 
 
 def bench_deck(text, root, header, netlist, kit_cells=None, leaves=LEAVES):
@@ -489,10 +485,10 @@ def main():
     session = None
     try:
         root = Path.cwd()
-        folder = Path(environment("SIGNOFF_DIR"))
-        header = Path(environment("SIGNOFF_HEADER"))
-        netlist = Path(environment("SIGNOFF_NETLIST"))
-        vdd = float(environment("SIGNOFF_VDD"))
+        folder = Path(trim.environment("SIGNOFF_DIR"))
+        header = Path(trim.environment("SIGNOFF_HEADER"))
+        netlist = Path(trim.environment("SIGNOFF_NETLIST"))
+        vdd = float(trim.environment("SIGNOFF_VDD"))
         for path in (header, netlist, *(root / name for name in (TOP_CELL, GAIN_BENCH, HELD_BENCH, SERVO_BENCH,
                                                                   COMPARATOR_BENCH, MODEL, MODEL_BENCH))):
             if not path.is_file():
