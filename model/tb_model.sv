@@ -22,7 +22,7 @@ module tb_model;
     reg [1023:0] out;
 
     zanchop_model #(
-        .TSTEP(TSTEP), .G(P_G), .FC(P_FC), .FHP(P_FHP), .Z0(P_Z0), .K0(P_K0), .RS(P_RS), .EN(P_EN),
+        .TSTEP(TSTEP), .G(P_G), .FC(P_FC), .FHP(P_FHP), .Z0(P_Z0), .K0(P_K0), .FD(P_FD), .RS(P_RS), .EN(P_EN),
         .VOS(P_VOS), .STEP(P_STEP), .KINT(P_KINT), .VCMP(P_VCMP), .VSW(P_VSW), .NSW(P_NSW), .TAIL(P_TAIL),
         .RIPPLE(P_RIPPLE), .FCH(P_FCH), .SEED(SEED)
     ) dut (

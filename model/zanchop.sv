@@ -3,7 +3,7 @@
 // One differential channel as its equations, evaluated every TSTEP:
 //
 //   electrode   vpin = vsd - RS * iin                      vsd: the electrodes' differential source
-//   input       iin  = vpin / Z0 - (K0 / Z0) * LP_FC(vpin)  Zin(f) = Z0 / (1 - K0 / (1 + j f / FC))
+//   input       iin  = vpin / Z0 - (K0 / Z0) * LP_FD(vpin)  Zin(f) = Z0 / (1 - K0 / (1 + j f / FD))
 //   noise       vn   : white, density EN, from a seeded generator, at the amplifier's input
 //   amplifier   u    = -G * LP_FC(vpin + vn) - vhp          closed-loop band: gain G, high corner FC;
 //                                                          outp - outn inverts the input
@@ -29,8 +29,9 @@ module zanchop_model #(
     parameter real    G      = 100.0,    // midband gain: held .ac of the closed loop, fitted as a band pass
     parameter real    FC     = 330.0,    // Hz, high corner: the same fit
     parameter real    FHP    = 0.18,     // Hz, servo's high-pass corner: the servo's .ac (benches/servo.sp)
-    parameter real    Z0     = 24.0e6,   // Ohm, differential, chopped input without boost: 1/(4 fch C0), C0 from the held input admittance
-    parameter real    K0     = 0.9,      // boost's share of the input current at low frequency: held input admittance
+    parameter real    Z0     = 45.0e6,   // Ohm, differential, the pins just after a step: charge per half period (benches/zstep.sp)
+    parameter real    K0     = 0.83,     // share of that charge the loop returns once settled: the same fit
+    parameter real    FD     = 2000.0,   // Hz, corner of the loop's answer at the pins: the same fit
     parameter real    RS     = 20.0e3,   // Ohm, the two electrodes in series, as the benches put them
     parameter real    EN     = 140.0e-9, // V/rtHz, input noise density: held .noise at 2.048 kHz
     parameter real    VOS    = 0.0,      // V, the OTA's input offset at mid code: trim deck, open-loop .dc
@@ -57,12 +58,13 @@ module zanchop_model #(
 
     localparam real PI = 3.14159265358979;
     localparam real A_FC = 1.0 - $exp(-2.0 * PI * FC * TSTEP);   // one-pole low-pass at FC, per step
+    localparam real A_FD = 1.0 - $exp(-2.0 * PI * FD * TSTEP);   // and at FD
     localparam real W_HP = 2.0 * PI * FHP;                        // servo integrator, rad/s
     localparam real SIGMA = EN * $sqrt(0.5 / TSTEP);              // white noise over 0 to 1/(2 TSTEP)
 
     real    now;         // s
     real    vpin;        // V, across the input pins
-    real    lp_in;       // V, vpin low-passed at FC: the boost follows the closed loop's band
+    real    lp_in;       // V, vpin low-passed at FD: the loop's answer at the pins
     real    lp_amp;      // V, amplifier input low-passed at FC
     real    vhp;         // V, servo's correction at the output
     real    vint;        // V, outp - outn while calibrating
@@ -116,7 +118,7 @@ module zanchop_model #(
             vout   = vint;
         end else begin
             vpin   = vsd - RS * iin;
-            lp_in  = lp_in + A_FC * (vpin - lp_in);
+            lp_in  = lp_in + A_FD * (vpin - lp_in);
             iin    = (vpin - K0 * lp_in) / Z0;
             lp_amp = lp_amp + A_FC * (vpin + SIGMA * normal() - lp_amp);
             u      = -G * lp_amp - vhp;

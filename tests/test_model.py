@@ -36,22 +36,29 @@ def test_band_fit_fails_on_a_garbled_response():
         model.fit_band(np.geomspace(1e5, 1e6, 50), response[:50])
 
 
-def test_boost_and_zin():
-    z0, k0 = model.boost(10e-12, 0.1e-12, 100.0, fch=2048.0)
-    assert z0 == pytest.approx(1 / (2 * 2048 * 10.1e-12))
-    assert k0 == pytest.approx(10 / 10.1)
-    # the model's |Zin| at low frequency is Z0 / (1 - K0), and Z0 sqrt(1 + (fc/f)^2) for K0 = 1
-    assert model.zin(1e6, 0.9, 330.0, 1e-3) == pytest.approx(1e7, rel=1e-6)
-    assert model.zin(1e6, 1.0, 330.0, 50.0) == pytest.approx(1e6 * math.hypot(1, 330 / 50), rel=1e-9)
-
-
-def test_capacitor_deck_takes_the_top_cells_lines():
-    top = ".subckt zanchop a b\nxcinp vgp cip cap_cmim w=80u l=80u\nxcpfp cip pfp cap_cmim w=7u l=7u\n.ends\n"
-    deck = model.capacitor_deck(top, "h.spice")
-    assert "xcinp c0 0 cap_cmim w=80u l=80u" in deck
-    assert "xcpfp c1 0 cap_cmim w=7u l=7u" in deck
+def test_first_record_keeps_the_control_block_to_its_first_write():
+    text = ("* t\nv1 a 0 1\n.control\nsave v(a)\ntran 1u 1m\nwrite one.raw v(a)\n"
+            "alterparam r=2\nreset\ntran 1u 1m\nwrite two.raw v(a)\n.endc\n.end\n")
+    deck = model.first_record(text)
+    assert "write one.raw v(a)" in deck and "two.raw" not in deck and "alterparam" not in deck
+    assert deck.rstrip().endswith(".endc\n.end")
     with pytest.raises(ValueError):
-        model.capacitor_deck(top.replace("xcpfp", "xcpfq"), "h.spice")
+        model.first_record("* t\n.control\ntran 1u 1m\n.endc\n.end\n")
+
+
+def test_input_impedance_of_a_known_load():
+    # a source of 2 mV at 50 Hz through 20 kOhm into 300 MOhm at -30 degrees
+    time = np.arange(0, 0.1, 1e-5)
+    load = 300e6 * np.exp(-1j * math.radians(30))
+    current = 2e-3 / (load + 20e3)
+    iin = abs(current) * np.sin(2 * math.pi * 50 * time + np.angle(current))
+    assert model.input_impedance(time, iin, 2e-3) == pytest.approx(300e6, rel=1e-4)
+    # twice the current reads half the impedance
+    assert model.input_impedance(time, 2 * iin, 2e-3) == pytest.approx(150e6, rel=1e-3)
+    with pytest.raises(ValueError):
+        model.input_impedance(time[:100], iin[:100], 2e-3)
+    with pytest.raises(ValueError):
+        model.input_impedance(time, 0 * iin, 2e-3)
 
 
 def test_integration_rate():
@@ -139,8 +146,8 @@ def test_acquisition_time():
 def test_read_record(tmp_path):
     path = tmp_path / "r.txt"
     path.write_text("# time_s vout_v iin_a\n" + "".join(f"{k * 1e-6:.9e} {k * 1e-3:.9e} 0\n" for k in range(20)))
-    time, vout = model.read_record(path)
-    assert time.size == 20 and vout[-1] == pytest.approx(0.019)
+    time, vout, iin = model.read_record(path)
+    assert time.size == 20 and vout[-1] == pytest.approx(0.019) and iin.size == 20
     path.write_text("# time_s vout_v iin_a\n" + "".join(f"{k * 1e-6:.9e} {k * 1e-3:.9e}\n" for k in range(20)))
     with pytest.raises(ValueError):
         model.read_record(path)

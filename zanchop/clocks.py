@@ -30,6 +30,7 @@ BENCHES = {
     "gain": [("vclk", "clksrc 0", CHOPPER, None, ("until", 250.5e-3))],
     "band": [("vclk", "clksrc 0", CHOPPER, None, ("until", 28e-3))],
     "zin": [("vclk", "clksrc 0", CHOPPER, None, ("until", 23e-3))],
+    "zstep": [("vclk", "clksrc 0", CHOPPER, None, ("until", 6.6e-3))],
     "channel": [("vclk", "clksrc 0", CHOPPER, None, ("until", 29e-3)),
                 ("v32k", "c32src 0", FSM, None, ("periods", 98))],
     "cmrr": [("vclk", "clksrc 0", CHOPPER, None, ("until", 26e-3)),

@@ -8,10 +8,11 @@ core drawn and extracted), this bench simulates:
   band pass G (s/wl) / ((1 + s/wl)(1 + s/wc)), gives the midband gain G and the high corner FC (the
   low corner is the held pseudo-resistors', which the running channel does not have); the
   input-referred noise density at the chopper frequency gives EN;
-- the top cell's own Cin and Cpf instance lines in a deck of their own (.ac at 1 kHz): their
-  capacitances at the corner give the chopped input's resistance Z0 = 1 / (2 fch Cin_eff), with
-  Cin_eff = Cin + Cpf a side, and the boost's share K0 = Cpf G / Cin_eff (the plan's Boost
-  equations); the switches' and wiring's capacitance at cip and cin is not counted, so Z0 errs high;
+- benches/zstep.sp, the channel running with a 2 mV differential step at the pins: the charge per
+  chopper half period gives the input's Z0 (just after the step), K0 (the share the loop returns
+  once settled) and FD (the corner of the loop's answer) (zanchop.zstep);
+- benches/zin.sp, its first record only (10 kOhm electrodes, charge meters, 50 Hz): the
+  transistors' |Zin| to compare the model's with;
 - benches/servo.sp, the servo alone: its high-pass corner FHP (zanchop.post.servo);
 - the trim deck of zanchop.trim (core, trim DAC and bias, open loop): the offset at mid code (VOS)
   and the trim step (codes 16 and 17), the integration rate KINT = |vod / vid| 2 pi f from an .ac at
@@ -27,11 +28,14 @@ runs meanwhile, and each result is read as its run ends.
 
 It then writes the parameters (model_params.svh), compiles model/zanchop.sv with model/tb_model.sv
 in Icarus and runs the model three times: 1 mVpp at 40 Hz (the gain), 5 mVpp at 40 Hz (the THD,
-harmonics 2 to 5), and 30 mV of DC between the electrodes from the end of calibration, the servo
+harmonics 2 to 5), 2 mV at 50 Hz (the input impedance, from the model's own input current), and
+30 mV of DC between the electrodes from the end of calibration, the servo
 starting from rest (the acquisition time, until outp - outn stays within ACQUIRED of zero).
 
 Prints gain_db (the model's), tran_gain_db (the transistors'), gain_err_db (the magnitude of the
-difference), thd_pct, acquisition_s, zin_mohm (the model's |Zin| at 50 Hz) and each parameter.
+difference), thd_pct, acquisition_s, zin_mohm (the model's |Zin| at 50 Hz), tran_zin_mohm (the
+transistors'), zin_err_pct (the model's less the transistors', in percent of the transistors') and
+each parameter.
 Run as `python3 -m zanchop.model` by signoff, from the project's root, with $SIGNOFF_DIR,
 $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_VDD set; exits non-zero when any simulation, fit or
 model run fails.
@@ -45,7 +49,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calcheck, post, raw, sine, trim
+from . import calcheck, post, raw, sine, trim, zstep
 from .ac import check_held, held_vod_mv
 
 SimulationError = trim.SimulationError
@@ -55,6 +59,8 @@ GAIN_BENCH = "benches/gain.sp"
 HELD_BENCH = "benches/held.sp"
 SERVO_BENCH = "benches/servo.sp"
 COMPARATOR_BENCH = "benches/cmpoffset.sp"
+STEP_BENCH = "benches/zstep.sp"
+ZIN_BENCH = "benches/zin.sp"
 MODEL = "model/zanchop.sv"
 MODEL_BENCH = "model/tb_model.sv"
 KIT_CELLS = "kitcells.spice"
@@ -68,10 +74,8 @@ ELECTRODE_OHM = 10e3
 MID_CODE = trim.MID_CODE
 # the band-pass fit's frequency span
 BAND_SPAN = (1.0, 20e3)
-# the top cell's input and boost capacitors, one side each (the other side's are their equals)
-INPUT_CAPACITOR = "xcinp"
-BOOST_CAPACITOR = "xcpfp"
-CAPACITANCE_HZ = 1e3
+# the model's 50 Hz tone for its input impedance, as the zin bench's: 2 mV of differential amplitude
+ZIN_AMPLITUDE = 2e-3
 # the top cell's output load capacitors, added to the trim deck for the calibration's integration
 LOAD_CAPACITORS = ("xclp", "xcln")
 # the open-loop .ac frequency of the integration rate, and the span over which |vod / vid| f must
@@ -206,45 +210,30 @@ def instance_line(top_cell, name):
     return found[0]
 
 
-def capacitor_deck(top_cell, header, names=(INPUT_CAPACITOR, BOOST_CAPACITOR), frequency=CAPACITANCE_HZ):
-    """A deck that measures each named capacitor of the top cell alone: its instance line as the
-    top cell has it, between a 1 V ac source and ground."""
-    lines = ["* zanchop model: the top cell's input and boost capacitors at the corner", f".include {header}"]
-    for k, name in enumerate(names):
-        fields = instance_line(top_cell, name).split()
-        if len(fields) < 4:
-            raise ValueError(f"instance {name} has no two nodes and a model")
-        lines += [f"vc{k} c{k} 0 dc 0 ac 1", " ".join([fields[0], f"c{k}", "0"] + fields[3:])]
-    saves = " ".join(f"i(vc{k})" for k in range(len(names)))
-    lines += [".control", "set num_threads=1", f"ac lin 1 {frequency:g} {frequency:g}",
-              f"write capacitors.raw {saves}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def first_record(text):
+    """A deck's text with its control block cut after the first write: one record of a bench that
+    makes several."""
+    lines = text.splitlines()
+    writes = [k for k, line in enumerate(lines) if line.split()[:1] == ["write"]]
+    ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if not writes or not ends or writes[0] > ends[0]:
+        raise ValueError("the deck has no write inside its control block")
+    return "\n".join(lines[:writes[0] + 1] + lines[ends[0]:]) + "\n"
 
 
-def capacitances(plot, count, frequency=CAPACITANCE_HZ):
-    """Each source's capacitance, |Im(I)| / (2 pi f) at 1 V."""
-    found = []
-    for k in range(count):
-        current = np.asarray(plot[f"i(vc{k})"])
-        if current.size != 1 or not np.isfinite(current[0]):
-            raise ValueError(f"i(vc{k}) holds {current.size} points or is not finite")
-        value = abs(float(np.imag(current[0]))) / (2 * math.pi * frequency)
-        if not value > 0:
-            raise ValueError(f"capacitor {k} measures {value} F")
-        found.append(value)
-    return found
-
-
-def boost(cin, cpf, gain, fch=None):
-    """Z0 and K0 of the chopped, boosted input: Z0 = 1 / (2 fch Cin_eff), K0 = Cpf G / Cin_eff."""
-    fch = CHOPPER_HZ if fch is None else fch
-    effective = cin + cpf
-    return 1 / (2 * fch * effective), cpf * abs(gain) / effective
-
-
-def zin(z0, k0, corner, frequency=ZIN_HZ):
-    """|Zin| of the model's input at a frequency."""
-    return abs(z0 / (1 - k0 / (1 + 1j * frequency / corner)))
+def input_impedance(time, iin, amplitude, frequency=ZIN_HZ, source_ohm=2 * ELECTRODE_OHM, periods=FIT_PERIODS):
+    """|Zin| of the model's input at the tone, over the record's last whole periods: the pins'
+    voltage, the source amplitude * sin(2 pi f t) less the electrodes' drop, over the input current."""
+    time = np.asarray(time, dtype=float)
+    iin = np.asarray(iin, dtype=float)
+    start = time[-1] - periods / frequency
+    if start < time[0]:
+        raise ValueError(f"the model's record is shorter than {periods} periods at {frequency} Hz")
+    keep = time >= start - 1e-12
+    current = sine.fit(time[keep], iin[keep], frequency).phasor
+    if current == 0:
+        raise ValueError("the model's input current has no component at the tone")
+    return abs((amplitude - source_ohm * current) / current)
 
 
 def density_at(freq, density, frequency):
@@ -400,7 +389,7 @@ def acquisition_time(time, vout, band):
 
 
 def read_record(path):
-    """The model bench's "time vout iin" text record."""
+    """The model bench's "time vout iin" text record: time, vout and iin."""
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
@@ -415,7 +404,7 @@ def read_record(path):
     data = np.array(rows)
     if np.any(np.diff(data[:, 0]) <= 0):
         raise ValueError(f"{path}: time does not rise")
-    return data[:, 0], data[:, 1]
+    return data[:, 0], data[:, 1], data[:, 2]
 
 
 # ---- the parameters -------------------------------------------------------------------------------
@@ -425,8 +414,9 @@ PARAMETERS = [
     ("P_G", "g", "", "midband gain: held .ac (benches/held.sp), band-pass fit"),
     ("P_FC", "fc_hz", "Hz", "high corner: the same fit"),
     ("P_FHP", "fhp_hz", "Hz", "servo's corner: the servo's .ac (benches/servo.sp)"),
-    ("P_Z0", "z0_ohm", "Ohm", "1 / (2 fch (Cin + Cpf)): the top cell's capacitors, .ac"),
-    ("P_K0", "k0", "", "Cpf G / (Cin + Cpf): the same, and G"),
+    ("P_Z0", "z0_ohm", "Ohm", "input just after a step: charge per half period (benches/zstep.sp)"),
+    ("P_K0", "k0", "", "share of that charge the loop returns once settled: the same fit"),
+    ("P_FD", "fd_hz", "Hz", "corner of the loop's answer at the pins: the same fit"),
     ("P_RS", "rs_ohm", "Ohm", "two 10 kOhm electrodes, as the benches put them"),
     ("P_EN", "en_v", "V/rtHz", "input noise density at 2.048 kHz: held .noise (benches/held.sp)"),
     ("P_VOS", "vos_v", "V", "offset at mid code: trim deck .dc (zanchop.trim)"),
@@ -490,14 +480,16 @@ def main():
         netlist = Path(trim.environment("SIGNOFF_NETLIST"))
         vdd = float(trim.environment("SIGNOFF_VDD"))
         for path in (header, netlist, *(root / name for name in (TOP_CELL, GAIN_BENCH, HELD_BENCH, SERVO_BENCH,
-                                                                  COMPARATOR_BENCH, MODEL, MODEL_BENCH))):
+                                                                  COMPARATOR_BENCH, STEP_BENCH, ZIN_BENCH, MODEL,
+                                                                  MODEL_BENCH))):
             if not path.is_file():
                 raise SimulationError(f"{path}: no such file")
         corner = header.read_text().splitlines()[0].lstrip("* ").strip()
         values = {"rs_ohm": 2 * ELECTRODE_OHM, "fch_hz": CHOPPER_HZ}
 
         # the kit's standard cells that the benches use and the netlist lacks (the comparator's load)
-        benches = [(root / name).read_text() for name in (GAIN_BENCH, HELD_BENCH, SERVO_BENCH, COMPARATOR_BENCH)]
+        benches = [(root / name).read_text() for name in (GAIN_BENCH, HELD_BENCH, SERVO_BENCH, COMPARATOR_BENCH,
+                                                          STEP_BENCH, ZIN_BENCH)]
         library = calcheck.kit_root(header.read_text()) / calcheck.STANDARD_CELLS
         kit_cells = folder / KIT_CELLS
         kit_cells.write_text("* kit cells that only the benches use\n"
@@ -507,14 +499,13 @@ def main():
         # every ngspice run but the open loop's starts at once, each in its folder and process; the
         # open loop's session runs meanwhile, then each result is read as its run ends
         runs = {}
-        for name, text in (("tran", benches[0]), ("held", benches[1]), ("servo", benches[2]),
-                           ("comparator", benches[3])):
+        decks = {"tran": benches[0], "held": benches[1], "servo": benches[2], "comparator": benches[3],
+                 "step": benches[4], "zin": first_record(benches[5])}
+        for name, text in decks.items():
             (folder / name).mkdir(exist_ok=True)
             (folder / name / "run.sp").write_text(bench_deck(text, root, header, netlist, kit_cells))
         top_cell = (root / TOP_CELL).read_text()
-        (folder / "capacitors").mkdir(exist_ok=True)
-        (folder / "capacitors" / "run.sp").write_text(capacitor_deck(top_cell, header))
-        for name in ("tran", "held", "servo", "comparator", "capacitors"):
+        for name in decks:
             runs[name] = start(folder / name / "run.sp", folder / name)
         background = runs
 
@@ -567,12 +558,11 @@ def main():
         values["en_v"] = density_at(noise.scale, noise["inoise_spectrum"], CHOPPER_HZ)
         report(f"held: input noise {values['en_v'] * 1e9:.4g} nV/rtHz at {CHOPPER_HZ:g} Hz")
 
-        # the input and boost capacitors: the chopped input's Z0 and the boost's K0
-        finish(*runs.pop("capacitors"), folder / "capacitors", "capacitors")
-        cin, cpf = capacitances(raw.read_plot(folder / "capacitors" / "capacitors.raw"), 2)
-        values["z0_ohm"], values["k0"] = boost(cin, cpf, gain)
-        report(f"capacitors: Cin {cin * 1e12:.5g} pF, Cpf {cpf * 1e15:.5g} fF a side; Z0 "
-               f"{values['z0_ohm'] * 1e-6:.4g} MOhm, K0 {values['k0']:.4g}")
+        # the input: Z0, K0 and FD from the charge per half period after a step
+        finish(*runs.pop("step"), folder / "step", "input step")
+        step = zstep.zstep(folder / "step")
+        values.update(z0_ohm=step["z0_mohm"] * 1e6, k0=step["k0"], fd_hz=step["fd_hz"])
+        report(f"input step: Z0 {step['z0_mohm']:.4g} MOhm, K0 {step['k0']:.4g}, FD {step['fd_hz']:.4g} Hz")
 
         # servo alone
         finish(*runs.pop("servo"), folder / "servo", "servo")
@@ -583,6 +573,11 @@ def main():
         finish(*runs.pop("comparator"), folder / "comparator", "comparator")
         values["vcmp_v"] = 1e-3 * post.comparator(folder / "comparator")["offset_mv"]
         report(f"comparator: threshold {values['vcmp_v'] * 1e3:+.3g} mV")
+
+        # the transistors' input impedance at 50 Hz
+        finish(*runs.pop("zin"), folder / "zin", "transistors' 50 Hz input record")
+        tran_zin = post.zin_record(folder / "zin", "zin.raw")["charge_mohm"]
+        report(f"transistors: |Zin| {tran_zin:.4g} MOhm at {ZIN_HZ:g} Hz")
 
         # the transistors' transient
         tran = folder / "tran"
@@ -599,14 +594,17 @@ def main():
         modelled.mkdir(exist_ok=True)
         (modelled / "model_params.svh").write_text(parameter_file(values, corner))
         binary = compile_model(root, modelled, "tone", TSTEP, 10)
-        time, vout = run_model(binary, modelled, "gain", 0.0, GAIN_AMPLITUDE, TONE_HZ, TONE_STOP)
+        time, vout, _ = run_model(binary, modelled, "gain", 0.0, GAIN_AMPLITUDE, TONE_HZ, TONE_STOP)
         gain_db, _ = tone_figures(time, vout, GAIN_AMPLITUDE)
-        time, vout = run_model(binary, modelled, "thd", 0.0, THD_AMPLITUDE, TONE_HZ, TONE_STOP)
+        time, vout, _ = run_model(binary, modelled, "thd", 0.0, THD_AMPLITUDE, TONE_HZ, TONE_STOP)
         _, thd = tone_figures(time, vout, THD_AMPLITUDE)
+        time, _, iin = run_model(binary, modelled, "zin", 0.0, ZIN_AMPLITUDE, ZIN_HZ, TONE_STOP)
+        model_zin = input_impedance(time, iin, ZIN_AMPLITUDE) * 1e-6
         binary = compile_model(root, modelled, "slow", ACQUISITION_TSTEP, 50)
-        time, vout = run_model(binary, modelled, "acquisition", ACQUISITION_OFFSET, 0.0, TONE_HZ, ACQUISITION_STOP)
+        time, vout, _ = run_model(binary, modelled, "acquisition", ACQUISITION_OFFSET, 0.0, TONE_HZ, ACQUISITION_STOP)
         acquisition = acquisition_time(time, vout, ACQUIRED_SHARE * values["g"] * ACQUISITION_OFFSET)
-        report(f"model: gain {gain_db:.4f} dB, THD {thd:.3g}%, acquisition {acquisition:.3g} s")
+        report(f"model: gain {gain_db:.4f} dB, THD {thd:.3g}%, |Zin| {model_zin:.4g} MOhm at {ZIN_HZ:g} Hz, "
+               f"acquisition {acquisition:.3g} s")
     except (SimulationError, OSError, ValueError, KeyError, raw.RawFileError) as error:
         if session is not None:
             session.kill()
@@ -622,12 +620,15 @@ def main():
     print(f"gain_err_db = {abs(gain_db - tran_gain):.6g}")
     print(f"thd_pct = {thd:.6g}")
     print(f"acquisition_s = {acquisition:.6g}")
-    print(f"zin_mohm = {zin(values['z0_ohm'], values['k0'], values['fc_hz']) * 1e-6:.6g}")
+    print(f"zin_mohm = {model_zin:.6g}")
+    print(f"tran_zin_mohm = {tran_zin:.6g}")
+    print(f"zin_err_pct = {100 * abs(model_zin - tran_zin) / tran_zin:.6g}")
     print(f"g_db = {20 * math.log10(values['g']):.6g}")
     print(f"fc_hz = {values['fc_hz']:.6g}")
     print(f"fhp_hz = {values['fhp_hz']:.6g}")
     print(f"z0_mohm = {values['z0_ohm'] * 1e-6:.6g}")
     print(f"k0 = {values['k0']:.6g}")
+    print(f"fd_hz = {values['fd_hz']:.6g}")
     print(f"en_nv = {values['en_v'] * 1e9:.6g}")
     print(f"vos_mv = {values['vos_v'] * 1e3:.6g}")
     print(f"step_mv = {values['step_v'] * 1e3:.6g}")

@@ -86,22 +86,24 @@ def zin(folder, frequency=50.0, electrodes=(10e3, 4e6)):
     specification's 10 kOhm electrodes. division: the pins' voltage over the drop across 4 MOhm
     electrodes, which divide the source by about 5%. The row takes the lower of the two; the drop
     across 10 kOhm, tens of nanovolts, is printed for comparison only."""
-    figures = {}
-    for name, electrode in zip(["zin.raw", "zin_division.raw"], electrodes):
-        plot = raw.read_plot(folder / name)
-        names = ["v(inp)", "v(inn)", "v(sigp)", "v(sign)", "v(qp)", "v(qn)"]
-        time, (inp, inn, sigp, sign, qp, qn) = last_period(plot, frequency, names)
-        drop = 0.5 * ((sigp - inp) - (sign - inn)) / electrode
-        charge = 0.5 * (qp - qn) * METER_FARAD
-        if name == "zin.raw":
-            figures["zin_charge_mohm"] = signed_mohm(*sine.impedance_from_charge(time, inp - inn, charge, frequency))
-            figures["zin_drop_10k_mohm"] = signed_mohm(*sine.impedance(time, inp - inn, drop, frequency))
-        else:
-            figures["zin_division_mohm"] = signed_mohm(*sine.impedance(time, inp - inn, drop, frequency))
-            figures["zin_division_charge_mohm"] = signed_mohm(
-                *sine.impedance_from_charge(time, inp - inn, charge, frequency))
+    charge = zin_record(folder, "zin.raw", electrodes[0], frequency)
+    division = zin_record(folder, "zin_division.raw", electrodes[1], frequency)
+    figures = {"zin_charge_mohm": charge["charge_mohm"], "zin_drop_10k_mohm": charge["drop_mohm"],
+               "zin_division_mohm": division["drop_mohm"], "zin_division_charge_mohm": division["charge_mohm"]}
     figures["zin_mohm"] = min(figures["zin_charge_mohm"], figures["zin_division_mohm"])
     return figures
+
+
+def zin_record(folder, name, electrode=10e3, frequency=50.0):
+    """One zin record's impedance at the tone, from its charge meters and from the drop across its
+    electrodes."""
+    plot = raw.read_plot(Path(folder) / name)
+    names = ["v(inp)", "v(inn)", "v(sigp)", "v(sign)", "v(qp)", "v(qn)"]
+    time, (inp, inn, sigp, sign, qp, qn) = last_period(plot, frequency, names)
+    drop = 0.5 * ((sigp - inp) - (sign - inn)) / electrode
+    charge = 0.5 * (qp - qn) * METER_FARAD
+    return {"charge_mohm": signed_mohm(*sine.impedance_from_charge(time, inp - inn, charge, frequency)),
+            "drop_mohm": signed_mohm(*sine.impedance(time, inp - inn, drop, frequency))}
 
 
 def rising_edge(time, signal, level):
