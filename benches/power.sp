@@ -18,17 +18,7 @@ cref iref 0 1p
 * chopper clock, 7.5 ns edges through 1 kOhm
 * explicit PWL corners (zanchop/clocks.py): ngspice's periodic PULSE source stopped runs with
 * 'Timestep too small' at edges after the time crossed a power of two (docs/notes/reference-line-stall.md)
-* clock vclk: written by python3 -m zanchop.clocks
-vclk clksrc 0 pwl(0 0 6.103515625e-05 0 6.1042606830596924e-05 {vdd} 0.00030517578125 {vdd}
-+ 0.00030518323183059692 0 0.00054931640625 0 0.00054932385683059692 {vdd} 0.00079345703125 {vdd}
-+ 0.00079346448183059692 0 0.00103759765625 0 0.0010376051068305969 {vdd} 0.00128173828125 {vdd}
-+ 0.0012817457318305969 0 0.00152587890625 0 0.0015258863568305969 {vdd} 0.00177001953125 {vdd}
-+ 0.0017700269818305969 0 0.00201416015625 0 0.0020141676068305969 {vdd} 0.00225830078125 {vdd}
-+ 0.0022583082318305969 0 0.00250244140625 0 0.0025024488568305969 {vdd} 0.00274658203125 {vdd}
-+ 0.0027465894818305969 0 0.00299072265625 0 0.0029907301068305969 {vdd} 0.00323486328125 {vdd}
-+ 0.0032348707318305969 0)
-* end of clock
-rclk clksrc clkch 1k
+.include benches/clocks/power.inc
 
 * mode lines: a short reset, then run with the choppers on; code at mid scale
 vcal calsrc 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)

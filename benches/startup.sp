@@ -19,39 +19,7 @@ cref iref 0 1p
 * chopper clock and FSM clock running from the start
 * explicit PWL corners (zanchop/clocks.py): ngspice's periodic PULSE source stopped runs with
 * 'Timestep too small' at edges after the time crossed a power of two (docs/notes/reference-line-stall.md)
-* clock vclk: written by python3 -m zanchop.clocks
-vclk clksrc 0 pwl(0 0 7.4505805969238281e-09 {vdd} 0.000244140625 {vdd} 0.00024414807558059692 0
-+ 0.00048828125 0 0.00048828870058059692 {vdd} 0.000732421875 {vdd} 0.00073242932558059692 0)
-* end of clock
-rclk clksrc clkch 1k
-* clock v32k: written by python3 -m zanchop.clocks
-v32k c32src 0 pwl(0 0 7.4505805969238281e-09 {vdd} 1.52587890625e-05 {vdd}
-+ 1.5266239643096924e-05 0 3.0517578125e-05 0 3.0525028705596924e-05 {vdd} 4.57763671875e-05 {vdd}
-+ 4.5783817768096924e-05 0 6.103515625e-05 0 6.1042606830596924e-05 {vdd} 7.62939453125e-05 {vdd}
-+ 7.6301395893096924e-05 0 9.1552734375e-05 0 9.1560184955596924e-05 {vdd}
-+ 0.0001068115234375 {vdd} 0.00010681897401809692 0 0.0001220703125 0 0.00012207776308059692 {vdd}
-+ 0.0001373291015625 {vdd} 0.00013733655214309692 0 0.000152587890625 0
-+ 0.00015259534120559692 {vdd} 0.0001678466796875 {vdd} 0.00016785413026809692 0
-+ 0.00018310546875 0 0.00018311291933059692 {vdd} 0.0001983642578125 {vdd}
-+ 0.00019837170839309692 0 0.000213623046875 0 0.00021363049745559692 {vdd}
-+ 0.0002288818359375 {vdd} 0.00022888928651809692 0 0.000244140625 0 0.00024414807558059692 {vdd}
-+ 0.0002593994140625 {vdd} 0.00025940686464309692 0 0.000274658203125 0
-+ 0.00027466565370559692 {vdd} 0.0002899169921875 {vdd} 0.00028992444276809692 0
-+ 0.00030517578125 0 0.00030518323183059692 {vdd} 0.0003204345703125 {vdd}
-+ 0.00032044202089309692 0 0.000335693359375 0 0.00033570080995559692 {vdd}
-+ 0.0003509521484375 {vdd} 0.00035095959901809692 0 0.0003662109375 0 0.00036621838808059692 {vdd}
-+ 0.0003814697265625 {vdd} 0.00038147717714309692 0 0.000396728515625 0
-+ 0.00039673596620559692 {vdd} 0.0004119873046875 {vdd} 0.00041199475526809692 0
-+ 0.00042724609375 0 0.00042725354433059692 {vdd} 0.0004425048828125 {vdd}
-+ 0.00044251233339309692 0 0.000457763671875 0 0.00045777112245559692 {vdd}
-+ 0.0004730224609375 {vdd} 0.00047302991151809692 0 0.00048828125 0 0.00048828870058059692 {vdd}
-+ 0.0005035400390625 {vdd} 0.00050354748964309692 0 0.000518798828125 0
-+ 0.00051880627870559692 {vdd} 0.0005340576171875 {vdd} 0.00053406506776809692 0
-+ 0.00054931640625 0 0.00054932385683059692 {vdd} 0.0005645751953125 {vdd}
-+ 0.00056458264589309692 0 0.000579833984375 0 0.00057984143495559692 {vdd}
-+ 0.0005950927734375 {vdd} 0.00059510022401809692 0)
-* end of clock
-r32k c32src clk32k 1k
+.include benches/clocks/startup.inc
 rrst rst_n 0 1k
 
 * electrodes at rest, 10 kOhm each, body to vcm

@@ -91,6 +91,7 @@ def test_channel_deck_keeps_the_circuit_and_cuts_the_transient():
 def test_channel_deck_of_the_project_bench():
     deck = channel_deck((ROOT / "benches/channel.sp").read_text(), ROOT, "h", "n")
     assert f'{ROOT}/build/rtl/cal_fsm.vvp' in deck and "$ROOT" not in deck
+    assert f".include {ROOT}/benches/clocks/channel.inc" in deck.splitlines()
 
 
 @pytest.mark.parametrize("change", [
@@ -98,6 +99,7 @@ def test_channel_deck_of_the_project_bench():
     lambda text: text.replace(".include cells/calfsm.sp\n", ""),
     lambda text: text.replace(".include cells/calfsm.sp", ".include cells/other.sp"),
     lambda text: text.replace("$ROOT/build/rtl/cal_fsm.vvp", "$ROOT/build/other.vvp"),
+    lambda text: text.replace(".include cells/calfsm.sp", ".include cells/calfsm.sp\n.include benches/clocks/other.inc"),
 ])
 def test_channel_deck_fails_on_a_bench_of_another_shape(change):
     with pytest.raises(ValueError):

@@ -1,6 +1,10 @@
+"""Bench clocks: their corners, the generated include files and the decks that include them"""
+
+from pathlib import Path
+
 import pytest
 
-from zanchop import clocks
+from zanchop import clocks, outside
 
 
 def test_corners_rise_at_each_period():
@@ -27,17 +31,93 @@ def test_needs_one_length():
         clocks.corners(clocks.CHOPPER, until=1e-3, periods=2)
 
 
-def test_rewrite_wants_its_markers():
-    with pytest.raises(ValueError, match="clock blocks"):
-        clocks.rewrite("* no clock here\n", "zin")
+ROOT = Path(__file__).resolve().parents[1]
 
 
-def test_benches_are_written(tmp_path):
-    # the committed benches equal what the script writes
-    from pathlib import Path
+def deck(bench):
+    return (ROOT / "benches" / f"{bench}.sp").read_text()
+
+
+def test_a_deck_without_its_include_fails():
+    assert any("includes benches/clocks/zin.inc 0 times" in p for p in clocks.deck_problems("* no clock here\n", "zin"))
+
+
+def test_every_bench_includes_its_clock_file():
     for bench in clocks.BENCHES:
-        text = Path("benches", f"{bench}.sp").read_text()
-        assert clocks.rewrite(text, bench) == text, bench
+        assert (ROOT / clocks.include_path(bench)).is_file(), bench
+        assert clocks.deck_problems(deck(bench), bench) == [], bench
+
+
+def test_committed_includes_equal_what_the_script_writes():
+    # a stale table fails here
+    for bench in clocks.BENCHES:
+        text = (ROOT / clocks.include_path(bench)).read_text()
+        assert text.splitlines()[0] == clocks.HEADER
+        assert text == clocks.include(bench), bench
+
+
+def test_every_clock_file_belongs_to_a_bench():
+    files = sorted(path.name for path in (ROOT / clocks.FOLDER).iterdir())
+    assert files == sorted(f"{bench}.inc" for bench in clocks.BENCHES)
+    for path in (ROOT / "benches").glob("*.sp"):
+        if path.stem not in clocks.BENCHES:
+            assert clocks.FOLDER not in path.read_text(), path.name
+
+
+@pytest.mark.parametrize("change, problem", [
+    (lambda text: text.replace(".include benches/clocks/power.inc\n", ""), "0 times"),
+    (lambda text: text.replace(".include benches/clocks/power.inc\n", ".include benches/clocks/power.inc\n" * 2),
+     "2 times"),
+    (lambda text: text.replace(".include benches/clocks/power.inc", ".include benches/clocks/zin.inc"),
+     "another clock file"),
+    (lambda text: text.replace("rcal calsrc cal 1k", "rcal calsrc cal 1k\nrclk clksrc clkch 1k"), "defines rclk"),
+    (lambda text: text.replace("xdut inp inn outp outn vcm iref clkch", "xdut inp inn outp outn vcm iref clk"),
+     "uses no clkch"),
+    (lambda text: text.replace("tran 1u 3.05m", "tran 1u 3.1m"), "before the transient"),
+    (lambda text: text.replace("tran 1u 3.05m 0 5u uic", "tran 1u"), "without its stop time"),
+    (lambda text: text.replace("tran 1u 3.05m 0 5u uic\n", ""), "no tran command"),
+])
+def test_a_deck_that_disagrees_with_its_include_fails(change, problem):
+    text = deck("power")
+    assert clocks.deck_problems(text, "power") == []
+    changed = change(text)
+    assert changed != text
+    try:
+        problems = clocks.deck_problems(changed, "power")
+    except ValueError as error:
+        problems = [str(error)]
+    assert any(problem in p for p in problems), problems
+
+
+def test_gain_clock_covers_its_parameter_and_the_long_run():
+    # the deck's tstop (30.5 ms) and the long run's --at tstop=250m
+    assert clocks.transient_stops(deck("gain")) == [pytest.approx(30.5e-3)]
+    (arguments,) = [arguments for bench, _, arguments in outside.RUNS["long"] if bench == "gain"]
+    stop = clocks.spice_number(arguments[arguments.index("--at") + 1].split("tstop=")[1])
+    (vclk,) = clocks.BENCHES["gain"]
+    assert vclk[-1] == ("until", 250.5e-3) and stop <= vclk[-1][1]
+    assert clocks.REFINE[("gain", "vclk")]["until"] >= 30.5e-3
+
+
+def test_spice_numbers():
+    assert clocks.spice_number("30.5m") == pytest.approx(30.5e-3)
+    assert clocks.spice_number("600u") == pytest.approx(600e-6)
+    assert clocks.spice_number("97.7meg") == pytest.approx(97.7e6)
+    assert clocks.spice_number("2") == 2.0
+    with pytest.raises(ValueError):
+        clocks.spice_number("{tstop}")
+
+
+def test_mode_line_edges_in_pieces():
+    points = clocks.mode_corners("high", 50000)
+    assert points[:3] == [("0", "{vdd}"), ("50u", "{vdd}"), ("50.001u", "{0.9*vdd}")]
+    assert points[-1] == ("50.01u", "0") and len(points) == 2 + 10
+    rising = clocks.mode_corners("low", 80000)
+    assert rising[0] == ("0", "0") and rising[-2:] == [("80.009u", "{0.9*vdd}"), ("80.01u", "{vdd}")]
+    with pytest.raises(ValueError):
+        clocks.mode_corners("middle", 50000)
+    with pytest.raises(ValueError):
+        clocks.mode_corners("high", 50000, dict(ns=10, pieces=3))
 
 
 def test_refined_edges_keep_the_waveform():

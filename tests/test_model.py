@@ -166,3 +166,11 @@ def test_bench_deck_drops_listed_leaves(tmp_path):
     assert "set num_threads=1" in deck
     with pytest.raises(ValueError):
         model.bench_deck("* t\n.include cells/other.sp\n", tmp_path, "h", "n")
+    with pytest.raises(ValueError):
+        model.bench_deck("* t\n.include benches/clocks/other.inc\n", tmp_path, "h", "n")
+
+
+def test_bench_deck_takes_the_clock_file_from_the_root(tmp_path):
+    text = "* title\n.include cells/zanchop.sp\n.include benches/clocks/gain.inc\n.end\n"
+    deck = model.bench_deck(text, tmp_path, "h.spice", "n.spice")
+    assert f".include {tmp_path / 'benches/clocks/gain.inc'}" in deck.splitlines()

@@ -40,7 +40,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import devices, raw, trim
+from . import clocks, devices, raw, trim
 from .post import calibration, codes, transitions
 
 TOP_CELL = "cells/zanchop.sp"
@@ -125,8 +125,8 @@ def simulated_drawn(netlist, schematic, drawn=DRAWN):
 
 def channel_deck(bench, root, header, netlist, kit_cells=None, stop=STOP, raw_name=RAW, drawn=DRAWN):
     """The channel bench's circuit with the signoff header and netlist (and the kit cells it lacks),
-    the project's cells and FSM from root, its transient cut to stop, a raw file of its own and the
-    mismatch of the drawn devices printed at the end."""
+    the project's cells, FSM and clock file from root, its transient cut to stop, a raw file of its
+    own and the mismatch of the drawn devices printed at the end."""
     lines = bench.splitlines()
     if not lines:
         raise ValueError("the channel bench is empty")
@@ -139,6 +139,9 @@ def channel_deck(bench, root, header, netlist, kit_cells=None, stop=STOP, raw_na
         word = line.split()[0].lower() if line.split() else ""
         if word == ".include":
             path = line.split()[1]
+            if clocks.is_include(path):
+                out.append(f".include {Path(root) / path}")
+                continue
             if path not in ("cells/zanchop.sp", "cells/calfsm.sp"):
                 raise ValueError(f"the channel bench includes {path}, which calcheck does not know")
             included.add(path)

@@ -45,7 +45,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calcheck, post, raw, sine, trim
+from . import calcheck, clocks, post, raw, sine, trim
 from .ac import check_held, held_vod_mv
 
 SimulationError = trim.SimulationError
@@ -104,7 +104,8 @@ ACQUIRED_SHARE = 0.01
 
 def bench_deck(text, root, header, netlist, kit_cells=None, leaves=LEAVES):
     """A bench deck with the signoff header and netlist (and the kit cells it lacks): the listed
-    leaves' schematics dropped, the top cell from root, and one ngspice thread."""
+    leaves' schematics dropped, the top cell and the bench's clock file from root, and one ngspice
+    thread."""
     lines = text.splitlines()
     if not lines:
         raise ValueError("the bench deck is empty")
@@ -114,12 +115,12 @@ def bench_deck(text, root, header, netlist, kit_cells=None, leaves=LEAVES):
         word = fields[0].lower() if fields else ""
         if word == ".include":
             path = fields[1] if len(fields) > 1 else ""
-            if path == TOP_CELL:
+            if path == TOP_CELL or clocks.is_include(path):
                 out.append(f".include {Path(root) / path}")
             elif path.startswith("cells/") and Path(path).stem in leaves:
                 out.append(f"* {path}: in the signoff netlist")
             else:
-                raise ValueError(f"the deck includes {path!r}, which is neither the top cell nor a listed leaf")
+                raise ValueError(f"the deck includes {path!r}, which is neither the top cell, a listed leaf nor a clock file")
         elif word == ".control":
             out += [line, "set num_threads=1"]
         else:
