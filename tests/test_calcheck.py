@@ -5,9 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zanchop.calcheck import (DRAW_PARAMETERS, DRAWN, channel_deck, code_error, codes, decisions, draws,
-                              kit_cells_used, kit_root, missing_kit_cells, same_draw, simulated_drawn, subcircuits,
-                              top_wiring)
+from zanchop.calcheck import (DRAW_PARAMETERS, DRAWN, channel_deck, code_error, codes, decisions, draws, same_draw,
+                              simulated_drawn, top_wiring)
+from zanchop.kit import kit_cells_used, kit_root, missing_kit_cells, subcircuits
 from zanchop.trim import WIRING, deck_text
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -201,33 +201,6 @@ def band_rms(freq, density, center=CHOPPER_FREQUENCY, low=0.5, high=300.0):
     return math.sqrt(0.5 * total)
 
 
-def device_densities(plot):
-    """Each device's output noise density, keyed by its instance path below the bench's xdut.
-
-    ngspice names a device's total onoise_<element> and each of its generators onoise_<element>_<kind>,
-    and repeats some generator names: only the totals are kept, and a device outside xdut (a bench
-    part) is left out."""
-    names = {name.lower() for name, _ in plot.columns}
-    densities = {}
-    for name, values in plot.columns:
-        name = name.lower()
-        if not name.startswith("onoise_") or name == "onoise_spectrum":
-            continue
-        if any(name.startswith(other + "_") for other in names if len(other) < len(name)):
-            continue
-        element = name[len("onoise_"):]
-        _, _, path = element.partition(".")
-        if not path.startswith("xdut."):
-            continue
-        path = path[len("xdut."):]
-        if path in densities:
-            raise ValueError(f"device {path} appears twice in the noise plot")
-        densities[path] = np.abs(np.asarray(values))
-    if not densities:
-        raise ValueError("the noise plot holds no per-device contributions (onoise_<device> vectors)")
-    return densities
-
-
 def unchopped(path):
     """True for a device whose noise stays at baseband while the choppers run, by its schematic path."""
     return (path + ".").startswith(UNCHOPPED)
@@ -320,7 +293,7 @@ def baseband_rms(plot, low=BASEBAND[0], high=BASEBAND[1], reference=REFERENCE_FR
         raise ValueError(f"fewer than 2 sweep points inside {low} to {high} Hz")
     f = np.concatenate([[low], freq[inside], [high]])
     rms = {}
-    for path, density in device_densities(plot).items():
+    for path, density in raw.device_densities(plot).items():
         _sweep(freq, density)
         ends = [level_at(freq, density, low), level_at(freq, density, high)]
         power = np.concatenate([[ends[0]], density[inside], [ends[1]]]) ** 2

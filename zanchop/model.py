@@ -45,7 +45,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calcheck, clocks, post, raw, sine, trim
+from . import clocks, kit, post, raw, sine, trim
 from .ac import check_held, held_vod_mv
 
 SimulationError = trim.SimulationError
@@ -499,11 +499,11 @@ def main():
 
         # the kit's standard cells that the benches use and the netlist lacks (the comparator's load)
         benches = [(root / name).read_text() for name in (GAIN_BENCH, HELD_BENCH, SERVO_BENCH, COMPARATOR_BENCH)]
-        library = calcheck.kit_root(header.read_text()) / calcheck.STANDARD_CELLS
+        library = kit.kit_root(header.read_text()) / kit.STANDARD_CELLS
         kit_cells = folder / KIT_CELLS
         kit_cells.write_text("* kit cells that only the benches use\n"
-                             + calcheck.missing_kit_cells(library.read_text(), netlist.read_text(),
-                                                          *benches, (root / TOP_CELL).read_text()))
+                             + kit.missing_kit_cells(library.read_text(), netlist.read_text(),
+                                                     *benches, (root / TOP_CELL).read_text()))
 
         # every ngspice run but the open loop's starts at once, each in its folder and process; the
         # open loop's session runs meanwhile, then each result is read as its run ends

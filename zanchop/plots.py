@@ -161,7 +161,7 @@ def baseband_density(plot, core, low=ac.BASEBAND[0], high=ac.BASEBAND[1]):
     output densities in root sum, over the midband gain by which zanchop.ac refers their rms."""
     gain, _ = ac.baseband_rms(plot, low, high)
     freq = np.real(plot.scale)
-    kept = [density for path, density in ac.device_densities(plot).items() if ac.baseband_device(path, core)]
+    kept = [density for path, density in raw.device_densities(plot).items() if ac.baseband_device(path, core)]
     if not kept:
         raise PlotError("no device after the last chopper found in the baseband noise plot")
     density = np.sqrt(np.sum(np.square(kept), axis=0)) / gain

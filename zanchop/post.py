@@ -321,7 +321,6 @@ def servo(folder):
     """Servo alone: f_hp, phase and margin from its .ac, supply current and its noise at the
     channel input over 0.5 to 300 Hz, with its choppers running (vn_uvrms) and, for comparison,
     with every device's noise taken at baseband as the held sweep gives it (vn_held_uvrms)."""
-    from .ac import device_densities
     op = raw.read_plot(folder / "servo_op.raw")
     ac = raw.read_plot(folder / "servo_ac.raw")
     noise = raw.read_plot(folder / "servo_noise.raw", repeated=True)
@@ -332,7 +331,7 @@ def servo(folder):
     figures = {"fhp_hz": fhp, "phase_deg": phase, "margin_deg": margin}
     # loop gain at the sweep's lowest frequency: the share of an electrode offset left is 1 over 1 plus it
     figures["loop_low"] = CHP_UNITS * float(np.abs(vsd[0] / vod[0]))
-    running = servo_density(noise.scale, device_densities(noise))
+    running = servo_density(noise.scale, raw.device_densities(noise))
     figures["vn_uvrms"] = servo_noise_uvrms(noise.scale, running, freq, vsd / vod)
     figures["vn_held_uvrms"] = servo_noise_uvrms(noise.scale, np.abs(noise["onoise_spectrum"]), freq, vsd / vod)
     figures["vs_cm_v"] = float(np.real(0.5 * (op["v(vsp)"][0] + op["v(vsn)"][0])))

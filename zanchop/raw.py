@@ -141,6 +141,33 @@ def read_plot(path, name=None, repeated=False):
     return matches[0]
 
 
+def device_densities(plot):
+    """Each device's output noise density, keyed by its instance path below the bench's xdut.
+
+    ngspice names a device's total onoise_<element> and each of its generators onoise_<element>_<kind>,
+    and repeats some generator names: only the totals are kept, and a device outside xdut (a bench
+    part) is left out."""
+    names = {name.lower() for name, _ in plot.columns}
+    densities = {}
+    for name, values in plot.columns:
+        name = name.lower()
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        if any(name.startswith(other + "_") for other in names if len(other) < len(name)):
+            continue
+        element = name[len("onoise_"):]
+        _, _, path = element.partition(".")
+        if not path.startswith("xdut."):
+            continue
+        path = path[len("xdut."):]
+        if path in densities:
+            raise ValueError(f"device {path} appears twice in the noise plot")
+        densities[path] = np.abs(np.asarray(values))
+    if not densities:
+        raise ValueError("the noise plot holds no per-device contributions (onoise_<device> vectors)")
+    return densities
+
+
 def _next_line(content, position):
     end = content.find(b"\n", position)
     if end < 0:
