@@ -5,6 +5,7 @@ import math
 import numpy as np
 import pytest
 
+from case_files import case, text
 from zanchop import ac
 from zanchop.raw import Plot, RawFileError
 
@@ -158,135 +159,27 @@ def test_unheld_operating_point_fails(changes, message):
         ac.check_held(op_plot(**changes))
 
 
-def test_missing_raw_files_fail(tmp_path):
+def test_missing_raw_files_fail():
+    # a noise bench's folder holds no stability records
     with pytest.raises(RawFileError, match="no such raw file"):
-        ac.stability(tmp_path)
-    write_noise_bench(tmp_path, 40.0, 50.0)
-    (tmp_path / "noise_amp.raw").unlink()
+        ac.stability(case("noise/schematic"))
     with pytest.raises(RawFileError, match="no such raw file"):
-        noise_of(tmp_path)
+        noise_of("no_amplifier_sweep")
 
 
-def write_binary(path, name, columns):
-    """A real binary raw file of one plot, as ngspice writes it; columns is a dict, or a list of
-    (name, values) pairs where names repeat."""
-    pairs = list(columns.items()) if isinstance(columns, dict) else list(columns)
-    names = [variable for variable, _ in pairs]
-    header = ["Title: known values", "Date: today", f"Plotname: {name}", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {len(pairs[0][1])}", "Variables:"]
-    header += [f"\t{index}\t{variable}\tvoltage" for index, variable in enumerate(names)]
-    table = np.column_stack([np.asarray(values, dtype=float) for _, values in pairs])
-    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
-    return path
+# the held noise bench's files are in tests/cases/noise/, one folder a case, written by
+# tests/cases/make_cases.py; the core's netlists are in tests/cases/netlists/
 
 
-def baseband_sweep():
-    return 0.5 * 10 ** (np.arange(58) / 20)
-
-
-def baseband_columns(cascode_density, gain=100.0):
-    """ngspice's per-device noise plot: totals, generators whose names repeat, bench parts."""
-    freq = baseband_sweep()
-    flat = np.ones(freq.size)
-    cascode = cascode_density * flat
-    pair = 1e-3 * flat
-    output = np.sqrt(cascode ** 2 + pair ** 2)
-    return [("frequency", freq), ("inoise_spectrum", output / gain),
-            ("onoise_n.xcmpload.xn0.nsg13_lv_nmos", 1e-2 * flat),
-            ("onoise_n.xdut.xcore.xpcasp.nsg13_lv_pmos", cascode),
-            ("onoise_n.xdut.xcore.xpcasp.nsg13_lv_pmos_flicker", 0 * flat),
-            ("onoise_n.xdut.xcore.xpcasp.nsg13_lv_pmos_flicker", cascode),
-            ("onoise_n.xdut.xcore.xpin1.nsg13_lv_pmos", pair),
-            ("onoise_n.xdut.xcore.xpin1.nsg13_lv_pmos_flicker", pair),
-            ("onoise_rt3", 1e-2 * flat), ("onoise_spectrum", output)]
-
-
-# a core's schematic in little: a pmos cascode (baseband), the pair (chopped), an inverter of the kit
-SCHEMATIC = """* core
-.subckt core outp fp fn vgp vgn tail orst pcas vdd vss
-xpcasp outp pcas yp vdd sg13_lv_pmos w=8u l=2u
-xpin1 fp vgp tail tail sg13_lv_pmos w=30u l=3u ng=4
-xpin2 fn vgn tail tail sg13_lv_pmos w=30u l=3u ng=4
-xorinv orstb orst vdd vss sg13g2_inv_1
-.ends core
-"""
-
-INVERTER = """.subckt sg13g2_inv_1 Y A VDD VSS
-XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
-XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
-.ends
-"""
-
-# the same core as Magic extracts it: numbered, the pair finger by finger, dummies, parasitics
-EXTRACTED = """* core, extracted by Magic
-.subckt core outp fp fn vgp vgn tail orst pcas vdd vss
-X0 yp pcas outp vdd sg13_lv_pmos ad=1p pd=1u as=1p ps=1u w=8u l=2u pre_layout=0
-X1 fp vgp tail tail sg13_lv_pmos w=7.5u l=3u
-X2 tail vgp fp tail sg13_lv_pmos w=7.5u l=3u
-X3 fp vgp tail tail sg13_lv_pmos w=7.5u l=3u
-X4 tail vgp fp tail sg13_lv_pmos w=7.5u l=3u
-X5 fn vgn tail tail sg13_lv_pmos w=7.5u l=3u
-X6 fn vgn tail tail sg13_lv_pmos w=7.5u l=3u
-X7 tail vgn fn tail sg13_lv_pmos w=7.5u l=3u
-X8 fn vgn tail tail sg13_lv_pmos w=7.5u l=3u
-X9 tail tail tail tail sg13_lv_pmos w=7.5u l=3u
-X10 orstb orst vss vss sg13_lv_nmos w=0.74u l=0.13u
-X11 orstb orst vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-Cw0 fp vss 2.5e-15
-Cw1 vgp fn 1e-16
-.ends
-"""
-
-EXTRACTED_NAMES = {"xpcasp": "x0", "xpin1": "x3", "xpin2": "x5", "xcmpload": "xcmpload"}
-
-
-def write_noise_bench(folder, amplifier_nv, source_nv, cascode_density=1e-5, extracted=False):
-    held = {"v(vdd)": [1.2], "v(vcm)": [0.48], "v(xdut.vgp)": [0.4925], "v(xdut.ci1)": [1.2],
-            "v(xdut.co1)": [1.2], "v(xdut.cf1)": [1.2], "v(xdut.ci2)": [0.0], "v(xdut.co2)": [0.0],
-            "v(xdut.cf2)": [0.0], "v(cmp)": [0.0], "v(outp)": [0.4830], "v(outn)": [0.4790]}
-    write_binary(folder / "noise_op.raw", "Operating Point", held)
-    for file, density in (("noise_amp.raw", amplifier_nv), ("noise_source.raw", source_nv)):
-        write_binary(folder / file, "Noise Spectral Density Curves",
-                     {"frequency": noise_sweep(), "inoise_spectrum": np.full(1201, density * 1e-9)})
-    columns = baseband_columns(cascode_density)
-    (folder / "core.sp").write_text(SCHEMATIC)
-    if extracted:
-        # the core's devices renumbered; the pair's noise and gate current split over its fingers
-        renamed = []
-        for name, values in columns:
-            for schematic, simulated in EXTRACTED_NAMES.items():
-                name = name.replace(f"xcore.{schematic}.", f"xcore.{simulated}.")
-            if "xcore.x3." in name:
-                renamed += [(name.replace("x3.", f"x{k}."), values / 2) for k in range(1, 5)]
-            else:
-                renamed.append((name, values))
-        columns = renamed
-        (folder / "cells.spice").write_text(INVERTER + EXTRACTED)
-        gates = [(f"x{k}", 0.3e-12) for k in range(1, 5)] + [(f"x{k}", 0.35e-12) for k in range(5, 9)]
-        gates += [("x9", 5e-12), ("x0", 7e-12), ("x10", 1e-12)]
-    else:
-        (folder / "cells.spice").write_text(INVERTER + SCHEMATIC)
-        gates = [("xpin1", 1.2e-12), ("xpin2", 1.4e-12), ("xpcasp", 7e-12), ("xorinv.xn0", 1e-12)]
-    write_binary(folder / "noise_baseband.raw", "Noise Spectral Density Curves", columns)
-    show = []
-    for device, value in gates:
-        model = "nmos" if device in ("x10", "xorinv.xn0") else "pmos"
-        show += [f"n.xdut.xcore.{device}.nsg13_lv_{model}:",
-                 f"    model              = xdut.xcore.{device}:sg13g2_lv_{model}_psp",
-                 f"        ige           {value:.6g}"]
-    show += ["n.xcmpload.xn0.nsg13_lv_nmos:", "    model              = xcmpload.xn0:sg13g2_lv_nmos_psp",
-             "        ige           3e-12"]
-    (folder / "noise_ige.txt").write_text("\n".join(show) + "\n")
-
-
-def noise_of(folder):
-    return ac.noise(folder, schematic=folder / "core.sp")
+def noise_of(folder, extracted=False):
+    netlist = "netlists/cells_extracted.spice" if extracted else "netlists/cells_schematic.spice"
+    return ac.noise(case(f"noise/{folder}"), netlist=case(netlist), schematic=case("netlists/core.sp"))
 
 
 @pytest.mark.parametrize("extracted", [False, True])
-def test_noise_figures(tmp_path, extracted):
-    write_noise_bench(tmp_path, 40.0, 50.0, extracted=extracted)
-    figures = noise_of(tmp_path)
+def test_noise_figures(extracted):
+    # amplifier 40 nV/rtHz, with the electrodes 50 nV/rtHz
+    figures = noise_of("extracted" if extracted else "schematic", extracted)
     assert figures["vn_uvrms"] == pytest.approx(0.04 * math.sqrt(299.5), rel=1e-9)
     assert figures["vn_with_electrodes_uvrms"] == pytest.approx(0.05 * math.sqrt(299.5), rel=1e-9)
     assert figures["vn_density_nv"] == pytest.approx(40.0, rel=1e-9)
@@ -300,9 +193,10 @@ def test_noise_figures(tmp_path, extracted):
 
 
 @pytest.mark.parametrize("extracted", [False, True])
-def test_baseband_catches_a_factor_of_two(tmp_path, extracted):
-    write_noise_bench(tmp_path, 40.0, 50.0, cascode_density=2e-5, extracted=extracted)
-    assert noise_of(tmp_path)["vn_baseband_uvrms"] == pytest.approx(0.2 * math.sqrt(299.5), rel=1e-6)
+def test_baseband_catches_a_factor_of_two(extracted):
+    # the cascode's density doubled, 2e-5 V/rtHz at the output
+    folder = "extracted_double_cascode" if extracted else "schematic_double_cascode"
+    assert noise_of(folder, extracted)["vn_baseband_uvrms"] == pytest.approx(0.2 * math.sqrt(299.5), rel=1e-6)
 
 
 def test_unchopped_devices():
@@ -314,21 +208,16 @@ def test_unchopped_devices():
         assert not ac.unchopped(path), path
 
 
-def test_baseband_without_devices_fails(tmp_path):
-    write_noise_bench(tmp_path, 40.0, 50.0)
-    write_binary(tmp_path / "noise_baseband.raw", "Noise Spectral Density Curves",
-                 {"frequency": baseband_sweep(), "inoise_spectrum": np.full(58, 1e-7),
-                  "onoise_spectrum": np.full(58, 1e-5)})
+def test_baseband_without_devices_fails():
+    # the baseband sweep holds the totals alone
     with pytest.raises(ValueError, match="per-device"):
-        noise_of(tmp_path)
+        noise_of("no_device_noise")
 
 
-def test_baseband_short_of_the_band_fails(tmp_path):
-    write_noise_bench(tmp_path, 40.0, 50.0)
-    columns = [(name, values[:50]) for name, values in baseband_columns(1e-5)]
-    write_binary(tmp_path / "noise_baseband.raw", "Noise Spectral Density Curves", columns)
+def test_baseband_short_of_the_band_fails():
+    # the baseband sweep's first 50 points, up to 141 Hz
     with pytest.raises(ValueError, match="does not cover"):
-        noise_of(tmp_path)
+        noise_of("short_baseband")
 
 
 @pytest.mark.parametrize("outp, outn, vod", [(0.485, 0.480, 5.0), (0.480, 0.489, -9.0)])
@@ -342,18 +231,14 @@ def test_held_off_balance_fails(outp, outn):
         ac.held_vod_mv(op_plot(**{"v(outp)": outp, "v(outn)": outn}))
 
 
-def test_truncated_noise_file_fails(tmp_path):
-    write_noise_bench(tmp_path, 40.0, 50.0)
-    path = tmp_path / "noise_amp.raw"
-    path.write_bytes(path.read_bytes()[:-24])
+def test_truncated_noise_file_fails():
+    # noise_amp.raw less its last 24 bytes
     with pytest.raises(RawFileError, match="truncated"):
-        noise_of(tmp_path)
+        noise_of("truncated_amplifier_sweep")
 
 
-def test_extracted_devices_take_their_schematic_kind(tmp_path):
-    (tmp_path / "cells.spice").write_text(INVERTER + EXTRACTED)
-    (tmp_path / "core.sp").write_text(SCHEMATIC)
-    core = ac.core_map(tmp_path / "cells.spice", tmp_path / "core.sp")
+def test_extracted_devices_take_their_schematic_kind():
+    core = ac.core_map(case("netlists/cells_extracted.spice"), case("netlists/core.sp"))
     assert ac.baseband_device("xcore.x0.nsg13_lv_pmos", core)
     assert ac.baseband_device("xcore.x10.nsg13_lv_nmos", core)
     assert not ac.baseband_device("xcore.x2.nsg13_lv_pmos", core)
@@ -364,26 +249,19 @@ def test_extracted_devices_take_their_schematic_kind(tmp_path):
         ac.baseband_device("xcore.x12.nsg13_lv_pmos", core)
 
 
-def test_gate_current_of_a_missing_finger_fails(tmp_path):
-    write_noise_bench(tmp_path, 40.0, 50.0, extracted=True)
-    path = tmp_path / "noise_ige.txt"
-    path.write_text(path.read_text().replace("n.xdut.xcore.x2.", "n.xdut.xcore.x9."))
+def test_gate_current_of_a_missing_finger_fails():
+    # the extracted bench's gate currents with the pair's finger x2 read as the dummy x9
     with pytest.raises(ValueError, match="appears twice|no gate current"):
-        noise_of(tmp_path)
+        noise_of("missing_finger", extracted=True)
 
 
-def test_gate_currents_without_a_file_fail(tmp_path):
-    write_noise_bench(tmp_path, 40.0, 50.0)
-    (tmp_path / "noise_ige.txt").unlink()
+def test_gate_currents_without_a_file_fail():
     with pytest.raises(ValueError, match="no such file"):
-        noise_of(tmp_path)
+        noise_of("no_gate_currents")
 
 
 def test_gate_currents_of_show():
-    text = ("n.xdut.xcore.x6.nsg13_lv_pmos:\n    model              = xdut.xcore.x6:sg13g2_lv_pmos_psp\n"
-            "        ige           1.00357e-11\n"
-            "n.xbench.nsg13_lv_nmos:\n    model              = xbench:sg13g2_lv_nmos_psp\n        ige -2e-12\n")
-    assert ac.gate_currents(text) == {"xcore.x6.nsg13_lv_pmos": pytest.approx(1.00357e-11)}
+    assert ac.gate_currents(text("ac/show_ige.txt")) == {"xcore.x6.nsg13_lv_pmos": pytest.approx(1.00357e-11)}
     with pytest.raises(ValueError):
         ac.gate_currents("        ige           1e-12\n")
     with pytest.raises(ValueError):

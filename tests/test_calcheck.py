@@ -5,40 +5,16 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from case_files import text
 from zanchop.calcheck import (DRAW_PARAMETERS, DRAWN, channel_deck, code_error, codes, decisions, draws, same_draw,
                               simulated_drawn, top_wiring)
-from zanchop.kit import kit_cells_used, kit_root, missing_kit_cells, subcircuits
 from zanchop.trim import WIRING, deck_text
 
 ROOT = Path(__file__).resolve().parents[1]
 
-TOP = """* a top cell
-.subckt zanchop inp inn outp outn vcm iref t4 t3 t2 t1 t0 vdd vss
-* bias
-xbias iref vcm itail pcas ifold vdd vss bias
-xcvcm vcm vss cap_cmim w=28.2u l=28.2u
-* core
-xcore inp inn outp outn fp fn
-+ itail vcm vdd vss core
-xtrim fp fn t4 t3 t2 t1 t0 itail vdd vss trimdac
-xclk clkch vdd vss clkgen
-.ends zanchop
-"""
-
-BENCH = """* a channel bench
-.include cells/zanchop.sp
-.include cells/calfsm.sp
-.model calfsm_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_fsm.vvp"]
-vsup vdd 0 pwl(0 0 10u {vdd})
-xdut inp inn outp outn vcm iref t4 t3 t2 t1 t0 vdd 0 zanchop
-xdoneload doneb done vdd 0 sg13g2_buf_1
-.control
-save v(done) v(t4)
-tran 2u 29m 0 5u uic
-write channel.raw v(done) v(t4)
-.endc
-.end
-"""
+# a top cell in little, and a channel bench
+TOP = text("calcheck/top.sp")
+BENCH = text("calcheck/channel_bench.sp")
 
 
 def test_top_wiring_keeps_order_and_continuations_through_xtrim():
@@ -106,23 +82,6 @@ def test_channel_deck_fails_on_a_bench_of_another_shape(change):
         channel_deck(change(BENCH), "/proj", "h", "n")
 
 
-def test_kit_cells():
-    header = ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss_mismatch\n"
-    assert kit_root(header) == Path("/opt/pdk/ihp-sg13g2")
-    with pytest.raises(ValueError):
-        kit_root(".include models.lib\n")
-    library = (".subckt sg13g2_buf_1 X A VDD VSS\nXN0 X A VSS VSS sg13_lv_nmos\n.ends\n"
-               ".subckt sg13g2_inv_1 Y A VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos\n.ends\n")
-    assert set(subcircuits(library)) == {"sg13g2_buf_1", "sg13g2_inv_1"}
-    netlist = ".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n.subckt core a b\nxi a b vdd vss sg13g2_inv_1\n.ends\n"
-    assert kit_cells_used(BENCH, "* sg13g2_buf_4 in a comment\nxb y a vdd vss SG13G2_INV_1\n") == \
-        {"sg13g2_buf_1", "sg13g2_inv_1"}
-    missing = missing_kit_cells(library, netlist, BENCH, "xb y a vdd vss sg13g2_inv_1\n")
-    assert missing.startswith(".subckt sg13g2_buf_1") and "sg13g2_inv_1" not in missing
-    with pytest.raises(ValueError):
-        missing_kit_cells(library, netlist, "xb y a vdd vss sg13g2_buf_16\n")
-
-
 def test_draws_and_same_draw():
     lines = []
     for k, device in enumerate(DRAWN):
@@ -174,7 +133,7 @@ def test_decisions_take_the_code_at_the_strobe_rise_and_cmp_before_its_fall():
 
 
 def test_drawn_devices_in_the_extracted_core():
-    from test_ac import EXTRACTED, INVERTER, SCHEMATIC
+    from test_devices import EXTRACTED, INVERTER, SCHEMATIC
 
     drawn = ["xbias.xnref.nsg13_lv_nmos", "xcore.xpin1.nsg13_lv_pmos", "xcore.xpin2.nsg13_lv_pmos",
              "xcore.xpcasp.nsg13_lv_pmos"]
@@ -187,8 +146,8 @@ def test_drawn_devices_in_the_extracted_core():
 
 
 def test_drawn_devices_of_the_project_core_on_its_schematic():
-    text = (ROOT / "cells/core.sp").read_text()
-    inverter = ".subckt sg13g2_inv_1 Y A VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ends\n"
-    drawn = simulated_drawn(inverter + text, text)
+    core = (ROOT / "cells/core.sp").read_text()
+    inverter = text("netlists/inverter_nmos_only.sp")
+    drawn = simulated_drawn(inverter + core, core)
     assert set(DRAWN) <= set(drawn)
     assert "xcore.xnsp9.nsg13_lv_nmos" in drawn and "xcore.xnsg.nsg13_lv_nmos" not in drawn

@@ -6,7 +6,13 @@ import pytest
 
 from zanchop import devices
 
-from test_ac import EXTRACTED, INVERTER, SCHEMATIC
+from case_files import text
+
+# a core's schematic in little (a pmos cascode, the pair, an inverter of the kit), the kit's
+# inverter, and the same core as Magic extracts it: numbered, the pair finger by finger, a dummy
+SCHEMATIC = text("netlists/core.sp")
+INVERTER = text("netlists/inverter.sp")
+EXTRACTED = text("netlists/core_extracted.sp")
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -5,18 +5,13 @@ from pathlib import Path
 
 import pytest
 
+from case_files import text
 from zanchop.fsmbench import judge_results, parse
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "rtl" / "test"))
 from fsm_model_test import ideal_code, sweep_offsets  # noqa: E402
 
-REPORT = """\
-miss: ascending, reset during run (offset +7.600 mV): range: range 1 at t 0; the ideal code 1 lies inside the range
-miss: reset during run 3 us after a sample (offset +2.710 mV): clock gated: 2 edges of the gated clock
-cases = 243
-failures = 2
-end of report
-"""
+REPORT = text("fsmbench/report.txt")
 
 
 def test_parse_reads_a_report():
@@ -26,11 +21,11 @@ def test_parse_reads_a_report():
 
 
 def test_parse_reads_a_clean_report():
-    assert parse("cases = 5\nfailures = 0\nend of report\n") == (5, 0, [])
+    assert parse(text("fsmbench/clean_report.txt")) == (5, 0, [])
 
 
 @pytest.mark.parametrize("text", [
-    "",
+    text("fsmbench/empty.txt"),
     REPORT.replace("end of report\n", ""),                   # cut short
     REPORT.replace("failures = 2\n", ""),                    # no failure count
     REPORT.replace("cases = 243\n", ""),                     # no case count
@@ -38,8 +33,8 @@ def test_parse_reads_a_clean_report():
     REPORT.replace("failures = 2", "failures = two"),        # garbled figure
     REPORT.replace("cases = 243", "cases = 243\ncases = 243"),
     REPORT.replace("miss: reset", "mis: reset"),             # unknown line
-    "cases = 0\nfailures = 0\nend of report\n",              # nothing ran
-    "cases = 5\nfailures = 1\nmiss: late\nend of report\n",  # a miss after the figures
+    text("fsmbench/nothing_ran.txt"),                        # nothing ran
+    text("fsmbench/miss_after_figures.txt"),                 # a miss after the figures
 ])
 def test_parse_rejects_a_missing_or_garbled_report(text):
     with pytest.raises(ValueError):

@@ -1,11 +1,16 @@
 """Model bench: the fits that give the model's parameters and figures, on signals with known answers"""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from case_files import case, text
 from zanchop import model
+
+# a project's root as the decks name it; nothing is read there
+PROJECT = Path("/project")
 
 
 def test_band_fit_finds_gain_and_corners():
@@ -46,7 +51,7 @@ def test_boost_and_zin():
 
 
 def test_capacitor_deck_takes_the_top_cells_lines():
-    top = ".subckt zanchop a b\nxcinp vgp cip cap_cmim w=80u l=80u\nxcpfp cip pfp cap_cmim w=7u l=7u\n.ends\n"
+    top = text("model/capacitors_top.sp")
     deck = model.capacitor_deck(top, "h.spice")
     assert "xcinp c0 0 cap_cmim w=80u l=80u" in deck
     assert "xcpfp c1 0 cap_cmim w=7u l=7u" in deck
@@ -136,17 +141,13 @@ def test_acquisition_time():
         model.acquisition_time(time, vout, 10.0)   # never outside
 
 
-def test_read_record(tmp_path):
-    path = tmp_path / "r.txt"
-    path.write_text("# time_s vout_v iin_a\n" + "".join(f"{k * 1e-6:.9e} {k * 1e-3:.9e} 0\n" for k in range(20)))
-    time, vout = model.read_record(path)
+def test_read_record():
+    time, vout = model.read_record(case("model/record.txt"))
     assert time.size == 20 and vout[-1] == pytest.approx(0.019)
-    path.write_text("# time_s vout_v iin_a\n" + "".join(f"{k * 1e-6:.9e} {k * 1e-3:.9e}\n" for k in range(20)))
     with pytest.raises(ValueError):
-        model.read_record(path)
-    path.write_text("# time_s vout_v iin_a\n1e-6 0 0\n")
+        model.read_record(case("model/record_two_columns.txt"))
     with pytest.raises(ValueError):
-        model.read_record(path)
+        model.read_record(case("model/record_one_sample.txt"))
 
 
 def test_parameter_file_names_every_source():
@@ -158,19 +159,17 @@ def test_parameter_file_names_every_source():
         model.parameter_file(values, "typ")
 
 
-def test_bench_deck_drops_listed_leaves(tmp_path):
-    text = "* title\n.include cells/zanchop.sp\n.include cells/core.sp\n.control\ntran 1u 1m\n.endc\n.end\n"
-    deck = model.bench_deck(text, tmp_path, "h.spice", "n.spice")
-    assert f".include {tmp_path / 'cells/zanchop.sp'}" in deck
+def test_bench_deck_drops_listed_leaves():
+    deck = model.bench_deck(text("model/deck_with_a_leaf.sp"), PROJECT, "h.spice", "n.spice")
+    assert f".include {PROJECT / 'cells/zanchop.sp'}" in deck
     assert ".include cells/core.sp" not in deck
     assert "set num_threads=1" in deck
     with pytest.raises(ValueError):
-        model.bench_deck("* t\n.include cells/other.sp\n", tmp_path, "h", "n")
+        model.bench_deck(text("model/deck_with_another_cell.sp"), PROJECT, "h", "n")
     with pytest.raises(ValueError):
-        model.bench_deck("* t\n.include benches/clocks/other.inc\n", tmp_path, "h", "n")
+        model.bench_deck(text("model/deck_with_another_clock.sp"), PROJECT, "h", "n")
 
 
-def test_bench_deck_takes_the_clock_file_from_the_root(tmp_path):
-    text = "* title\n.include cells/zanchop.sp\n.include benches/clocks/gain.inc\n.end\n"
-    deck = model.bench_deck(text, tmp_path, "h.spice", "n.spice")
-    assert f".include {tmp_path / 'benches/clocks/gain.inc'}" in deck.splitlines()
+def test_bench_deck_takes_the_clock_file_from_the_root():
+    deck = model.bench_deck(text("model/deck_with_its_clock.sp"), PROJECT, "h.spice", "n.spice")
+    assert f".include {PROJECT / 'benches/clocks/gain.inc'}" in deck.splitlines()

@@ -1,12 +1,10 @@
 """Record of the runs kept outside CI: the crossings' summary"""
 
+from case_files import text
 from zanchop.outside import RUNS, met, record, rows
 
-MET = ("row rfb, met on the schematic: 1276.561 GOhm (at least 1000) at ss_1v32_hot; "
-       "4 values from 1276.6 to 1664.4")
-MISSED = ("row fc, missed on the schematic: 290.1 Hz (at least 300) at ss_1v32_hot; "
-          "4 values from 290.1 to 453, 1 outside")
-NOT_MEASURED = "row startup, not measured: 1 of 4 runs gave no value: at ff_1v08_hot, ngspice stopped"
+# signoff's verdicts on three rows: met, missed, not measured
+MET, MISSED, NOT_MEASURED = text("outside/rows.txt").splitlines()
 
 
 def results(lines_by_bench, code=0):

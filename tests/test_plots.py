@@ -5,75 +5,51 @@ import math
 import numpy as np
 import pytest
 
+from case_files import CASES, case
 from zanchop import ac, plots
 from zanchop.raw import Plot
 
-PARAMETERS = """// model parameters
-localparam real P_G = 1.000000000e+02;  // midband gain
-localparam real P_FC = 3.3e2;  // Hz
-localparam real P_FHP = 0.2;
-localparam real P_Z0 = 2.4e7;
-localparam real P_K0 = 0.9;
-"""
+def test_model_params_known():
+    assert plots.model_params(case("plots/model_params.svh")) == {"P_G": 100.0, "P_FC": 330.0, "P_FHP": 0.2, "P_Z0": 2.4e7, "P_K0": 0.9}
 
 
-def test_model_params_known(tmp_path):
-    path = tmp_path / "model_params.svh"
-    path.write_text(PARAMETERS)
-    assert plots.model_params(path) == {"P_G": 100.0, "P_FC": 330.0, "P_FHP": 0.2, "P_Z0": 2.4e7, "P_K0": 0.9}
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ("P_FC = 3.3e2;", "P_FC = 3.3e2", "not a 'localparam"),
-    ("3.3e2", "3.3x2", "not a number"),
-    ("3.3e2", "nan", "is nan"),
-    ("localparam real P_K0 = 0.9;\n", "", "no P_K0"),
+@pytest.mark.parametrize("name, message", [
+    ("no_semicolon", "not a 'localparam"),   # P_FC = 3.3e2 without its semicolon
+    ("not_a_number", "not a number"),        # P_FC = 3.3x2
+    ("nan", "is nan"),                       # P_FC = nan
+    ("no_k0", "no P_K0"),                    # P_K0's line left out
 ])
-def test_model_params_garbled(tmp_path, old, new, message):
-    path = tmp_path / "model_params.svh"
-    path.write_text(PARAMETERS.replace(old, new))
+def test_model_params_garbled(name, message):
     with pytest.raises(plots.PlotError, match=message):
-        plots.model_params(path)
+        plots.model_params(case(f"plots/model_params_{name}.svh"))
 
 
-def test_model_params_missing(tmp_path):
+def test_model_params_missing():
     with pytest.raises(plots.PlotError, match="no such file"):
-        plots.model_params(tmp_path / "model_params.svh")
+        plots.model_params(CASES / "plots/missing/model_params.svh")
 
 
-VALUES = """row,where,value,unit,netlist
-zin,typ,289.454,MOhm,schematic
-zin,fast_hot,430.033,MOhm,schematic
-offset,slow_cold temp=0 sample 1,0.322546,mV,schematic
-offset,slow_cold temp=0 sample 2,0.05,mV,schematic
-"""
-
-
-def test_rows_known_and_missing(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text(VALUES)
+def test_rows_known_and_missing():
+    path = case("plots/values.csv")
     assert plots.rows(path, "zin") == [("typ", 289.454), ("fast_hot", 430.033)]
     with pytest.raises(plots.PlotError, match="no noise row"):
         plots.rows(path, "noise")
-    path.write_text(VALUES.replace("430.033", "n/a"))
+    # fast_hot's zin as n/a
     with pytest.raises(plots.PlotError, match="not a number"):
-        plots.rows(path, "zin")
+        plots.rows(case("plots/values_not_a_number.csv"), "zin")
 
 
-def test_printed(tmp_path):
-    path = tmp_path / "command.log"
-    path.write_text("ngspice 80 -> dc vid 0 1 2\noffset_mv = 0.32\noffset_untrimmed_mv = -0.398426\ncode = 14\n")
+def test_printed():
+    path = case("plots/command.log")
     assert plots.printed(path, ["offset_untrimmed_mv", "code"]) == {"offset_untrimmed_mv": -0.398426, "code": 14}
     with pytest.raises(plots.PlotError, match="no vos_mv line"):
         plots.printed(path, ["vos_mv"])
-    path.write_text("offset_untrimmed_mv = 0.1\noffset_untrimmed_mv = 0.2\n")
     with pytest.raises(plots.PlotError, match="printed twice"):
-        plots.printed(path, ["offset_untrimmed_mv"])
+        plots.printed(case("plots/command_printed_twice.log"), ["offset_untrimmed_mv"])
 
 
-def test_limit(tmp_path):
-    path = tmp_path / "limits.toml"
-    path.write_text('[[spec]]\nname = "offset"\nmax = 1.5\n\n[[spec]]\nname = "zin"\nmin = 100\n')
+def test_limit():
+    path = case("plots/limits.toml")
     assert plots.limit("offset", "max", path) == 1.5
     assert plots.limit("zin", "min", path) == 100.0
     with pytest.raises(plots.PlotError, match="no max for row zin"):
@@ -127,33 +103,26 @@ def test_baseband_density_without_baseband_devices():
         plots.baseband_density(noise_plot([("onoise_m.xdut.xchin.m3", 1e-3)]), core=None)
 
 
-def trim_run(tmp_path, samples):
-    run = tmp_path / "run"
-    (run / "spec").mkdir(parents=True)
-    (run / "spec/values.csv").write_text(VALUES)
-    for sample, untrimmed in samples.items():
-        folder = run / f"spec/trim/slow_cold_temp_0_sample_{sample}"
-        folder.mkdir(parents=True)
-        (folder / "command.log").write_text(f"offset_mv = 0.3\noffset_untrimmed_mv = {untrimmed}\ncode = 14\n")
-    return run
+# sign-off runs in little: values.csv and the trim bench's command.log of each offset sample,
+# with samples 1 and 2 (untrimmed -0.4 and 1.2 mV) or sample 1 alone
 
 
-def test_offsets_known(tmp_path):
-    found = plots.offsets(trim_run(tmp_path, {1: -0.4, 2: 1.2}))
+def test_offsets_known():
+    found = plots.offsets(case("plots/run_two_samples"))
     assert list(found) == ["slow_cold 0 C"]
     before, after = found["slow_cold 0 C"]
     assert before.tolist() == [-0.4, 1.2] and after.tolist() == [0.322546, 0.05]
 
 
-def test_offsets_missing_sample(tmp_path):
+def test_offsets_missing_sample():
     with pytest.raises(plots.PlotError, match="slow_cold_temp_0_sample_2/command.log: no such file"):
-        plots.offsets(trim_run(tmp_path, {1: -0.4}))
+        plots.offsets(case("plots/run_one_sample"))
 
 
 def test_main_fails_each_plot_without_inputs(tmp_path, monkeypatch, capsys):
     # the offset plot draws from its inputs alone; every other plot fails, and so does the run
-    run = trim_run(tmp_path, {1: -0.4, 2: 1.2})
-    (run / "report.json").write_text("{}")
+    run = case("plots/run_two_samples")
+    # the plots go to a folder of the test's own, which holds an older picture
     monkeypatch.setattr(plots, "OUTPUT", tmp_path / "plots")
     (tmp_path / "plots").mkdir()
     (tmp_path / "plots/gain.png").write_bytes(b"an older picture")
@@ -167,8 +136,7 @@ def test_main_fails_each_plot_without_inputs(tmp_path, monkeypatch, capsys):
 
 
 def test_main_without_model_still_fails_without_inputs(tmp_path, monkeypatch, capsys):
-    run = trim_run(tmp_path, {1: -0.4, 2: 1.2})
-    (run / "report.json").write_text("{}")
+    run = case("plots/run_two_samples")
     monkeypatch.setattr(plots, "OUTPUT", tmp_path / "plots")
     assert plots.main([str(run), "--without-model"]) == 1
     output = capsys.readouterr()
@@ -176,6 +144,6 @@ def test_main_without_model_still_fails_without_inputs(tmp_path, monkeypatch, ca
     assert "gain.png: failed" in output.err and "zin.png" not in output.err
 
 
-def test_main_without_a_run(tmp_path, capsys):
-    assert plots.main([str(tmp_path / "nothing")]) == 1
+def test_main_without_a_run(capsys):
+    assert plots.main([str(CASES / "plots/nothing")]) == 1
     assert "report.json: no such file" in capsys.readouterr().err

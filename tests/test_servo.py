@@ -5,9 +5,9 @@ import math
 import numpy as np
 import pytest
 
+from case_files import case
 from zanchop import post
 from zanchop.raw import RawFileError
-from test_raw import write_raw
 
 FREQ = np.logspace(-3, 4, 141)
 
@@ -66,30 +66,11 @@ def test_noise_sweep_short_of_the_band_fails():
         post.servo_noise_uvrms(short, 1e-6 + 0 * short, FREQ, integrator(0.01))
 
 
-def servo_records(folder, sign=1.0):
-    op = [("v(vcm)", "voltage", np.array([0.48])), ("v(outp)", "voltage", np.array([0.48])),
-          ("v(outn)", "voltage", np.array([0.48])), ("v(vsp)", "voltage", np.array([0.80])),
-          ("v(vsn)", "voltage", np.array([0.79])), ("v(xdut.gp)", "voltage", np.array([0.47])),
-          ("v(xdut.gn)", "voltage", np.array([0.47])), ("isupply_na", "current", np.array([150.0]))]
-    write_raw(folder / "servo_op.raw", [("Operating Point", False, op)], binary=True)
-    vod = 1.0 + 0j * FREQ
-    ac = [("frequency", "frequency", FREQ + 0j), ("v(outp)", "voltage", 0.5 * vod),
-          ("v(outn)", "voltage", -0.5 * vod), ("v(vsp)", "voltage", 0.5 * integrator(0.02, sign)),
-          ("v(vsn)", "voltage", -0.5 * integrator(0.02, sign))]
-    write_raw(folder / "servo_ac.raw", [("AC Analysis", True, ac)], binary=True)
-    # two devices: the pair's flicker, chopped, and a mirror's white noise, not
-    flicker = 1e-5 * np.sqrt(1.0 / FREQ)
-    white = 1e-7 + 0 * FREQ
-    noise = [("frequency", "frequency", FREQ), ("onoise_spectrum", "voltage", np.sqrt(flicker ** 2 + white ** 2)),
-             ("onoise_n.xdut.xnin1.nsg13_lv_nmos", "voltage", flicker),
-             ("onoise_n.xdut.xnin1.nsg13_lv_nmos_flicker", "voltage", flicker),
-             ("onoise_n.xdut.xpop.nsg13_lv_pmos", "voltage", white)]
-    write_raw(folder / "servo_noise.raw", [("Noise Spectral Density Curves", False, noise)], binary=True)
+# the servo bench's records are in tests/cases/servo/, written by tests/cases/make_cases.py
 
 
-def test_servo_bench_figures(tmp_path):
-    servo_records(tmp_path)
-    figures = post.servo(tmp_path)
+def test_servo_bench_figures():
+    figures = post.servo(case("servo/running"))
     assert figures["fhp_hz"] == pytest.approx(0.2, rel=1e-3)
     assert figures["phase_deg"] == pytest.approx(-90.0, abs=0.1)
     assert figures["margin_deg"] == pytest.approx(90.0, abs=0.1)
@@ -97,16 +78,14 @@ def test_servo_bench_figures(tmp_path):
     assert figures["i_na"] == pytest.approx(150.0)
 
 
-def test_servo_bench_catches_the_sign(tmp_path):
-    servo_records(tmp_path, sign=-1.0)
-    assert post.servo(tmp_path)["margin_deg"] < 0
+def test_servo_bench_catches_the_sign():
+    assert post.servo(case("servo/inverted"))["margin_deg"] < 0
 
 
-def test_servo_bench_missing_record_fails(tmp_path):
-    servo_records(tmp_path)
-    (tmp_path / "servo_ac.raw").unlink()
+def test_servo_bench_missing_record_fails():
+    # servo_op.raw and servo_noise.raw without servo_ac.raw
     with pytest.raises(RawFileError):
-        post.servo(tmp_path)
+        post.servo(case("servo/no_ac"))
 
 
 def test_chopped_devices_count_at_the_chopper_frequency():
@@ -126,7 +105,6 @@ def test_noise_sweep_short_of_the_chopper_frequency_fails():
         post.servo_density(short, {"xnin1.nsg13_lv_nmos": 1e-6 + 0 * short})
 
 
-def test_servo_bench_running_noise_below_held(tmp_path):
-    servo_records(tmp_path)
-    figures = post.servo(tmp_path)
+def test_servo_bench_running_noise_below_held():
+    figures = post.servo(case("servo/running"))
     assert figures["vn_uvrms"] < 0.5 * figures["vn_held_uvrms"]

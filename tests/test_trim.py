@@ -5,6 +5,7 @@ import math
 import numpy as np
 import pytest
 
+from case_files import text
 from zanchop.sar import successive_approximation
 from zanchop.trim import SimulationError, code_levels, failures, fine_sweep, sweep_points, too_high
 
@@ -22,18 +23,9 @@ def test_code_levels_rejects_codes_out_of_range(code):
 
 
 def test_failures_flag_errors_and_transient_operating_points():
-    text = "\n".join([
-        "Warning: redefinition of .subckt sg13g2_inv_1, ignored",
-        "Note: Starting dynamic gmin stepping",
-        "Note: Dynamic gmin stepping completed",
-        "No. of Data Rows : 1",
-        "Note: Transient op started",
-        "Error: no such vector v(outq)",
-        "doAnalyses: TRAN:  Timestep too small",
-    ])
-    assert failures(text) == ["Note: Transient op started", "Error: no such vector v(outq)",
+    assert failures(text("trim/ngspice.log")) == ["Note: Transient op started", "Error: no such vector v(outq)",
                               "doAnalyses: TRAN:  Timestep too small"]
-    assert failures("Note: Dynamic gmin stepping completed\nNo. of Data Rows : 401\n") == []
+    assert failures(text("trim/ngspice_clean.log")) == []
 
 
 def test_sweep_points():

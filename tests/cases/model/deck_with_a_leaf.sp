@@ -1,0 +1,7 @@
+* title
+.include cells/zanchop.sp
+.include cells/core.sp
+.control
+tran 1u 1m
+.endc
+.end

@@ -1,0 +1,2 @@
+* t
+.include cells/other.sp

@@ -1,0 +1,2 @@
+* t
+.include benches/clocks/other.inc

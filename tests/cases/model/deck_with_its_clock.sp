@@ -1,0 +1,4 @@
+* title
+.include cells/zanchop.sp
+.include benches/clocks/gain.inc
+.end

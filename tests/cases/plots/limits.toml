@@ -1,0 +1,7 @@
+[[spec]]
+name = "offset"
+max = 1.5
+
+[[spec]]
+name = "zin"
+min = 100
