@@ -49,7 +49,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calcheck, post, raw, sine, trim, zstep
+from . import clocks, kit, post, raw, sine, trim, zstep
 from .ac import check_held, held_vod_mv
 
 SimulationError = trim.SimulationError
@@ -108,7 +108,8 @@ ACQUIRED_SHARE = 0.01
 
 def bench_deck(text, root, header, netlist, kit_cells=None, leaves=LEAVES):
     """A bench deck with the signoff header and netlist (and the kit cells it lacks): the listed
-    leaves' schematics dropped, the top cell from root, and one ngspice thread."""
+    leaves' schematics dropped, the top cell and the bench's clock file from root, and one ngspice
+    thread."""
     lines = text.splitlines()
     if not lines:
         raise ValueError("the bench deck is empty")
@@ -118,12 +119,12 @@ def bench_deck(text, root, header, netlist, kit_cells=None, leaves=LEAVES):
         word = fields[0].lower() if fields else ""
         if word == ".include":
             path = fields[1] if len(fields) > 1 else ""
-            if path == TOP_CELL:
+            if path == TOP_CELL or clocks.is_include(path):
                 out.append(f".include {Path(root) / path}")
             elif path.startswith("cells/") and Path(path).stem in leaves:
                 out.append(f"* {path}: in the signoff netlist")
             else:
-                raise ValueError(f"the deck includes {path!r}, which is neither the top cell nor a listed leaf")
+                raise ValueError(f"the deck includes {path!r}, which is neither the top cell, a listed leaf nor a clock file")
         elif word == ".control":
             out += [line, "set num_threads=1"]
         else:
@@ -490,11 +491,11 @@ def main():
         # the kit's standard cells that the benches use and the netlist lacks (the comparator's load)
         benches = [(root / name).read_text() for name in (GAIN_BENCH, HELD_BENCH, SERVO_BENCH, COMPARATOR_BENCH,
                                                           STEP_BENCH, ZIN_BENCH)]
-        library = calcheck.kit_root(header.read_text()) / calcheck.STANDARD_CELLS
+        library = kit.kit_root(header.read_text()) / kit.STANDARD_CELLS
         kit_cells = folder / KIT_CELLS
         kit_cells.write_text("* kit cells that only the benches use\n"
-                             + calcheck.missing_kit_cells(library.read_text(), netlist.read_text(),
-                                                          *benches, (root / TOP_CELL).read_text()))
+                             + kit.missing_kit_cells(library.read_text(), netlist.read_text(),
+                                                     *benches, (root / TOP_CELL).read_text()))
 
         # every ngspice run but the open loop's starts at once, each in its folder and process; the
         # open loop's session runs meanwhile, then each result is read as its run ends
