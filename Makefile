@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/zanchop.toml
 FSM = build/rtl/cal_fsm.vvp
 
-.PHONY: all setup fsm layout layout-png channel checks test plots long crossings clean
+.PHONY: all setup fsm layout layout-png channel checks test signoff-channel signoff-core plots long crossings clean
 
 all: channel
 
@@ -39,13 +39,21 @@ channel: setup fsm layout
 checks: setup layout
 	signoff sim $(CONFIG) bias --corner typ,slow_cold,fast_hot
 
-# unit tests, the design checks, the whole sign-off run, then the datasheet's plots from it
+# unit tests, the design checks, the whole sign-off runs, then the datasheet's plots from them
+# The two sign-off runs go side by side, so that the core's runs take the cores that the channel's
+# run leaves idle at times instead of waiting for its end; each run's output is printed whole when
+# it ends.
 test: setup fsm layout
 	$(PYTHON) -m pytest -q
 	$(MAKE) checks
-	signoff run $(CONFIG)
-	signoff run signoff/core.toml
+	$(MAKE) -j2 --output-sync=target signoff-channel signoff-core
 	$(MAKE) plots
+
+signoff-channel:
+	signoff run $(CONFIG)
+
+signoff-core:
+	signoff run signoff/core.toml
 
 # the datasheet's plots in docs/plots/ from a finished `signoff run $(CONFIG)` (make test runs it);
 # the core's picture in docs/ is made by make layout-png

@@ -42,13 +42,11 @@ def test_band_fit_fails_on_a_garbled_response():
 
 
 def test_first_record_keeps_the_control_block_to_its_first_write():
-    text = ("* t\nv1 a 0 1\n.control\nsave v(a)\ntran 1u 1m\nwrite one.raw v(a)\n"
-            "alterparam r=2\nreset\ntran 1u 1m\nwrite two.raw v(a)\n.endc\n.end\n")
-    deck = model.first_record(text)
+    deck = model.first_record(text("model/deck_two_records.sp"))
     assert "write one.raw v(a)" in deck and "two.raw" not in deck and "alterparam" not in deck
     assert deck.rstrip().endswith(".endc\n.end")
     with pytest.raises(ValueError):
-        model.first_record("* t\n.control\ntran 1u 1m\n.endc\n.end\n")
+        model.first_record(text("model/deck_no_write.sp"))
 
 
 def test_input_impedance_of_a_known_load():

@@ -1,0 +1,5 @@
+* no write
+.control
+tran 1u 1m
+.endc
+.end

@@ -13,7 +13,7 @@ written by hand.
 | `noise/` | the held noise bench's raw files and gate currents, one folder a case | make_cases.py |
 | `servo/` | the servo bench's operating point, .ac and .noise raw files | make_cases.py |
 | `model/` | the model bench's text records (`record*.txt`) | make_cases.py |
-| `model/` | small decks and a top cell for the model bench's deck writers | hand |
+| `model/` | small decks for the model bench's deck writers | hand |
 | `netlists/` | a core's schematic in little, its extraction and the kit's inverter | hand |
 | `netlists/` | `cells_schematic.spice` and `cells_extracted.spice`: the inverter with each core | make_cases.py |
 | `calcheck/` | a top cell and a channel bench for the calibration cross-check | hand |
