@@ -9,7 +9,7 @@ and writes into docs/plots/:
 - noise.png: the input-referred noise density of the held .noise around 2.048 kHz against the
   baseband frequency it lands on (both sidebands, as the noise row sums them), and the baseband part,
   the devices after the last chopper input-referred as zanchop.ac sums them;
-- zin.png: the model's |Zin(f)| = |Z0 / (1 - K0 / (1 + j f/FC))| at each corner, with the zin row's
+- zin.png: the model's |Zin(f)| = |Z0 / (1 - K0 / (1 + j f/FD))| at each corner, with the zin row's
   transistor figures at 50 Hz as markers;
 - offset.png: the offset row's mismatch samples before trim (mid code) and after, sorted, with the
   specification's limit.
@@ -32,7 +32,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ac, model, raw
+from . import ac, model, raw, zstep
 
 CORNERS = ("typ", "slow_cold", "fast_hot")
 COLOURS = {"typ": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
@@ -266,7 +266,8 @@ def zin_plot(plt, run, caption):
         if corner not in measured:
             raise PlotError(f"{run / 'spec/values.csv'}: no zin row at {corner}")
         p = model_file(run, corner)
-        axes.loglog(freq, 1e-6 * model.zin(p["P_Z0"], p["P_K0"], p["P_FC"], freq), color=COLOURS[corner],
+        tau = 1 / (2 * math.pi * p["P_FD"])
+        axes.loglog(freq, 1e-6 * zstep.model_impedance(p["P_Z0"], p["P_K0"], tau, freq), color=COLOURS[corner],
                     label=f"{corner}, model")
         axes.loglog([model.ZIN_HZ], [measured[corner]], "o", color=COLOURS[corner],
                     label=f"{corner}, transistors {measured[corner]:.0f} MOhm")
