@@ -222,16 +222,22 @@ def first_record(text):
     return "\n".join(lines[:writes[0] + 1] + lines[ends[0]:]) + "\n"
 
 
-def input_impedance(time, iin, amplitude, frequency=ZIN_HZ, source_ohm=2 * ELECTRODE_OHM, periods=FIT_PERIODS):
-    """|Zin| of the model's input at the tone, over the record's last whole periods: the pins'
-    voltage, the source amplitude * sin(2 pi f t) less the electrodes' drop, over the input current."""
+def last_periods(time, signal, frequency, periods):
+    """The model record's last whole periods of the tone."""
     time = np.asarray(time, dtype=float)
-    iin = np.asarray(iin, dtype=float)
+    signal = np.asarray(signal, dtype=float)
     start = time[-1] - periods / frequency
     if start < time[0]:
         raise ValueError(f"the model's record is shorter than {periods} periods at {frequency} Hz")
     keep = time >= start - 1e-12
-    current = sine.fit(time[keep], iin[keep], frequency).phasor
+    return time[keep], signal[keep]
+
+
+def input_impedance(time, iin, amplitude, frequency=ZIN_HZ, source_ohm=2 * ELECTRODE_OHM, periods=FIT_PERIODS):
+    """|Zin| of the model's input at the tone, over the record's last whole periods: the pins'
+    voltage, the source amplitude * sin(2 pi f t) less the electrodes' drop, over the input current."""
+    time, iin = last_periods(time, iin, frequency, periods)
+    current = sine.fit(time, iin, frequency).phasor
     if current == 0:
         raise ValueError("the model's input current has no component at the tone")
     return abs((amplitude - source_ohm * current) / current)
@@ -355,13 +361,8 @@ def ripple_amplitude(time, vod, tone=TONE_HZ, chopper=CHOPPER_HZ):
 def tone_figures(time, vout, amplitude, frequency=TONE_HZ, harmonics=HARMONICS, periods=FIT_PERIODS):
     """The gain (dB, signed: -vout against the source, the channel inverting) and the THD (%, the
     harmonics 2..harmonics over the fundamental) over the record's last whole periods."""
-    time = np.asarray(time, dtype=float)
-    vout = np.asarray(vout, dtype=float)
-    start = time[-1] - periods / frequency
-    if start < time[0]:
-        raise ValueError(f"the model's record is shorter than {periods} periods at {frequency} Hz")
-    keep = time >= start - 1e-12
-    phasors = sine.tone_phasors(time[keep], -vout[keep], [frequency * k for k in range(1, harmonics + 1)])
+    time, vout = last_periods(time, vout, frequency, periods)
+    phasors = sine.tone_phasors(time, -vout, [frequency * k for k in range(1, harmonics + 1)])
     fundamental = phasors[frequency]
     if abs(fundamental) == 0:
         raise ValueError("the model's output has no component at the tone")
