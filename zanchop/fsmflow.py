@@ -22,8 +22,11 @@ def flow(work):
         raise RuntimeError("FLOW_HOME is not set")
     command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={ROOT}/flow/config.mk",
                f"ZANCHOP_ROOT={ROOT}", f"WORK_HOME={work}"]
+    # the stock flow is its own make: a parent make's flags (a -j jobserver, --output-sync)
+    # must not reach it, or it reads them as its own and stops at its first SDC target
+    env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     with open(work / "flow.log", "w") as log:
-        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, cwd=work)
+        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, cwd=work, env=env)
     if result.returncode != 0:
         raise RuntimeError(f"the flow exited with {result.returncode}; see {work / 'flow.log'}")
     return work / "results" / PLATFORM / NICKNAME / "base", work / "reports" / PLATFORM / NICKNAME / "base"

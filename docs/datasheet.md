@@ -179,11 +179,12 @@ them.
 
 ![input impedance against frequency](plots/zin.png)
 
-The input impedance of the model, Z0 / (1 - K0 / (1 + j f / FC)), with Z0 and K0 from the top
-cell's capacitors and the held gain, and the transistors' figure at 50 Hz (zin bench, the lower of
-its two methods) as points. The model's curve sits well under the transistors' at 50 Hz, and at
-typ its K0 slightly above one lifts it at low frequency: use the transistors' figure (listed as
-model_zin).
+The input impedance of the model, Z0 / (1 - K0 / (1 + j f / FD)), with Z0, K0 and FD from the
+charge that the pins draw in each chopper half period after a 2 mV step (zstep bench), and the
+transistors' figure at 50 Hz (zin bench, the lower of its two methods) as points. The boost
+returns most of Cin's charge at the very edge that draws it, so the impedance is nearly flat up to
+the loop's corner and falls to Z0 above it. The model reads 12 to 21% under the transistors' charge
+record at 50 Hz, on the safe side: use the transistors' figure (model_zin, listed at slow_cold).
 
 ![offset before and after trim](plots/offset.png)
 
