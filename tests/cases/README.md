@@ -2,8 +2,9 @@
 
 The tests' input files, one folder for each module or bench they serve. Files written by
 `python3 tests/cases/make_cases.py` (from the project's root) are committed with it, and
-`tests/test_cases.py` fails when one differs from what the script writes now; the others are
-written by hand.
+`tests/test_cases.py` fails when one differs from what the script writes now (byte for byte,
+except the values of a binary raw file, which may differ in their last bit between processors and
+must agree to 1e-12 of each value); the others are written by hand.
 
 | folder | contents | written by |
 |---|---|---|
