@@ -5,8 +5,10 @@
 vsup vdd 0 {vdd}
 iref vdd iref 100n
 
-* mode lines held still: clkch, chop_en and cal low keep every chopper in phase 1; code at mid scale
-rclk clkch 0 1k
+* mode lines held still: clkch high gives phase 1 = !en | clkch = 1 whatever the enable flip-flop
+* holds (it is bistable at DC), so every chopper sits in phase 1 by construction, as in the running
+* channel's phase-1 half; chop_en and cal low; code at mid scale
+rclk clkch vdd 1k
 rcal cal 0 1k
 rorst orst 0 1k
 * servo held in reset: with CHhp held, Chp closes no DC loop and its integrator would rail
@@ -41,16 +43,18 @@ xcmpload cmpbuf cmp vdd 0 sg13g2_buf_1
 * replica's value at the three corners' supplies (as in the servo bench)
 .nodeset v(xdut.vsp)={0.4*vdd} v(xdut.vsn)={0.4*vdd} v(xdut.xservo.gp)={0.4*vdd} v(xdut.xservo.gn)={0.4*vdd}
 .nodeset v(xdut.prg)={0.4*vdd-0.067+1.167*(vdd-1.2)+1.875*(vdd-1.2)*(vdd-1.2)}
-* Newton crawls here for thousands of iterations: the held amplifier's DC loop runs through
-* TOhm pseudo-resistors, so the outputs are nearly undetermined at DC
-.options itl1=30000
+* The held amplifier's DC loop runs through TOhm pseudo-resistors: direct Newton overshoots the
+* fold nodes into NaN and never converges, so the op goes straight to gmin stepping (optran
+* below), whose steps near the servo strings' 1e-13 S need itl2=200
+.options itl2=200
 * operating points converge at ngspice's default reltol of 1e-3; the project's 1e-4, there for the
 * long transients, left them without a converged point
 .options reltol=1e-3
 
 .control
-* stop on a failed operating point rather than fall back to a transient one
-optran 1 1 1 0 0 0
+* no direct Newton attempt (first 0); stop on a failed operating point rather than fall back to
+* a transient one
+optran 0 1 1 0 0 0
 save v(vdd) v(vcm) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn)
 + v(xdut.ci1) v(xdut.ci2) v(xdut.co1) v(xdut.co2) v(xdut.cf1) v(xdut.cf2) v(cmp)
 

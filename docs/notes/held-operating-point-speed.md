@@ -1,10 +1,11 @@
-# Held operating point speed (open)
+# Held operating point speed
 
 The held benches (noise, stability, and held.sp for the model bench) take 4 to 5 minutes a corner,
 most of it in their operating points. Every analysis computes its own operating point: the noise
 deck computes four (op and three .noise), stability three (op, .ac, .tran) and held.sp three.
-Status: open. The decks are unchanged. Skipping the direct Newton attempt cut each bench to
-20 to 45 s, but it left the chopper clock's flip-flop in the wrong state at slow_cold (below).
+Status: fixed (last section). Skipping the direct Newton attempt alone cut each bench to 20 to
+45 s, but it left the chopper clock's flip-flop in the wrong state at slow_cold (below); holding
+clkch high puts every chopper in phase 1 whatever that flip-flop holds.
 
 ## Where the time goes
 
@@ -94,3 +95,37 @@ it: 0.118 uVrms at vod 0.46 mV (baseline), 0.131 at 1.10 mV (itl2=200 alone) and
 - A deck may `print all` its own op and `source` the result as nodesets for the next analysis
   (not a cache: same run). That would take the noise deck's four stepped operating points down to
   one stepped and three 12-iteration ones, but it does nothing about the first op's latch states.
+
+## Fix: clkch held high
+
+The clock generator forms phase 1 = !en | clkch. With clkch held high, phase 1 is high whatever
+state the enable flip-flop takes, and the gap and overlap delay loops that follow it each have one
+stable state. The held choppers are then in phase 1 by construction, the same phase 1 that the
+running channel spends half of each chopper period in, with no ideal part added between blocks.
+The comparator's latch still settles by chance, and no post reads it.
+
+The decks (noise, stability, held) now hold clkch high through 1 kOhm to vdd, skip the direct
+Newton attempt (`optran 0 1 1 0 0 0`) and set `itl2=200`. The `vntol=1e-5` of the earlier set is
+looser than ngspice's default of 1e-6 V; with clkch high it left the noise deck's op without a
+solution at slow_cold (every stepping method failed, 31 s), while `itl2=200` alone converged in
+12 s in phase 1 (op-only copies of the generated deck, 2026-12-24). `itl2=400` and `1000` with
+vntol=1e-5 failed too; `gminfactor=3` and `gminsteps=100` changed nothing.
+
+`signoff sim signoff/zanchop.toml BENCH --corner C` on this working tree (uncommitted edit of the
+three decks, 2026-12-24, six runs side by side on 8 cores), wall time and figures; every post's
+phase check passed:
+
+| bench, corner | before | after | figures after |
+|---|---|---|---|
+| noise typ | 303 s | 39 s | vn 2.5097, baseband 0.11894, total 2.5126, vg_vcm 9.6349 |
+| noise slow_cold | 306 s | 60 s | 2.3586, 0.20558, 2.3676, 4.8433 |
+| noise fast_hot | 293 s | 26 s | 2.8405, 0.17868, 2.8461, 18.937 |
+| stability typ | 265 s | 57 s | dm 0, cm_ring 9.6703, fc 375.43 |
+| stability slow_cold | 258 s | 73 s | 0, 13.178, 325.50 |
+| stability fast_hot | 256 s | 47 s | 0, 8.5967, 400.98 |
+
+The model bench, whose held.sp takes the same decks' settings, gave the same figures as before at
+the three corners (model_gain 0.208, 0.107, 0.068 dB; model_zin 14.4, 21.0, 12.5 %).
+
+The baseband noise at slow_cold moved from 0.162 to 0.206 uVrms with the held vod (0.86 mV),
+within the op's own spread described above and far inside its limit of 1.2 uVrms.
