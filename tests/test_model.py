@@ -178,3 +178,19 @@ def test_bench_deck_drops_listed_leaves():
 def test_bench_deck_takes_the_clock_file_from_the_root():
     deck = model.bench_deck(text("model/deck_with_its_clock.sp"), PROJECT, "h.spice", "n.spice")
     assert f".include {PROJECT / 'benches/clocks/gain.inc'}" in deck.splitlines()
+
+
+def test_unknown_arguments_stop_before_any_run(capsys):
+    assert model.main(["--fast"]) == 2
+    assert "unknown arguments --fast" in capsys.readouterr().err
+
+
+def test_print_figures_puts_the_bench_figures_first(capsys):
+    values = {"g": 100.0, "fc_hz": 330.0, "fhp_hz": 0.2, "z0_ohm": 2e8, "k0": 0.26, "fd_hz": 326.0,
+              "en_v": 144e-9, "vos_v": -1e-6, "step_v": 0.4e-3, "kint": 2.5e5, "vcmp_v": -0.25e-3,
+              "vsw_v": 0.9, "nsw": 12.0, "tail": 0.0}
+    model.print_figures(values, gain_db=40.0)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "gain_db = 40"
+    assert lines[1] == "g_db = 40"
+    assert len(lines) == 15 and all(" = " in line for line in lines)

@@ -36,7 +36,13 @@ Prints gain_db (the model's), tran_gain_db (the transistors'), gain_err_db (the 
 difference), thd_pct, acquisition_s, zin_mohm (the model's |Zin| at 50 Hz), tran_zin_mohm (the
 transistors'), zin_err_pct (the model's less the transistors', in percent of the transistors') and
 each parameter.
-Run as `python3 -m zanchop.model` by signoff, from the project's root, with $SIGNOFF_DIR,
+With --band (bench modelband) it runs only what the model's 40 Hz gain needs: the block runs
+above but the transistors' two transients (gain.sp and zin.sp's first record), then the model's
+1 mVpp tone; the ripple parameter, which only the 40 Hz transient gives, is left at zero (it lies
+at the chopper frequency, which the tone's fit leaves out). It prints gain_db and the parameters.
+That is the short bench for a slip in a block that moves the model's band (the fault on Cfb).
+
+Run as `python3 -m zanchop.model [--band]` by signoff, from the project's root, with $SIGNOFF_DIR,
 $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_VDD set; exits non-zero when any simulation, fit or
 model run fails.
 """
@@ -467,8 +473,13 @@ def run_model(binary, folder, name, dc, amplitude, frequency, stop):
     return read_record(record)
 
 
-def main():
+def main(argv=None):
     begun = clock.monotonic()
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--band"]):
+        print(f"model: unknown arguments {' '.join(argv)}; usage: python3 -m zanchop.model [--band]", file=sys.stderr)
+        return 2
+    band_only = argv == ["--band"]
 
     def report(text):
         print(f"[{clock.monotonic() - begun:6.0f} s] {text}", flush=True)
@@ -503,6 +514,8 @@ def main():
         runs = {}
         decks = {"tran": benches[0], "held": benches[1], "servo": benches[2], "comparator": benches[3],
                  "step": benches[4], "zin": first_record(benches[5])}
+        if band_only:
+            del decks["tran"], decks["zin"]
         for name, text in decks.items():
             (folder / name).mkdir(exist_ok=True)
             (folder / name / "run.sp").write_text(bench_deck(text, root, header, netlist, kit_cells))
@@ -576,20 +589,25 @@ def main():
         values["vcmp_v"] = 1e-3 * post.comparator(folder / "comparator")["offset_mv"]
         report(f"comparator: threshold {values['vcmp_v'] * 1e3:+.3g} mV")
 
-        # the transistors' input impedance at 50 Hz
-        finish(*runs.pop("zin"), folder / "zin", "transistors' 50 Hz input record")
-        tran_zin = post.zin_record(folder / "zin", "zin.raw")["charge_mohm"]
-        report(f"transistors: |Zin| {tran_zin:.4g} MOhm at {ZIN_HZ:g} Hz")
+        if band_only:
+            background = None
+            values["ripple_v"] = 0.0
+        else:
+            # the transistors' input impedance at 50 Hz
+            finish(*runs.pop("zin"), folder / "zin", "transistors' 50 Hz input record")
+            tran_zin = post.zin_record(folder / "zin", "zin.raw")["charge_mohm"]
+            report(f"transistors: |Zin| {tran_zin:.4g} MOhm at {ZIN_HZ:g} Hz")
 
-        # the transistors' transient
-        tran = folder / "tran"
-        finish(*runs.pop("tran"), tran, "transistors' 40 Hz transient")
-        background = None
-        tran_gain = post.gain(tran)["gain_db"]
-        plot = raw.read_plot(tran / "gain.raw")
-        time, (outp, outn) = post.last_period(plot, TONE_HZ, ["v(outp)", "v(outn)"])
-        values["ripple_v"] = ripple_amplitude(time, outp - outn)
-        report(f"transistors: 40 Hz gain {tran_gain:.4f} dB, ripple {values['ripple_v'] * 1e3:.4g} mV at {CHOPPER_HZ:g} Hz")
+            # the transistors' transient
+            tran = folder / "tran"
+            finish(*runs.pop("tran"), tran, "transistors' 40 Hz transient")
+            background = None
+            tran_gain = post.gain(tran)["gain_db"]
+            plot = raw.read_plot(tran / "gain.raw")
+            time, (outp, outn) = post.last_period(plot, TONE_HZ, ["v(outp)", "v(outn)"])
+            values["ripple_v"] = ripple_amplitude(time, outp - outn)
+            report(f"transistors: 40 Hz gain {tran_gain:.4f} dB, ripple {values['ripple_v'] * 1e3:.4g} mV at "
+                   f"{CHOPPER_HZ:g} Hz")
 
         # the model
         modelled = folder / "model"
@@ -598,6 +616,10 @@ def main():
         binary = compile_model(root, modelled, "tone", TSTEP, 10)
         time, vout, _ = run_model(binary, modelled, "gain", 0.0, GAIN_AMPLITUDE, TONE_HZ, TONE_STOP)
         gain_db, _ = tone_figures(time, vout, GAIN_AMPLITUDE)
+        if band_only:
+            report(f"model: gain {gain_db:.4f} dB")
+            print_figures(values, gain_db=gain_db)
+            return 0
         time, vout, _ = run_model(binary, modelled, "thd", 0.0, THD_AMPLITUDE, TONE_HZ, TONE_STOP)
         _, thd = tone_figures(time, vout, THD_AMPLITUDE)
         time, _, iin = run_model(binary, modelled, "zin", 0.0, ZIN_AMPLITUDE, ZIN_HZ, TONE_STOP)
@@ -617,14 +639,16 @@ def main():
         print(f"model: failed: {error}", file=sys.stderr)
         return 1
 
-    print(f"gain_db = {gain_db:.6g}")
-    print(f"tran_gain_db = {tran_gain:.6g}")
-    print(f"gain_err_db = {abs(gain_db - tran_gain):.6g}")
-    print(f"thd_pct = {thd:.6g}")
-    print(f"acquisition_s = {acquisition:.6g}")
-    print(f"zin_mohm = {model_zin:.6g}")
-    print(f"tran_zin_mohm = {tran_zin:.6g}")
-    print(f"zin_err_pct = {100 * abs(model_zin - tran_zin) / tran_zin:.6g}")
+    print_figures(values, gain_db=gain_db, tran_gain_db=tran_gain, gain_err_db=abs(gain_db - tran_gain),
+                  thd_pct=thd, acquisition_s=acquisition, zin_mohm=model_zin, tran_zin_mohm=tran_zin,
+                  zin_err_pct=100 * abs(model_zin - tran_zin) / tran_zin, ripple_mv=values["ripple_v"] * 1e3)
+    return 0
+
+
+def print_figures(values, **figures):
+    """Print the bench's figures, then the model's parameters, as signoff reads them."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     print(f"g_db = {20 * math.log10(values['g']):.6g}")
     print(f"fc_hz = {values['fc_hz']:.6g}")
     print(f"fhp_hz = {values['fhp_hz']:.6g}")
@@ -639,8 +663,6 @@ def main():
     print(f"vsw_v = {values['vsw_v']:.6g}")
     print(f"nsw = {values['nsw']:.6g}")
     print(f"tail = {values['tail']:.6g}")
-    print(f"ripple_mv = {values['ripple_v'] * 1e3:.6g}")
-    return 0
 
 
 if __name__ == "__main__":
