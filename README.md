@@ -59,7 +59,8 @@ noise. The model bench (`python3 -m zanchop.model`) takes every parameter from b
 the corner it runs at (held .ac and .noise of the closed loop, the servo's .ac, the trim deck's
 operating points, sweeps and .ac, the comparator on a fine ramp, the step at the pins), runs the
 model, and runs its own 40 Hz transient and 50 Hz input record of the transistors to compare
-with. The FSM's cocotb
+with; `python3 -m zanchop.model --band` (bench modelband) runs the block simulations and the
+model's 40 Hz tone alone, for the model_band row. The FSM's cocotb
 bench (`rtl/test/fsm_model_test.py`) runs the FSM against the model's calibration part in Icarus.
 The datasheet is docs/datasheet.md.
 
@@ -69,10 +70,10 @@ The sign-off is `signoff run signoff/zanchop.toml` (the channel: the core extrac
 layout, capacitance only, every other block as its schematic, with estimated wire and plate loads
 between the blocks) and `signoff run signoff/core.toml` (the drawn core alone, extracted, with the
 other blocks as schematics), both run by `make test`. The figures below are from the clean-clone
-`.ci/run` of commit cbb3cc8 on 2026-12-24 ("CI", 55 minutes on 8 cores; the channel's rows with
-the core extracted, although signoff's table labels them schematic, since the other blocks are).
-The channel's sign-off ended SIGNOFF OPEN (31 of 33 rows met, both misses listed; all four of its
-faults caught), the core's SIGNOFF PASS. Rows not met are listed in `signoff/pending`, which CI
+`.ci/run` of commit 52b3d89 on 2026-12-24 ("CI", 57 minutes on 8 cores with an empty HOME; the
+channel's rows with the core extracted, although signoff's table labels them schematic, since the
+other blocks are). The channel's sign-off ended SIGNOFF OPEN (32 of 35 rows met, the three misses
+listed; all four of its faults caught), the core's SIGNOFF PASS. Rows not met are listed in `signoff/pending`, which CI
 prints. The datasheet (docs/datasheet.md) gives the figures as a user reads them, with the curves.
 
 | row | limit | typ | slow_cold | fast_hot | run |
@@ -80,14 +81,16 @@ prints. The datasheet (docs/datasheet.md) gives the figures as a user reads them
 | gain | 39.5 to 40.5 dB | 40.11 | 40.09 | 39.99 | CI, channel |
 | gain, drawn core alone | 39.5 to 40.5 dB | 40.11 | 40.09 | 39.99 | CI, core |
 | model_gain (model less transistors, 40 Hz) | at most 0.3 dB | 0.21 | 0.11 | 0.07 | CI, model bench |
-| model_band (the model's 40 Hz gain) | 39.5 to 40.5 dB | 40.32 | 39.98 | 39.92 | CI, model bench |
+| model_band (the model's 40 Hz gain) | 39.5 to 40.5 dB | 40.32 | 39.98 | 39.92 | CI, modelband bench |
+| model_zin (the model's \|Zin\| at 50 Hz less the transistors') | at most 20% | 14.4 (264 against 308 MOhm) | 21.0 (271 against 344) | 12.5 (399 against 456) | CI, model bench; listed |
 | thd (stretch, model, 5 mVpp) | at most 1% | 0.10 | 0.31 | 0.11 | CI, model bench |
 | servo acquisition, 30 mV (model) | none | 5.1 s | 4.7 s | 11.3 s | CI, model bench |
 | DRC, LVS of the core | 0 errors, match | met | | | CI, core; the planted layout fault fails LVS |
 | noise (held, around 2.048 kHz) | at most 3 uVrms | 2.51 | 2.36 | 2.84 | CI, channel |
-| noise_baseband (0.5 to 300 Hz) | at most 1.2 uVrms | 0.12 | 0.16 | 0.18 | CI, channel |
-| noise_total | at most 3 uVrms | 2.51 | 2.36 | 2.85 | CI, channel |
+| noise_baseband (0.5 to 300 Hz) | at most 1.2 uVrms | 0.12 | 0.21 | 0.18 | CI, channel |
+| noise_total | at most 3 uVrms | 2.51 | 2.37 | 2.85 | CI, channel |
 | zin (lower of two methods) | at least 100 MOhm | 289 | 318 | 430 | CI, channel |
+| zin_step (from the charge per edge after a 2 mV step) | at least 100 MOhm | 264 | 271 | 399 | CI, channel |
 | offset after trim, 40 samples at 0 and 70 C | at most 1.5 mV | | 0.40 worst | | CI, channel |
 | cal_time | at most 3 ms | 1.67 | 1.67 | 1.67 | CI, channel |
 | function (channel with the FSM) | 39.5 to 40.5 dB | 40.09 | 40.10 | 39.95 | CI, channel |
@@ -112,12 +115,22 @@ band edge there from -2.53 to -2.88 dB (CI of e85534d against this one). The noi
 the servo's own noise: the held benches keep it in reset, and its row stands apart. The zin bench
 measures the input impedance twice: charge meters integrate each electrode's current behind the 10
 kOhm electrodes, and 4 MOhm electrodes divide the tone; the row takes the lower (note "Input
-impedance at the simulator's tolerances"). The 250 ms long run (`make long`, docs/long-run.md) ran to its end at typ
+impedance at the simulator's tolerances"). The zstep bench reads the input's impedance at 50 Hz
+from the charge that each chopper edge draws after a 2 mV step, in 6.6 ms; the model takes its
+input from the same record and reads 12.5 to 21% under the zin bench's charge record at 50 Hz
+(model_zin, listed at slow_cold; note "The model's input impedance was half the transistors'").
+The held benches (noise, stability, and held.sp in the model benches) hold clkch high, which puts
+every chopper in phase 1 whatever the clock generator's enable flip-flop holds, and find their
+operating points in about a minute a bench; the baseband noise at slow_cold moved from 0.16 to
+0.21 uVrms with the held output offset, within that operating point's own spread (note "Held
+operating point speed"). The four planted faults: CHpf driven straight and Cfb drawn at twice its
+unit fail zin_step, Cfb also fails model_band on the short modelband bench, and the SAR keeping a
+rejected bit fails fsm_bench; the core's layout fault fails LVS. The 250 ms long run (`make long`, docs/long-run.md) ran to its end at typ
 with 40.114 dB, on the commit before the last change to the servo (a tie of its inputs during
 reset, since removed, which acted only in the first 50 us) and before the gain bench's edges were
 written in pieces (its first 30.6 ms; not rerun since).
 
-The crossing runs (`make crossings`, 2026-12-24, on this design) run each block's shortest bench
+The crossing runs (`make crossings`, 2026-12-24, on the benches of 52b3d89) run each block's shortest bench
 (bias, pseudores, comparator, calreset, trim, stability, startup, servo) at ff at 1.08 V and 70 C,
 ss at 1.32 V and 70 C, and typical MOS with the passives at wcs and at bcs. Every bench but the
 servo's ran through and met the rows it judges (the worst: rfb 1277 GOhm and fc 333 Hz at

@@ -8,17 +8,17 @@ Taken from the lines below: each bench's exit and signoff's verdict on each row 
 
 | bench | exit | wall time | row | status | worst figure (limit) at corner; spread |
 |---|---|---|---|---|---|
-| bias | 0 | 2 s | none | no row judged | figures printed below only |
-| pseudores | 0 | 2 s | rfb | met on the schematic | 1276.561 GOhm (at least 1000) at ss_1v32_hot; 4 values from 1276.6 to 1664.4 |
-| comparator | 0 | 420 s | comparator_sign | met on the schematic | 0 (at most 0) at ff_1v08_hot; 4 values from 0 to 0 |
+| bias | 0 | 1 s | none | no row judged | figures printed below only |
+| pseudores | 0 | 1 s | rfb | met on the schematic | 1276.561 GOhm (at least 1000) at ss_1v32_hot; 4 values from 1276.6 to 1664.4 |
+| comparator | 0 | 114 s | comparator_sign | met on the schematic | 0 (at most 0) at ff_1v08_hot; 4 values from 0 to 0 |
 |  |  |  | comparator_hold | met on the schematic | 0 (at most 0) at ff_1v08_hot; 4 values from 0 to 0 |
-| calreset | 0 | 61 s | cal_forces_phase1 | met on the schematic | 32.4413 ns (at most 1000) at ff_1v08_hot; 4 values from 26.381 to 32.441 |
-| trim | 0 | 22 s | none | no row judged | figures printed below only |
-| stability | 0 | 924 s | stability_dm | met on the schematic | 0 dB (at most 1) at ff_1v08_hot; 4 values from 0 to 0 |
-|  |  |  | stability_cm | met on the schematic | 10.6459 % (at most 20) at tt_passives_bcs; 4 values from 7.6554 to 10.646 |
-|  |  |  | fc | met on the schematic | 332.636 Hz (at least 300) at ss_1v32_hot; 4 values from 332.64 to 415.39 |
-| startup | 0 | 96 s | startup | met on the schematic | 30.5176 us (at most 200) at tt_passives_wcs; 4 values from 25.427 to 30.518 |
-| servo | 1 | 104 s | servo_fhp | not measured | 1 of 4 runs gave no value: at ss_1v32_hot, ngspice: Error: The operating point could not be simulated successfully., noise simulation(s) aborted and 8 more; see build/signoff/outside.sim.servo/spec/servo/ss_1v32_hot/run.log |
+| calreset | 0 | 17 s | cal_forces_phase1 | met on the schematic | 32.4413 ns (at most 1000) at ff_1v08_hot; 4 values from 26.381 to 32.441 |
+| trim | 0 | 9 s | none | no row judged | figures printed below only |
+| stability | 0 | 38 s | stability_dm | met on the schematic | 0 dB (at most 1) at ff_1v08_hot; 4 values from 0 to 0 |
+|  |  |  | stability_cm | met on the schematic | 10.6459 % (at most 20) at tt_passives_bcs; 4 values from 7.6543 to 10.646 |
+|  |  |  | fc | met on the schematic | 332.641 Hz (at least 300) at ss_1v32_hot; 4 values from 332.64 to 415.37 |
+| startup | 0 | 25 s | startup | met on the schematic | 30.5176 us (at most 200) at tt_passives_wcs; 4 values from 25.427 to 30.518 |
+| servo | 1 | 71 s | servo_fhp | not measured | 1 of 4 runs gave no value: at ss_1v32_hot, ngspice: Error: The operating point could not be simulated successfully., noise simulation(s) aborted and 8 more; see build/signoff/outside.sim.servo/spec/servo/ss_1v32_hot/run.log |
 |  |  |  | servo_sign | not measured | 1 of 4 runs gave no value: at ss_1v32_hot, ngspice: Error: The operating point could not be simulated successfully., noise simulation(s) aborted and 8 more; see build/signoff/outside.sim.servo/spec/servo/ss_1v32_hot/run.log |
 |  |  |  | servo_noise | not measured | 1 of 4 runs gave no value: at ss_1v32_hot, ngspice: Error: The operating point could not be simulated successfully., noise simulation(s) aborted and 8 more; see build/signoff/outside.sim.servo/spec/servo/ss_1v32_hot/run.log |
 |  |  |  | servo_margin | not measured | 1 of 4 runs gave no value: at ss_1v32_hot, ngspice: Error: The operating point could not be simulated successfully., noise simulation(s) aborted and 8 more; see build/signoff/outside.sim.servo/spec/servo/ss_1v32_hot/run.log |
@@ -27,7 +27,7 @@ Not all passed: servo exited 1; servo: row servo_fhp not measured; servo: row se
 
 ## bias: bias (vcm, supply current, vcm settling)
 
-`signoff sim benches/outside.toml bias --corner ff_1v08_hot,ss_1v32_hot,tt_passives_wcs,tt_passives_bcs`, exit 0, 2 s
+`signoff sim benches/outside.toml bias --corner ff_1v08_hot,ss_1v32_hot,tt_passives_wcs,tt_passives_bcs`, exit 0, 1 s
 
 ```
 bias ff_1v08_hot: vcm_op_v=0.43206, vcm_ratio=0.40005, idd_na=809.14, vcm_end=0.43206, vcm_settle=2.3002e-05, vcm_settle_us=23.002
@@ -39,7 +39,7 @@ Not a sign-off. Schematic of bias; runs in build/signoff/outside.sim.bias/spec
 
 ## pseudores: pseudores (feedback pseudo-resistor)
 
-`signoff sim benches/outside.toml pseudores --corner ff_1v08_hot,ss_1v32_hot,tt_passives_wcs,tt_passives_bcs`, exit 0, 2 s
+`signoff sim benches/outside.toml pseudores --corner ff_1v08_hot,ss_1v32_hot,tt_passives_wcs,tt_passives_bcs`, exit 0, 1 s
 
 ```
 pseudores ff_1v08_hot: prg_v=0.53623, vcm_v=0.43206, vsg_prg_mv=-104.18, i_p10=4.3592e-14, i_m10=3.3094e-14, i_p50=8.5844e-14, i_m50=1.9841e-14, r10_gohm=1905.2, r50_gohm=1515.1, rmin_gohm=1515.1, ic_p1=3.5207e-13, ic_m1=-9.372e-13, vc_20p=0.45369, rc_gohm=1.5513, rc_20pa_mv=21.635, rfb_rc=1228.1
@@ -52,7 +52,7 @@ Not a sign-off. Schematic of bias, pseudores; runs in build/signoff/outside.sim.
 
 ## comparator: comparator
 
-`signoff sim benches/outside.toml comparator --corner ff_1v08_hot,ss_1v32_hot,tt_passives_wcs,tt_passives_bcs`, exit 0, 420 s
+`signoff sim benches/outside.toml comparator --corner ff_1v08_hot,ss_1v32_hot,tt_passives_wcs,tt_passives_bcs`, exit 0, 114 s
 
 ```
 comparator ff_1v08_hot: offset_mv=-0.50511, wrong_decisions=0, hold_errors=0
@@ -66,7 +66,7 @@ Not a sign-off. Schematic of comparator, sg13g2_buf_1; runs in build/signoff/out
 
 ## calreset: clkgen (phases under cal)
 
-`signoff sim benches/outside.toml calreset --corner ff_1v08_hot,ss_1v32_hot,tt_passives_wcs,tt_passives_bcs`, exit 0, 61 s
+`signoff sim benches/outside.toml calreset --corner ff_1v08_hot,ss_1v32_hot,tt_passives_wcs,tt_passives_bcs`, exit 0, 17 s
 
 ```
 calreset ff_1v08_hot: pulses=6, phase1_delay_ns=32.441
@@ -79,7 +79,7 @@ Not a sign-off. Schematic of clkgen, chopper; runs in build/signoff/outside.sim.
 
 ## trim: core and trim dac, open loop
 
-`signoff sim benches/outside.toml trim --corner ff_1v08_hot,ss_1v32_hot,tt_passives_wcs,tt_passives_bcs --samples 0`, exit 0, 22 s
+`signoff sim benches/outside.toml trim --corner ff_1v08_hot,ss_1v32_hot,tt_passives_wcs,tt_passives_bcs --samples 0`, exit 0, 9 s
 
 ```
 trim ff_1v08_hot: offset_mv=0.0010612, offset_untrimmed_mv=-0.0010612, code=16
@@ -91,22 +91,22 @@ Not a sign-off. Schematic of trimdac, bias; runs in build/signoff/outside.sim.tr
 
 ## stability: core, closed loop with the choppers held
 
-`signoff sim benches/outside.toml stability --corner ff_1v08_hot,ss_1v32_hot,tt_passives_wcs,tt_passives_bcs`, exit 0, 924 s
+`signoff sim benches/outside.toml stability --corner ff_1v08_hot,ss_1v32_hot,tt_passives_wcs,tt_passives_bcs`, exit 0, 38 s
 
 ```
-stability ff_1v08_hot: vod_mv=-3.3793, dm_peak_db=0, dm_peak_hz=100, fl_hz=7.777, fc_hz=335.49, held_gain_db=39.402, cmp_op_v=1.08, cm_ring_pct=7.6554, cm_kick_mv=19.497
-stability ss_1v32_hot: vod_mv=0.04259, dm_peak_db=0, dm_peak_hz=100, fl_hz=18.218, fc_hz=332.64, held_gain_db=39.299, cmp_op_v=5.8984e-08, cm_ring_pct=8.7214, cm_kick_mv=19.555
-stability tt_passives_wcs: vod_mv=1.7816, dm_peak_db=0, dm_peak_hz=100, fl_hz=20.271, fc_hz=342.56, held_gain_db=39.033, cmp_op_v=0.59405, cm_ring_pct=8.7544, cm_kick_mv=18.377
-stability tt_passives_bcs: vod_mv=1.7816, dm_peak_db=0, dm_peak_hz=100, fl_hz=24.716, fc_hz=415.39, held_gain_db=38.544, cmp_op_v=0.59405, cm_ring_pct=10.646, cm_kick_mv=21.198
+stability ff_1v08_hot: vod_mv=0.011228, dm_peak_db=0, dm_peak_hz=100, fl_hz=7.7676, fc_hz=335.48, held_gain_db=39.402, cmp_op_v=1.08, cm_ring_pct=7.6543, cm_kick_mv=19.497
+stability ss_1v32_hot: vod_mv=0.12633, dm_peak_db=0, dm_peak_hz=100, fl_hz=18.216, fc_hz=332.64, held_gain_db=39.298, cmp_op_v=5.8984e-08, cm_ring_pct=8.7214, cm_kick_mv=19.555
+stability tt_passives_wcs: vod_mv=-0.54862, dm_peak_db=0, dm_peak_hz=100, fl_hz=20.259, fc_hz=342.54, held_gain_db=39.034, cmp_op_v=1.2, cm_ring_pct=8.7543, cm_kick_mv=18.377
+stability tt_passives_bcs: vod_mv=-0.54862, dm_peak_db=0, dm_peak_hz=100, fl_hz=24.701, fc_hz=415.37, held_gain_db=38.545, cmp_op_v=1.2, cm_ring_pct=10.646, cm_kick_mv=21.198
 row stability_dm, met on the schematic: 0 dB (at most 1) at ff_1v08_hot; 4 values from 0 to 0
-row stability_cm, met on the schematic: 10.6459 % (at most 20) at tt_passives_bcs; 4 values from 7.6554 to 10.646
-row fc, met on the schematic: 332.636 Hz (at least 300) at ss_1v32_hot; 4 values from 332.64 to 415.39
+row stability_cm, met on the schematic: 10.6459 % (at most 20) at tt_passives_bcs; 4 values from 7.6543 to 10.646
+row fc, met on the schematic: 332.641 Hz (at least 300) at ss_1v32_hot; 4 values from 332.64 to 415.37
 Not a sign-off. Schematic of sg13g2_buf_1, bias, trimdac, clkgen, chopper and 4 more; runs in build/signoff/outside.sim.stability/spec
 ```
 
 ## startup: whole channel from the supply ramp
 
-`signoff sim benches/outside.toml startup --corner ff_1v08_hot,ss_1v32_hot,tt_passives_wcs,tt_passives_bcs`, exit 0, 96 s
+`signoff sim benches/outside.toml startup --corner ff_1v08_hot,ss_1v32_hot,tt_passives_wcs,tt_passives_bcs`, exit 0, 25 s
 
 ```
 startup ff_1v08_hot: settle_us=25.427
@@ -119,7 +119,7 @@ Not a sign-off. Schematic of sg13g2_buf_1, bias, trimdac, clkgen, chopper and 5 
 
 ## servo: dc servo alone
 
-`signoff sim benches/outside.toml servo --corner ff_1v08_hot,ss_1v32_hot,tt_passives_wcs,tt_passives_bcs`, exit 1, 104 s
+`signoff sim benches/outside.toml servo --corner ff_1v08_hot,ss_1v32_hot,tt_passives_wcs,tt_passives_bcs`, exit 1, 71 s
 
 ```
 servo ff_1v08_hot: fhp_hz=0.026737, phase_deg=-89.832, margin_deg=90.168, loop_low=21.956, vn_uvrms=0.98552, vn_held_uvrms=2.6087, vs_cm_v=0.4274, vsd_mv=0.068985, gp_v=0.41534, i_na=488.92

@@ -10,8 +10,8 @@ rail with sg13_lv MOS over 0 to 70 C, from a 100 nA bias current, a 32.768 kHz c
 Every figure below names the run that made it and says whether it comes from the transistors with
 the core drawn and extracted ("extracted core": the channel configuration simulates the core from
 its layout and every other block as its schematic, with estimated wire and plate loads), from the
-schematic alone, or from the real-number model. The runs are the sign-off's, from the clean-clone CI run of commit cbb3cc8 on 2026-12-24
-(`.ci/run`, which runs `signoff run` on both configurations; 55 minutes on 8 cores).
+schematic alone, or from the real-number model. The runs are the sign-off's, from the clean-clone CI run of commit 52b3d89 on 2026-12-24
+(`.ci/run`, which runs `signoff run` on both configurations; 57 minutes on 8 cores).
 
 ## Block diagram
 
@@ -70,24 +70,25 @@ Over the three corners; "min" and "max" are the least and greatest of them, "typ
 corner's. Source: X, the transistors with the core drawn and extracted (the channel
 configuration); D, the drawn core alone, extracted, with the other blocks as schematics (the core
 configuration); S, the schematic of a block alone; M, the real-number model. Every figure is from
-the clean-clone CI run of commit cbb3cc8 unless the row says otherwise.
+the clean-clone CI run of commit 52b3d89 unless the row says otherwise.
 
 | parameter | conditions | min | typ | max | limit | unit | source, bench |
 |---|---|---|---|---|---|---|---|
 | gain | 40 Hz, 1 mVpp, choppers running | 39.99 | 40.11 | 40.11 | 39.5 to 40.5 | dB | X, gain |
 | gain, drawn core | the same | 39.99 | 40.11 | 40.11 | 39.5 to 40.5 | dB | D, gain (core configuration) |
 | gain from reset | FSM calibrates, then 40 Hz | 39.95 | 40.09 | 40.10 | 39.5 to 40.5 | dB | X, channel (FSM in d_cosim) |
-| gain of the model | 40 Hz, 1 mVpp | 39.92 | 40.32 | 40.32 | 39.5 to 40.5 | dB | M, model |
+| gain of the model | 40 Hz, 1 mVpp | 39.92 | 40.32 | 40.32 | 39.5 to 40.5 | dB | M, modelband |
 | model less transistors | 40 Hz, magnitude | 0.07 | 0.21 | 0.21 | at most 0.3 | dB | M and X, model |
 | upper band edge | 300 Hz gain less 40 Hz gain, running | -2.88 | -2.49 | -2.22 | at least -3 | dB | X, band |
 | closed-loop corner, held | choppers held | 326 | 375 | 401 | at least 300 | Hz | X, stability |
 | high-pass corner | the servo's, running | 0.075 | 0.18 | 0.23 | at most 0.5 | Hz | S, servo |
 | input noise, held estimate | 0.5 to 300 Hz, around 2.048 kHz | 2.36 | 2.51 | 2.84 | at most 3 | uVrms | X, noise (.noise, choppers held) |
-| input noise, baseband part | 0.5 to 300 Hz, devices after the last chopper | 0.12 | 0.12 | 0.18 | at most 1.2 | uVrms | X, noise |
-| input noise, both parts | root sum | 2.36 | 2.51 | 2.85 | at most 3 | uVrms | X, noise |
+| input noise, baseband part | 0.5 to 300 Hz, devices after the last chopper | 0.12 | 0.12 | 0.21 | at most 1.2 | uVrms | X, noise |
+| input noise, both parts | root sum | 2.37 | 2.51 | 2.85 | at most 3 | uVrms | X, noise |
 | servo's noise at the input | 0.5 to 300 Hz | 0.79 | 0.79 | 1.21 | at most 0.5, not met | uVrms | S, servo |
 | input impedance | 50 Hz, differential, lower of two methods | 289 | 289 | 430 | at least 100 | MOhm | X, zin |
-| input impedance, model | 50 Hz | 137 | 164 | 192 | | MOhm | M, model (listed, model_zin) |
+| input impedance, from a step | 50 Hz, from the charge per chopper edge after a 2 mV step | 264 | 264 | 399 | at least 100 | MOhm | X, zstep |
+| input impedance, model | 50 Hz; 14.4, 21.0 and 12.5% under the transistors' charge record (308, 344 and 456 MOhm) at typ, slow_cold and fast_hot | 264 | 264 | 399 | within 20% of the transistors', not met at slow_cold | MOhm | M, model (listed, model_zin) |
 | CMRR | 50 Hz, electrodes 20% apart, 10 mismatch samples at typ | 89.5 | | 119.3 | at least 80 | dB | X, cmrr |
 | THD | 5 mVpp, 40 Hz | 0.10 | 0.10 | 0.31 | at most 1 | % | M, model |
 | output swing knee | outp - outn, soft limit's VSW | 0.31 | 0.90 | 1.03 | | V | S, the model bench's open loop |
@@ -115,12 +116,12 @@ FSM's clock stops.
 
 | figure | typ | slow_cold | fast_hot | from |
 |---|---|---|---|---|
-| calibration time, reset release to done | 1.67 ms | 1.67 ms | 1.67 ms | transistors with the FSM in d_cosim (row cal_time), the clean-clone CI run of commit cbb3cc8 |
+| calibration time, reset release to done | 1.67 ms | 1.67 ms | 1.67 ms | transistors with the FSM in d_cosim (row cal_time), the clean-clone CI run of commit 52b3d89 |
 | the same when the search ends at code 0 | 65 cycles, 1.98 ms | | | the FSM's cocotb bench against the model (`signoff sim signoff/zanchop.toml fsm_bench`, 2026-12-24; CI prints its failures only) |
-| trim step at the amplifier's input | 0.412 mV | 0.340 mV | 0.529 mV | the model bench's trim deck, codes 16 and 17, the clean-clone CI run of commit cbb3cc8 |
+| trim step at the amplifier's input | 0.412 mV | 0.340 mV | 0.529 mV | the model bench's trim deck, codes 16 and 17, the clean-clone CI run of commit 52b3d89 |
 | trim range, 16 steps either way of mid code | +-6.6 mV | +-5.4 mV | +-8.5 mV | the same |
-| comparator threshold on outp - outn | -0.25 mV | -0.15 mV | -0.35 mV | the model bench's comparator ramp, the clean-clone CI run of commit cbb3cc8 |
-| calibration's integrating gain, 8 cycles | 61 | 55 | 65 | KINT times 8/32768 s, the model bench's open-loop .ac, the clean-clone CI run of commit cbb3cc8 |
+| comparator threshold on outp - outn | -0.25 mV | -0.15 mV | -0.35 mV | the model bench's comparator ramp, the clean-clone CI run of commit 52b3d89 |
+| calibration's integrating gain, 8 cycles | 61 | 55 | 65 | KINT times 8/32768 s, the model bench's open-loop .ac, the clean-clone CI run of commit 52b3d89 |
 
 The normal search takes 55 cycles of clk32k from the reset release; one that ends at code 0 takes
 ten more for its extra decision. The comparator's threshold, divided by the integrating gain, is
@@ -139,26 +140,26 @@ electrodes the output first sits at its swing, then returns.
 With 30 mV between the electrodes, the model (its servo corner, gain and output swing from the
 block runs at each corner) takes 5.1 s at typ, 4.7 s at slow_cold and 11.3 s at fast_hot after
 calibration until outp - outn stays within 30 mV, a hundredth of what the offset would give at full
-gain (model bench, the clean-clone CI run of commit cbb3cc8). The time follows the servo's corner f_hp, 0.18, 0.23 and 0.075 Hz
+gain (model bench, the clean-clone CI run of commit 52b3d89). The time follows the servo's corner f_hp, 0.18, 0.23 and 0.075 Hz
 (servo bench): the output first slews at the swing, then settles with 1/(2 pi f_hp).
 
 Once held, the offset should leave the gain alone; on the transistors it does not yet: with the
 servo's integrator started where it holds +-30 mV, the 40 Hz gain reads 40.70 and 40.44 dB at typ, 40.13 and 40.21 dB at
 slow_cold and 42.01 and 43.25 dB at fast_hot for -30 and +30 mV (eoffset
-bench, the clean-clone CI run of commit cbb3cc8), outside the 39.5 to 40.5 dB the gain row asks. The cause is not found; the
+bench, the clean-clone CI run of commit 52b3d89), outside the 39.5 to 40.5 dB the gain row asks. The cause is not found; the
 servo's own choppers are implicated (listed as eoffset_gain, note "DC servo").
 
 ## Output ripple
 
 The choppers leave a small ripple at 2.048 kHz on the output: the residue of the amplifier's offset
 and of the switches' charge after CHout. Its fundamental on outp - outn, from the transistors' 40 Hz transient in the model
-bench, is 0.021 mV at typ, 0.063 mV at slow_cold and 0.102 mV at fast_hot (the clean-clone CI run of commit cbb3cc8), against
+bench, is 0.021 mV at typ, 0.063 mV at slow_cold and 0.102 mV at fast_hot (the clean-clone CI run of commit 52b3d89), against
 the 50 mV of output a 1 mVpp ECG signal gives; an ADC's anti-alias filter or a 2.048 kHz notch
 removes it. The model adds it as a sine at 2.048 kHz of that amplitude.
 
 ## Curves
 
-Made by `make plots` (zanchop/plots.py) from the clean-clone CI run of commit cbb3cc8's channel sign-off (build/signoff/zanchop of that run).
+Made by `make plots` (zanchop/plots.py) from the clean-clone CI run of commit 52b3d89's channel sign-off (build/signoff/zanchop of that run).
 
 ![gain against frequency](plots/gain.png)
 
@@ -210,9 +211,13 @@ The channel's sign-off ends SIGNOFF OPEN, not PASS: every row it misses is on th
   (eoffset_gain, three designs tried);
 - the servo's input common mode, set by its pseudo-resistor strings alone, and its operating point
   at the crossing corner ss at 1.32 V and 70 C (dc_servo, crossings);
-- the model's input impedance, under the transistors' (model_zin);
-- CI's run time, 55 minutes against the 30 aimed at (run_time).
+- the model's input impedance, 12.5 to 21.0% under the transistors' at 50 Hz against 20% (model_zin,
+  at slow_cold; four ways of taking its input tried);
+- the model's servo, a linear integrator with no limit on its correction and no fast-settle
+  interval, which the servo does not have yet (model_servo);
+- CI's run time, 57 minutes on 8 cores: under the 60 it must stay under, over the 30 aimed at
+  (run_time).
 
-All four planted faults are caught by the sign-off: CHpf driven straight (zin), Cfb drawn at twice
-its unit (gain, and the model's band), the SAR keeping a bit the comparator rejected (fsm_bench),
+All four planted faults are caught by the sign-off: CHpf driven straight (zin_step), Cfb drawn at
+twice its unit (zin_step, and the model's band on the modelband bench), the SAR keeping a bit the comparator rejected (fsm_bench),
 and the input pair's cross-coupling wired to the wrong device in the layout (LVS).

@@ -111,9 +111,10 @@ solution at slow_cold (every stepping method failed, 31 s), while `itl2=200` alo
 12 s in phase 1 (op-only copies of the generated deck, 2026-12-24). `itl2=400` and `1000` with
 vntol=1e-5 failed too; `gminfactor=3` and `gminsteps=100` changed nothing.
 
-`signoff sim signoff/zanchop.toml BENCH --corner C` on this working tree (uncommitted edit of the
-three decks, 2026-12-24, six runs side by side on 8 cores), wall time and figures; every post's
-phase check passed:
+`signoff sim signoff/zanchop.toml BENCH --corner C` with the three decks as committed in d2cdc8a
+(2026-12-24, six runs side by side on 8 cores), wall time and figures; every post's phase check
+passed. The clean-clone CI run of 52b3d89 gave the same figures, each bench in about a minute a
+corner (docs/notes/simulation-time.md):
 
 | bench, corner | before | after | figures after |
 |---|---|---|---|

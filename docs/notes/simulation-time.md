@@ -112,3 +112,60 @@ processes at once a corner (the transistors' 40 Hz transient, the held closed lo
 comparator, the capacitors) beside its open-loop session, so its folders' wall time undercounts it:
 `signoff sim signoff/zanchop.toml model --corner typ,slow_cold,fast_hot` took 7 min 21 s of wall
 time and 38.6 minutes of user CPU (2026-12-24). The cocotb bench takes about 10 s.
+
+## Held operating points, the model's band and the order of the rows (2026-12-24)
+
+Two clean-clone CI runs on this machine (8 cores, empty HOME), both green:
+
+- commit d2cdc8a, with the held benches' fast operating points (note "Held operating point
+  speed"): 74 min (4439 s); the channel's spec 3342 s, its four faults' reruns 1038 s, the core's
+  sign-off 784 s beside them;
+- commit 52b3d89, which also puts the model's band on a bench of its own and the project's rows in
+  order of their benches' length: 57 min 15 s (3435 s); the channel's spec 3147 s, its faults'
+  reruns 234 s, the core's sign-off 742 s beside them.
+
+Core-minutes of each bench at each corner, each run folder's span from its first file to its last,
+summed over a bench's samples and, for the model benches, over their ngspice runs' folders (the
+model bench runs six at once a corner; its own folder's span, which waits for them, is not
+counted). The machine ran at a load of 8 to 13 through both spec runs, so these are wall spans
+under sharing, not CPU time. Run of 52b3d89, with d2cdc8a's in brackets where it differs by more
+than a minute:
+
+| bench | typ | slow_cold | fast_hot | runs |
+|---|---|---|---|---|
+| cmrr | 89.1 (108.9) | | | 10 samples at typ, 8.0 to 11.0 each |
+| model | 29.9 (31.2) | 28.7 (31.8) | 23.2 (26.9) | six processes a corner: at typ the 40 Hz transient 12.6, the 50 Hz record 10.5, step 3.3, comparator 2.9, trim 0.9, held 0.7 |
+| eoffset | 17.6 | 17.7 | 16.2 | two offsets a corner |
+| zin | 18.8 | 18.0 | 17.2 | |
+| channel | 14.3 (16.0) | 13.6 | 14.0 | |
+| gain | 11.9 | 12.0 | 12.2 | |
+| modelband | 7.7 | 9.2 | 7.1 | new: held, step, servo, comparator, trim; no transistor transient |
+| trim | | 26.1 | | 80 operating-point searches |
+| band | 8.1 | 6.9 | 8.3 | |
+| calcheck | 9.6 (6.9) | | | 2 samples |
+| fsm_flow | 4.8 | | | |
+| comparator | 3.6 | 3.6 | 3.2 | |
+| zstep | 1.7 | 1.5 | 1.5 | |
+| stability | 0.8 | 1.2 | 0.7 | |
+| noise | 0.8 | 1.5 | 0.7 | |
+| power, startup, calreset, servo, pseudores, fsm_bench, fsm_reset | under 1.5 each | | | |
+
+The held benches now take about a minute a corner (3 to 5 minutes each before). The benches ran
+2 to 3 times longer here than in the run of cbb3cc8 above, on another machine (gain 12 against
+about 4 minutes a corner), so this machine's 57 minutes compare with a shorter time there.
+
+signoff starts the benches in the order of the rows that name them, the specification's rows
+first (seen in these runs' folders). In the run of d2cdc8a, eoffset, band, calcheck and comparator
+started 40 to 50 minutes in, behind short benches, and the spec ended with them at 55.7 minutes;
+the project's rows now begin with its longest benches. The fault on Cfb's model band reran the
+whole model bench at three corners, its 30.5 ms and 23 ms transistor records with it: most of the
+faults' 1038 s. Its row now sits on bench modelband (`python3 -m zanchop.model --band`: the block
+runs and the model's tone, the same 40.321 dB at typ as the model bench, and 34.16 dB with the
+fault planted; `signoff sim`, 93 s and 97 s at typ on an idle machine), which costs the spec
+about 24 core-minutes and took the faults' reruns from 1038 s to 234 s.
+
+What stands between these 57 minutes and the 30 CI aims at is the rows' own runs: the CMRR's ten
+whole-channel samples, the eoffset bench's six 30.5 ms runs, the model bench's two transistor
+records (the model_gain and model_zin rows compare with them, and benches share no results), zin's
+two records, the channel, gain and trim benches; under 30 minutes would need sample counts or
+records cut, which are not eased (run_time).
