@@ -590,7 +590,6 @@ def main(argv=None):
         report(f"comparator: threshold {values['vcmp_v'] * 1e3:+.3g} mV")
 
         if band_only:
-            background = None
             values["ripple_v"] = 0.0
         else:
             # the transistors' input impedance at 50 Hz
@@ -601,13 +600,14 @@ def main(argv=None):
             # the transistors' transient
             tran = folder / "tran"
             finish(*runs.pop("tran"), tran, "transistors' 40 Hz transient")
-            background = None
             tran_gain = post.gain(tran)["gain_db"]
             plot = raw.read_plot(tran / "gain.raw")
             time, (outp, outn) = post.last_period(plot, TONE_HZ, ["v(outp)", "v(outn)"])
             values["ripple_v"] = ripple_amplitude(time, outp - outn)
             report(f"transistors: 40 Hz gain {tran_gain:.4f} dB, ripple {values['ripple_v'] * 1e3:.4g} mV at "
                    f"{CHOPPER_HZ:g} Hz")
+        # every simulation has finished: nothing is left to stop on a failure below
+        background = None
 
         # the model
         modelled = folder / "model"
