@@ -112,7 +112,11 @@ prints. The datasheet (docs/datasheet.md) gives the figures as a user reads them
 The channel's figures moved with the servo: Chp adds to the capacitance at vg, so the held noise
 rose by about 6% (2.71 to 2.84 uVrms at fast_hot), fc at slow_cold fell from 355 to 326 Hz and the
 band edge there from -2.53 to -2.88 dB (CI of e85534d against this one). The noise rows do not count
-the servo's own noise: the held benches keep it in reset, and its row stands apart. The zin bench
+the servo's own noise: the held benches keep it in reset, and its row stands apart. Nor does any row
+count the kT C charge that the servo's input chopper leaves on its 15 pF integrating nodes at every
+edge: a hand estimate, not simulated, puts it at 1.7 to 2.4 uVrms differential at the channel input
+at 70 C (pending, servo_noise), so the running channel's noise at fast_hot is near 3.5 to 3.9 uVrms,
+over the 3 uVrms that noise_total's limit allows. The zin bench
 measures the input impedance twice: charge meters integrate each electrode's current behind the 10
 kOhm electrodes, and 4 MOhm electrodes divide the tone; the row takes the lower (note "Input
 impedance at the simulator's tolerances"). The zstep bench reads the input's impedance at 50 Hz

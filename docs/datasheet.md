@@ -176,7 +176,10 @@ around 2.048 kHz, plotted at the baseband frequency it lands on, which is where 
 the amplifier's own noise (its flicker sits at 2.048 kHz); dashed, the devices after the last
 output chopper, whose noise stays at baseband. ngspice has no periodic noise analysis: both are
 estimates from .noise with the choppers held, and the servo's own noise (servo bench) is not in
-them.
+them. Nor is the kT C charge that the servo's input chopper leaves on its 15 pF integrating nodes
+at every edge, which no held bench sees: a hand estimate, not simulated, puts it at 1.7 to 2.4
+uVrms differential at the input at 70 C, so the running channel's noise at fast_hot is near 3.5 to
+3.9 uVrms, over 3 (servo_noise in `signoff/pending`).
 
 ![input impedance against frequency](plots/zin.png)
 
@@ -206,7 +209,8 @@ The channel's sign-off ends SIGNOFF OPEN, not PASS: every row it misses is on th
 (`signoff/pending`, printed by CI). The drawn core's sign-off ends SIGNOFF PASS. Open, in short:
 
 - the servo's noise at the channel input, 0.79 to 1.21 uVrms against 0.5 (servo_noise, three
-  designs tried);
+  designs tried), before the kT C charge of its input chopper, estimated by hand at 1.7 to 2.4
+  uVrms more at 70 C;
 - the 40 Hz gain with 30 mV between the electrodes, 40.13 to 43.25 dB against 39.5 to 40.5
   (eoffset_gain, three designs tried);
 - the servo's input common mode, set by its pseudo-resistor strings alone, and its operating point
