@@ -218,7 +218,7 @@ the sign-off run named in the README's results where it comes from CI.
      - Bench times recorded in core-minutes against 240.
      - Each bench's core-minutes at each corner in the note on simulation time; the clean-clone
        CI run of 52b3d89 took 57 min on 8 cores (the channel's spec 3147 s, its faults' reruns
-       234 s), under 60 and over the 30 aimed at. Listed (run_time).
+       234 s), under 60 and over the 30 aimed at; a second, of 5e0afeb, 40 min. Listed (run_time).
    * - D13
      - The output's low peak at slow_cold sits under the NMOS floor.
      - minor

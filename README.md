@@ -66,15 +66,16 @@ The datasheet is docs/datasheet.md.
 
 ## Results
 
-The sign-off is `signoff run signoff/zanchop.toml` (the channel: the core extracted from its
-layout, capacitance only, every other block as its schematic, with estimated wire and plate loads
-between the blocks) and `signoff run signoff/core.toml` (the drawn core alone, extracted, with the
-other blocks as schematics), both run by `make test`. The figures below are from the clean-clone
-`.ci/run` of commit 52b3d89 on 2026-12-24 ("CI", 57 minutes on 8 cores with an empty HOME; the
-channel's rows with the core extracted, although signoff's table labels them schematic, since the
-other blocks are). The channel's sign-off ended SIGNOFF OPEN (32 of 35 rows met, the three misses
-listed; all four of its faults caught), the core's SIGNOFF PASS. Rows not met are listed in `signoff/pending`, which CI
-prints. The datasheet (docs/datasheet.md) gives the figures as a user reads them, with the curves.
+The sign-off is `signoff run signoff/zanchop.toml` (the channel: the core extracted from its layout,
+capacitance only, every other block as its schematic, with estimated wire and plate loads between
+the blocks) and `signoff run signoff/core.toml` (the drawn core alone, extracted, with the other
+blocks as schematics), both run by `make test`. The figures below are from the clean-clone `.ci/run`
+of commit 52b3d89 on 2026-12-24 ("CI", 57 minutes on 8 cores with an empty HOME; a second run, of
+5e0afeb, gave the same figures in 40 minutes; the channel's rows with the core extracted, although
+signoff's table labels them schematic, since the other blocks are). The channel's sign-off ended
+SIGNOFF OPEN (32 of 35 rows met, the three misses listed; all four of its faults caught), the core's
+SIGNOFF PASS. Rows not met are listed in `signoff/pending`, which CI prints. The datasheet
+(docs/datasheet.md) gives the figures as a user reads them, with the curves.
 
 | row | limit | typ | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|

@@ -219,7 +219,7 @@ The channel's sign-off ends SIGNOFF OPEN, not PASS: every row it misses is on th
   at slow_cold; four ways of taking its input tried);
 - the model's servo, a linear integrator with no limit on its correction and no fast-settle
   interval, which the servo does not have yet (model_servo);
-- CI's run time, 57 minutes on 8 cores: under the 60 it must stay under, over the 30 aimed at
+- CI's run time, 57 minutes on 8 cores (40 in a second run of the same figures): under the 60 it must stay under, over the 30 aimed at
   (run_time).
 
 All four planted faults are caught by the sign-off: CHpf driven straight (zin_step), Cfb drawn at

@@ -164,6 +164,13 @@ runs and the model's tone, the same 40.321 dB at typ as the model bench, and 34.
 fault planted; `signoff sim`, 93 s and 97 s at typ on an idle machine), which costs the spec
 about 24 core-minutes and took the faults' reruns from 1038 s to 234 s.
 
+A third clean-clone run on this machine, of commit 5e0afeb (2026-12-24; it only tidies the model
+bench's code after 52b3d89, and every figure came out the same to the printed digit), took 39 min
+41 s (2381 s): the channel's spec 2197 s, its four faults' reruns 146 s, the core's spec 472 s.
+Its per-bench spans were not tabulated. Why it ran 17 minutes shorter than the run of 52b3d89 was
+not examined (both with an empty HOME, on 8 cores), so a run's time here varies with the machine's state, and 57 minutes is the figure to
+plan with.
+
 What stands between these 57 minutes and the 30 CI aims at is the rows' own runs: the CMRR's ten
 whole-channel samples, the eoffset bench's six 30.5 ms runs, the model bench's two transistor
 records (the model_gain and model_zin rows compare with them, and benches share no results), zin's
