@@ -42,6 +42,7 @@ module zanchop_model #(
     parameter real    NSW    = 4.0,      // sharpness of the soft limit: the same fit
     parameter real    TAIL   = 0.0,      // share of the ideal output followed past the knee: the same fit
     parameter real    RIPPLE = 0.0,      // V, output ripple at the chopper frequency: the transistors' 40 Hz transient
+                                         // at mid code without mismatch, so it understates the ripple after calibration
     parameter real    FCH    = 2048.0,   // Hz, chopper frequency: the 32.768 kHz clock divided by 16
     parameter integer SEED   = 1         // the noise generator's seed
 ) (

@@ -54,7 +54,8 @@ like its equations: the closed-loop band, the servo's high-pass corner, the boos
 impedance drawn through the electrodes (its Z0, K0 and the loop's corner FD from the charge per
 chopper half period after a 2 mV step, note "The model's input impedance was half the
 transistors'"), the amplifier's offset and the trim step, the calibration's
-integration and comparator, the output swing as a soft limit, the chopper ripple and a seeded input
+integration and comparator, the output swing as a soft limit, the chopper ripple at mid code (which
+understates the ripple after calibration: datasheet, section "Output ripple") and a seeded input
 noise. The model bench (`python3 -m zanchop.model`) takes every parameter from block simulations at
 the corner it runs at (held .ac and .noise of the closed loop, the servo's .ac, the trim deck's
 operating points, sweeps and .ac, the comparator on a fine ramp, the step at the pins), runs the
@@ -90,7 +91,7 @@ SIGNOFF PASS. Rows not met are listed in `signoff/pending`, which CI prints. The
 | noise (held, around 2.048 kHz) | at most 3 uVrms | 2.51 | 2.36 | 2.84 | CI, channel |
 | noise_baseband (0.5 to 300 Hz) | at most 1.2 uVrms | 0.12 | 0.21 | 0.18 | CI, channel |
 | noise_total | at most 3 uVrms | 2.51 | 2.37 | 2.85 | CI, channel |
-| zin (lower of two methods) | at least 100 MOhm | 289 | 318 | 430 | CI, channel |
+| zin (50 Hz, 4 mVpp differential, lower of two methods) | at least 100 MOhm | 289 | 318 | 430 | CI, channel |
 | zin_step (from the charge per edge after a 2 mV step) | at least 100 MOhm | 264 | 271 | 399 | CI, channel |
 | offset after trim, 40 samples at 0 and 70 C | at most 1.5 mV | | 0.40 worst | | CI, channel |
 | cal_time | at most 3 ms | 1.67 | 1.67 | 1.67 | CI, channel |
@@ -118,7 +119,8 @@ count the kT C charge that the servo's input chopper leaves on its 15 pF integra
 edge: a hand estimate, not simulated, puts it at 1.7 to 2.4 uVrms differential at the channel input
 at 70 C (pending, servo_noise), so the running channel's noise at fast_hot is near 3.5 to 3.9 uVrms,
 over the 3 uVrms that noise_total's limit allows. The zin bench
-measures the input impedance twice: charge meters integrate each electrode's current behind the 10
+measures the input impedance with a 4 mVpp differential tone at 50 Hz (higher at smaller inputs,
+lower at larger), twice: charge meters integrate each electrode's current behind the 10
 kOhm electrodes, and 4 MOhm electrodes divide the tone; the row takes the lower (note "Input
 impedance at the simulator's tolerances"). The zstep bench reads the input's impedance at 50 Hz
 from the charge that each chopper edge draws after a 2 mV step, in 6.6 ms; the model takes its

@@ -86,11 +86,11 @@ the clean-clone CI run of commit 52b3d89 unless the row says otherwise.
 | input noise, baseband part | 0.5 to 300 Hz, devices after the last chopper | 0.12 | 0.12 | 0.21 | at most 1.2 | uVrms | X, noise |
 | input noise, both parts | root sum | 2.37 | 2.51 | 2.85 | at most 3 | uVrms | X, noise |
 | servo's noise at the input | 0.5 to 300 Hz | 0.79 | 0.79 | 1.21 | at most 0.5, not met | uVrms | S, servo |
-| input impedance | 50 Hz, differential, lower of two methods | 289 | 289 | 430 | at least 100 | MOhm | X, zin |
+| input impedance | 50 Hz, 4 mVpp differential, lower of two methods; higher at smaller inputs, lower at larger (see the input impedance plot) | 289 | 289 | 430 | at least 100 | MOhm | X, zin |
 | input impedance, from a step | 50 Hz, from the charge per chopper edge after a 2 mV step | 264 | 264 | 399 | at least 100 | MOhm | X, zstep |
-| input impedance, model | 50 Hz; 14.4, 21.0 and 12.5% under the transistors' charge record (308, 344 and 456 MOhm) at typ, slow_cold and fast_hot | 264 | 264 | 399 | within 20% of the transistors', not met at slow_cold | MOhm | M, model (listed, model_zin) |
+| input impedance, model | 50 Hz, the same 4 mVpp tone; 14.4, 21.0 and 12.5% under the transistors' charge record (308, 344 and 456 MOhm) at typ, slow_cold and fast_hot | 264 | 264 | 399 | within 20% of the transistors', not met at slow_cold | MOhm | M, model (listed, model_zin) |
 | CMRR | 50 Hz, electrodes 20% apart, 10 mismatch samples at typ | 89.5 | | 119.3 | at least 80 | dB | X, cmrr |
-| THD | 5 mVpp, 40 Hz | 0.10 | 0.10 | 0.31 | at most 1 | % | M, model |
+| THD | 5 mVpp, 40 Hz; the model's, from its soft output limit alone: the transistors distort several times more | 0.10 | 0.10 | 0.31 | at most 1 | % | M, model |
 | output swing knee | outp - outn, soft limit's VSW | 0.31 | 0.90 | 1.03 | | V | S, the model bench's open loop |
 | offset after trim | 40 mismatch samples at 0 and at 70 C, slow_cold | | | 0.40 | at most 1.5 | mV | S, trim (operating points) |
 | offset before trim | the same, mid code | -1.56 | | 1.05 | | mV | S, trim |
@@ -100,7 +100,7 @@ the clean-clone CI run of commit 52b3d89 unless the row says otherwise.
 | start-up | supply ramp to output and inputs settled | 24 | 29 | 123 | at most 200 | us | X, startup |
 | gain with 30 mV between the electrodes | 40 Hz, either sign | 40.13 | 40.44, 40.70 | 43.25 | 39.5 to 40.5, not met | dB | X, eoffset |
 | servo acquisition | 30 mV offset, to within 30 mV of output | 4.7 | 5.1 | 11.3 | | s | M, model |
-| output ripple | 2.048 kHz fundamental on outp - outn | 0.021 | 0.021 | 0.102 | | mV | X, the model bench's transient |
+| output ripple | 2.048 kHz fundamental on outp - outn, at mid code without mismatch; far larger after calibration (see Output ripple) | 0.021 | 0.021 | 0.102 | | mV | X, the model bench's transient |
 
 
 ## Calibration
@@ -151,11 +151,19 @@ servo's own choppers are implicated (listed as eoffset_gain, note "DC servo").
 
 ## Output ripple
 
-The choppers leave a small ripple at 2.048 kHz on the output: the residue of the amplifier's offset
-and of the switches' charge after CHout. Its fundamental on outp - outn, from the transistors' 40 Hz transient in the model
-bench, is 0.021 mV at typ, 0.063 mV at slow_cold and 0.102 mV at fast_hot (the clean-clone CI run of commit 52b3d89), against
-the 50 mV of output a 1 mVpp ECG signal gives; an ADC's anti-alias filter or a 2.048 kHz notch
-removes it. The model adds it as a sine at 2.048 kHz of that amplitude.
+The choppers leave a ripple at 2.048 kHz on the output: the residue of the amplifier's offset and
+of the switches' charge after CHout. Its fundamental on outp - outn, from the transistors' 40 Hz
+transient in the model bench (the gain bench's circuit, trim at mid code 16, no mismatch), is
+0.021 mV at typ, 0.063 mV at slow_cold and 0.102 mV at fast_hot (the clean-clone CI run of commit
+52b3d89).
+
+These figures hold at mid code without mismatch, where the amplifier's offset is nulled. After
+calibration the offset that the trim leaves, anywhere within one trim step (0.340 to 0.529 mV at
+the amplifier's input, table under Calibration), is chopped onto the output, and the ripple is then
+far larger than these figures. No bench of the sign-off reads the ripple after calibration, so
+this datasheet gives no figure for it: do not size an ADC's anti-alias filter or a 2.048 kHz notch
+from the figures above. The model adds the mid-code figure as a sine at 2.048 kHz, so it
+understates the ripple after calibration.
 
 ## Curves
 
@@ -185,10 +193,17 @@ uVrms differential at the input at 70 C, so the running channel's noise at fast_
 
 The input impedance of the model, Z0 / (1 - K0 / (1 + j f / FD)), with Z0, K0 and FD from the
 charge that the pins draw in each chopper half period after a 2 mV step (zstep bench), and the
-transistors' figure at 50 Hz (zin bench, the lower of its two methods) as points. The boost
-returns most of Cin's charge at the very edge that draws it, so the impedance is nearly flat up to
-the loop's corner and falls to Z0 above it. The model reads 12 to 21% under the transistors' charge
-record at 50 Hz, on the safe side: use the transistors' figure (model_zin, listed at slow_cold).
+transistors' figure at 50 Hz with a 4 mVpp differential tone (zin bench, the lower of its two
+methods) as points. The boost returns most of Cin's charge at the very edge that draws it, so the
+impedance is nearly flat up to the loop's corner and falls to Z0 above it. At 4 mVpp the model
+reads 12 to 21% under the transistors' charge record at 50 Hz, on the safe side: use the
+transistors' figure (model_zin, listed at slow_cold).
+
+The transistors' impedance depends on the input's amplitude; the model's does not. The boost
+returns charge in proportion to the output and weakens as the output grows: the impedance is
+higher at smaller inputs, and larger inputs lower it. At the typical corner it falls under the
+specification's 100 MOhm well before the output reaches its swing knee, so do not read the knee as
+the range over which the input impedance holds.
 
 ![offset before and after trim](plots/offset.png)
 
