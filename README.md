@@ -119,9 +119,9 @@ count the kT C charge that the servo's input chopper leaves on its 15 pF integra
 edge: a hand estimate, not simulated, puts it at 1.7 to 2.4 uVrms differential at the channel input
 at 70 C (pending, servo_noise), so the running channel's noise at fast_hot is near 3.5 to 3.9 uVrms,
 over the 3 uVrms that noise_total's limit allows. The zin bench
-measures the input impedance with a 4 mVpp differential tone at 50 Hz (higher at smaller inputs,
-lower at larger), twice: charge meters integrate each electrode's current behind the 10
-kOhm electrodes, and 4 MOhm electrodes divide the tone; the row takes the lower (note "Input
+measures the input impedance with a 4 mVpp differential tone at 50 Hz (its dependence on the
+amplitude: datasheet, the input impedance plot), twice: charge meters integrate each electrode's
+current behind the 10 kOhm electrodes, and 4 MOhm electrodes divide the tone; the row takes the lower (note "Input
 impedance at the simulator's tolerances"). The zstep bench reads the input's impedance at 50 Hz
 from the charge that each chopper edge draws after a 2 mV step, in 6.6 ms; the model takes its
 input from the same record and reads 12.5 to 21% under the zin bench's charge record at 50 Hz

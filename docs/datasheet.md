@@ -86,7 +86,7 @@ the clean-clone CI run of commit 52b3d89 unless the row says otherwise.
 | input noise, baseband part | 0.5 to 300 Hz, devices after the last chopper | 0.12 | 0.12 | 0.21 | at most 1.2 | uVrms | X, noise |
 | input noise, both parts | root sum | 2.37 | 2.51 | 2.85 | at most 3 | uVrms | X, noise |
 | servo's noise at the input | 0.5 to 300 Hz | 0.79 | 0.79 | 1.21 | at most 0.5, not met | uVrms | S, servo |
-| input impedance | 50 Hz, 4 mVpp differential, lower of two methods; higher at smaller inputs, lower at larger (see the input impedance plot) | 289 | 289 | 430 | at least 100 | MOhm | X, zin |
+| input impedance | 50 Hz, 4 mVpp differential, lower of two methods; depends on the amplitude (see the input impedance plot) | 289 | 289 | 430 | at least 100 | MOhm | X, zin |
 | input impedance, from a step | 50 Hz, from the charge per chopper edge after a 2 mV step | 264 | 264 | 399 | at least 100 | MOhm | X, zstep |
 | input impedance, model | 50 Hz, the same 4 mVpp tone; 14.4, 21.0 and 12.5% under the transistors' charge record (308, 344 and 456 MOhm) at typ, slow_cold and fast_hot | 264 | 264 | 399 | within 20% of the transistors', not met at slow_cold | MOhm | M, model (listed, model_zin) |
 | CMRR | 50 Hz, electrodes 20% apart, 10 mismatch samples at typ | 89.5 | | 119.3 | at least 80 | dB | X, cmrr |
